@@ -1,0 +1,72 @@
+* cmfb loop gain at every gain code and common-mode step
+
+.param vdd=1.5
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 50u
+xbias vdd vss ibias vbn vbp vbl vbq vcmref vwell vbcm bias_gen
+
+* RF PORTS
+rrfp rfp 0 50
+rrfn rfn 0 50
+xrf rfp rfn gp gn vbn vss rf_input
+
+* LO PORTS
+* The 50 Ohm terminations hold both quad bases at VBQ, so each transistor takes half its side.
+rlop lop 0 50
+rlon lon 0 50
+xlo lop lon lobp lobn vbq vss lo_input
+
+* CORE AND CMFB
+xcore vdd vss gp gn lobp lobn outp outn vbp vbl vcmfb_core att1_n att2_n att3_n vwell mixer_core
+xcmfb vdd vss outp outn vcmref vbcm vcmfb_amp cmfb_amp
+
+* GAIN PINS
+* The code is ATT1_N ATT2_N ATT3_N read as a decimal number (011 is 11).
+.param code=111
+vatt1 att1_n vss {vdd*floor(code/100)}
+vatt2 att2_n vss {vdd*(floor(code/10)-10*floor(code/100))}
+vatt3 att3_n vss {vdd*(code-10*floor(code/10))}
+
+* FILTER INPUT
+cfilterp outp vss 1p
+cfiltern outn vss 1p
+rfilter outp outn 40k
+
+* LOOP PROBE
+* Double injection at the break, so the finite driver and load impedances drop out.
+vdrive vcmfb_amp probe 0
+vinject probe vcmfb_core dc 0 ac 1
+iinject 0 probe dc 0 ac 0
+
+* COMMON-MODE STEP
+istepp vss outp dc 0 pulse(0 20u 100n 1n 1n 1 2)
+istepn vss outn dc 0 pulse(0 20u 100n 1n 1n 1 2)
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* LOOP GAIN PER CODE
+foreach code 111 011 001 000
+  alterparam code=$code
+  reset
+  alter @vinject[acmag]=1
+  alter @iinject[acmag]=0
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @vinject[acmag]=0
+  alter @iinject[acmag]=1
+  ac dec 20 1k 10g
+  let drive_voltage = {$voltage_plot}.v(vcmfb_amp)
+  let load_voltage = {$voltage_plot}.v(vcmfb_core)
+  let drive_current = i(vdrive)
+  let load_current = i(vinject)
+  wrdata cmfb_loop_{$code}.txt drive_voltage load_voltage drive_current load_current
+end
+.endc
+.end

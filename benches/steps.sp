@@ -1,0 +1,65 @@
+* conversion gain at each attenuation code
+
+.include ../spice/viomix_top.spice
+.param vdd=1.5
+.param flo=2.14g frf=2.15g
+.param arf=4.47m alo=0.15 edge=40p
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+
+* RF SOURCE
+* -40 dBm available from 100 Ohm differential is 8.94 mV peak EMF across both sides.
+vrfp rfsp 0 dc 0 sin(0 {arf} {frf} 0 0 0)
+vrfn rfsn 0 dc 0 sin(0 {arf} {frf} 0 0 180)
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+* LO SOURCE
+vlop losp 0 dc 0 pulse({-alo} {alo} 0 {edge} {edge} {0.5/flo-edge} {1/flo})
+vlon losn 0 dc 0 pulse({alo} {-alo} 0 {edge} {edge} {0.5/flo-edge} {1/flo})
+rlop losp lop 50
+rlon losn lon 50
+
+* GAIN PINS
+* Codes 111, 011, 001 and 000 on ATT1_N ATT2_N ATT3_N are 0, 4, 8 and 12 dB of attenuation.
+vatt1 att1_n 0 {vdd}
+vatt2 att2_n 0 {vdd}
+vatt3 att3_n 0 {vdd}
+
+* FILTER INPUT LOAD
+cfp ifp 0 1p
+cfn ifn 0 1p
+rfilter ifp ifn 40k
+
+xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 2p 150n 50n
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+wrdata steps0.txt v(ifp) v(ifn) v(rfp) v(rfn)
+alter vatt1 0
+tran 2p 150n 50n
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+wrdata steps1.txt v(ifp) v(ifn) v(rfp) v(rfn)
+alter vatt2 0
+tran 2p 150n 50n
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+wrdata steps2.txt v(ifp) v(ifn) v(rfp) v(rfn)
+alter vatt3 0
+tran 2p 150n 50n
+linearize v(ifp) v(ifn) v(rfp) v(rfn)
+wrdata steps3.txt v(ifp) v(ifn) v(rfp) v(rfn)
+
+* SWITCH ON-RESISTANCE
+op
+let switch1_ron_ohm = 1/@n.xdut.xcore.xgain.xm1.nsg13_hv_pmos[gds]
+let switch2_ron_ohm = 1/@n.xdut.xcore.xgain.xm2.nsg13_hv_pmos[gds]
+let switch3_ron_ohm = 1/@n.xdut.xcore.xgain.xm3.nsg13_hv_pmos[gds]
+print switch1_ron_ohm switch2_ron_ohm switch3_ron_ohm
+.endc
+.end
