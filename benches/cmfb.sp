@@ -42,8 +42,9 @@ vinject probe vcmfb_core dc 0 ac 1
 iinject 0 probe dc 0 ac 0
 
 * COMMON-MODE STEP
-istepp vss outp dc 0 pulse(0 20u 100n 1n 1n 1 2)
-istepn vss outn dc 0 pulse(0 20u 100n 1n 1n 1 2)
+* Both sources are zero at DC, so the loop-gain runs do not see them.
+istepp vss outp dc 0 pulse(0 20u 50n 1n 1n 1 2)
+istepn vss outn dc 0 pulse(0 20u 50n 1n 1n 1 2)
 
 .option method=gear reltol=1e-4
 
@@ -52,6 +53,8 @@ set wr_singlescale
 set wr_vecnames
 
 * LOOP GAIN PER CODE
+* wrdata writes into the folder that ngspice runs in, which is the run folder that the post
+* script reads as $SIGNOFF_DIR. ngspice itself does not see that variable.
 foreach code 111 011 001 000
   alterparam code=$code
   reset
@@ -68,5 +71,22 @@ foreach code 111 011 001 000
   let load_current = i(vinject)
   wrdata cmfb_loop_{$code}.txt drive_voltage load_voltage drive_current load_current
 end
+
+* COMMON-MODE STEP AT MAXIMUM GAIN
+alterparam code=111
+reset
+tran 0.1n 300n
+let cm = (v(outp) + v(outn)) / 2
+meas tran cm_before avg cm from=30n to=50n
+meas tran cm_final avg cm from=250n to=300n
+meas tran cm_peak max cm from=50n to=300n
+let cm_step_mv = 1e3 * (cm_final - cm_before)
+let cm_overshoot_pct = 100 * (cm_peak - cm_final) / (cm_final - cm_before)
+* The settling time is the last sample outside a band of 2% of the step.
+let excess = abs(cm - $&cm_final)
+let band = 0.02 * abs($&cm_final - $&cm_before)
+let outside = excess gt $&band
+let cm_settle_ns = 1e9 * (vecmax(time * outside) - 50n)
+print cm_step_mv cm_overshoot_pct cm_settle_ns
 .endc
 .end

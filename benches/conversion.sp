@@ -38,7 +38,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
-tran 2p 150n 50n
+tran 5p 150n 50n
 meas tran idd_a avg i(vdd) from=50n to=150n
 let idd_ma = -1000*idd_a
 print idd_ma

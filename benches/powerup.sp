@@ -40,12 +40,15 @@ rfilter ifp ifn 40k
 
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 
+* A larger gmin, because npn13G2 stalls the run as the quad turns on during the ramp.
+.option gmin=1e-10
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * RAMP WITH LO AND RF
-tran 5p 1.3u 0
+tran 8p 1.3u 0
 * The largest collector less the smallest emitter is the largest VCE of the four devices.
 let collector = (v(ifp) + v(ifn) + abs(v(ifp) - v(ifn)))/2
 let emitter = (v(xdut.xcore.ep) + v(xdut.xcore.en) - abs(v(xdut.xcore.ep) - v(xdut.xcore.en)))/2

@@ -39,19 +39,19 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 2p 150n 50n
+tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps0.txt v(ifp) v(ifn) v(rfp) v(rfn)
 alter vatt1 0
-tran 2p 150n 50n
+tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps1.txt v(ifp) v(ifn) v(rfp) v(rfn)
 alter vatt2 0
-tran 2p 150n 50n
+tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps2.txt v(ifp) v(ifn) v(rfp) v(rfn)
 alter vatt3 0
-tran 2p 150n 50n
+tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps3.txt v(ifp) v(ifn) v(rfp) v(rfn)
 

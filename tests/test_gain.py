@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import printed_figures as figures
+
 from viomix.gain import gain_db, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,15 +63,6 @@ def run_module(module, *arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
     return subprocess.run([sys.executable, "-m", module, *map(str, arguments)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"line {line!r} is not name = number"
-        result[name] = float(value)
-    return result
 
 
 # KNOWN ANSWERS

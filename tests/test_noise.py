@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,12 +8,11 @@ import numpy as np
 import pytest
 
 from viomix.noise import BOLTZMANN, main, noise_figures, read_noise, read_transfer
+from conftest import printed_figures
 from viomix.rawfile import read_raw, read_single_plot
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 RF = 2.141e9
 IF = 1e6
@@ -143,15 +141,6 @@ def run_main(capsys, *arguments):
         status = exit.code
     captured = capsys.readouterr()
     return subprocess.CompletedProcess(arguments, status, captured.out, captured.err)
-
-
-def printed_figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"line {line!r} is not name = number"
-        result[name] = float(value)
-    return result
 
 
 # KNOWN ANSWERS
@@ -447,34 +436,13 @@ def test_cli_refuses_bad_arguments(capsys, tmp_path, arguments, reason):
 
 # NGSPICE CASES
 
-def run_ngspice(deck, folder):
-    """Run one deck in folder with the kit's OSDI devices loaded; missing tools fail the test."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    models = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    osdi = [models / "osdi" / f"{name}.osdi" for name in OSDI_MODELS]
-    missing = [path for path in osdi + [models / "models" / "cornerMOSlv.lib"] if not path.is_file()]
-    if missing:
-        pytest.fail(f"kit files missing under {PDK_ROOT}: {', '.join(map(str, missing))}")
-
-    spiceinit = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "error" not in log.lower(), log
-
-
-def test_gm_only_deck_matches_hand_value(tmp_path):
+def test_gm_only_deck_matches_hand_value(tmp_path, run_ngspice):
     bench = tmp_path / "bench"
     device = tmp_path / "device"
     bench.mkdir()
     device.mkdir()
-    run_ngspice("noise_gm_only.sp", bench)
-    run_ngspice("noise_gm_device.sp", device)
+    run_ngspice(CASES / "noise_gm_only.sp", bench)
+    run_ngspice(CASES / "noise_gm_device.sp", device)
 
     # one device at the same bias, drain current read across 1 Ohm
     transconductance = read_single_plot(device / "device_op.raw", "Operating Point").vector("gm")[0]
@@ -506,8 +474,8 @@ def test_gm_only_deck_matches_hand_value(tmp_path):
     assert flicker > 10 * SOURCE_NOISE
 
 
-def test_kit_generator_names(tmp_path):
-    run_ngspice("noise_names.sp", tmp_path)
+def test_kit_generator_names(tmp_path, run_ngspice):
+    run_ngspice(CASES / "noise_names.sp", tmp_path)
 
     frequency, totals = read_noise(tmp_path / "noise_names.raw")
 

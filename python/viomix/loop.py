@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from viomix.waveform import is_number
+from viomix.waveform import is_number, read_table_lines
 
 PROBE_COLUMNS = ("drive_voltage", "load_voltage", "drive_current", "load_current")
 
@@ -22,24 +22,11 @@ class Margin:
 def read_probe(path):
     """Read the wrdata file of one loop probe: frequency and the four complex probe vectors."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read the file ({error})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: file is empty")
+    lines = read_table_lines(path)
 
     # header
     # wrdata names a complex vector twice, once over its real and once over its imaginary column.
     header_number, names = lines[0]
-    if any(is_number(name) for name in names):
-        raise ValueError(f"{path}: line {header_number} is not a header of vector names "
-                         "(was wr_vecnames set?)")
     if names[0].lower() != "frequency":
         raise ValueError(f"{path}: the first column is {names[0]!r}, not frequency "
                          "(was wr_singlescale set, and is this an AC run?)")
@@ -152,8 +139,8 @@ def label(path):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if not arguments or any(argument.startswith("-") for argument in arguments):
-        print("usage: python3 -m viomix.loop PROBE_FILE...", file=sys.stderr)
-        print("error: give the wrdata files of the loop probe", file=sys.stderr)
+        print("error: no probe files given (usage: python3 -m viomix.loop PROBE_FILE...)",
+              file=sys.stderr)
         return 1
     labels = [label(path) for path in arguments]
     if len(set(labels)) != len(labels):

@@ -67,8 +67,8 @@ def time_step(time):
 
 # READER
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table_lines(path):
+    """The non-blank lines of a wrdata file as (number, fields), the first one a header of names."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -81,12 +81,18 @@ def read_wrdata(path):
              if line.strip()]
     if not lines:
         raise ValueError(f"{path}: file is empty")
-
-    # header
     header_number, names = lines[0]
     if any(is_number(name) for name in names):
         raise ValueError(f"{path}: line {header_number} is not a header of vector names "
                          "(was wr_vecnames set?)")
+    return lines
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = read_table_lines(path)
+    header_number, names = lines[0]
     seen = set()
     for name in names:
         if name.lower() in seen:

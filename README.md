@@ -1,0 +1,66 @@
+# Viomix
+
+Viomix is a current-boosted, double-balanced active downconversion mixer for a direct-conversion cellular receiver, on IHP SG13G2. It takes a 2.14 GHz RF signal from an AC-coupled LNA straight to baseband and drives an unbuffered baseband filter, with at least 11 dB of voltage conversion gain on 1.43 to 1.57 V from -20 to 85 C.
+
+An sg13_lv NMOS pseudo-differential pair turns the RF voltage into current, and an npn13G2 quad commutates it at the LO. Long-channel sg13_hv PMOS boost sources feed 30% of the transconductor current, so the quad and the loads carry less DC current and the load can be a high impedance within the supply. Long-channel sg13_hv PMOS loads, a quarter of each under common-mode feedback, turn the current back into a voltage across rppd pairs. Three switched rppd pairs give 4 dB steps, and cap_cmim capacitors from each output to VSS place the first baseband pole near 40 MHz. Every bias comes from one reference current through a VBE-referenced generator with a PTAT share that holds the gain over corners. The design follows the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (Kivekas et al., section 3.2).
+
+```
+          VDD --+---------------+--------------------------+
+                | boost_sources | active_load <-- VCMFB -+ |
+RFP/RFN -> rf_input -> gm_pair -> switch_quad -> OUTP/OUTN -+-> IFP/IFN
+                   (GP/GN)  (EP/EN)     ^           | gain_network (ATT1_N..ATT3_N)
+LOP/LON -> lo_input --------------------+           | output_caps
+                                                    +-> cmfb_amp -> VCMFB
+IBIAS -> bias_gen -> VBN VBP VBL VBQ VCMREF VWELL VBCM
+```
+
+mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps, and is the block that will be drawn.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.43 to 1.57 V |
+| RFP, RFN | input | RF from the AC-coupled LNA, coupled on chip by cap_cmim |
+| LOP, LON | input | LO, 0.3 V peak differential with 40 ps edges, coupled on chip by cap_cmim |
+| IFP, IFN | output | Unbuffered baseband outputs, DC-coupled to the filter input |
+| IBIAS | input | Reference current sunk into the IP, 50 uA |
+| ATT1_N, ATT2_N, ATT3_N | input | Static attenuation pins, active low, in the legal codes below |
+
+The attenuation pins switch parallel pairs, so the steps are cumulative and only four codes are legal. Other codes give other, unspecified gains.
+
+| ATT1_N ATT2_N ATT3_N | Attenuation |
+|---|---|
+| 111 | 0 dB (maximum gain) |
+| 011 | 4 dB |
+| 001 | 8 dB |
+| 000 | 12 dB |
+
+## Running it
+
+The project needs ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make conversion   # the conversion bench at tt on the schematic; prints gain_db and idd_ma
+make test         # netlists, pytest, signoff run on signoff/viomix.toml, then the pending list
+```
+
+`make bench-NAME CORNER=slow_cold` runs one bench at one corner. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file |
+| spice/ | mixer_core and viomix_top, hand-written SPICE above the leaves |
+| benches/ | ngspice decks, one a bench |
+| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate |
+| tests/ | pytest tests, tests/cases/ for inputs that we write |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review table, design notes |
