@@ -41,6 +41,8 @@ save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
 tran 5p 150n 50n
 meas tran idd_a avg i(vdd) from=50n to=150n
 let idd_ma = -1000*idd_a
+let output_cm = (v(ifp) + v(ifn))/2
+meas tran output_cm_v avg output_cm from=50n to=150n
 print idd_ma
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)

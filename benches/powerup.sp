@@ -40,8 +40,8 @@ rfilter ifp ifn 40k
 
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 
-* A larger gmin, because npn13G2 stalls the run as the quad turns on during the ramp.
-.option gmin=1e-10
+* The default reltol, because npn13G2 stalls the run at 1e-4 as the quad turns on during the ramp.
+.option reltol=1e-3
 
 .control
 set wr_singlescale

@@ -18,7 +18,24 @@ The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each h
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/viomix.toml` (`make test`) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.49 dB | 13.62 dB | 13.07 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 13.50 dB | 13.64 dB | 13.08 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.04 dB | 3.72 dB | 4.10 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.00 dB | 3.84 dB | 4.02 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 3.97 dB | 4.03 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.86 dB | 7.47 dB | 8.42 dB | noise |
+| CMFB phase margin, worst gain code | at least 55 deg | 78.0 deg | 82.4 deg | 78.9 deg | cmfb |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.23 V | 1.14 V | 1.05 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.34 mA | | | conversion |
+| IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
+| IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | not built | | | model |
+
+The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the core is not drawn yet. signoff/pending lists both.
 
 ## Noise figure estimate
 
@@ -26,7 +43,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Changes from the original design
 
-CHANGES
+The design ports the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (sections 3.2 and 3.3) from 0.35 um BiCMOS to IHP SG13G2. We changed the following.
+
+- **Supply.** The low-voltage original runs from 1.2 V. Viomix needs 1.43 to 1.57 V, because at slow_cold the quad VBE is 0.89 V (kit model, bias_gen block runs), which with 0.25 V on the gm drains and about 0.3 V across the loads does not fit in 1.2 V.
+- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints their on-resistance, 113, 73 and 46 Ohm at slow_cold, under 5% of each branch.
+- **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
+- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 13.62 dB at slow_cold, 13.49 dB at tt and 13.07 dB at fast_hot.
+- **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and a quarter under CMFB for the CMFB phase margin.
+- **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 
 ## Area
 

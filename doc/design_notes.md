@@ -4,7 +4,15 @@ Short notes on what failed on the way, with cause and fix. Runs named "scratch" 
 
 ## Power-up transient stopped in the quad
 
-The powerup bench stopped at 0.86 us with "timestep too small" in npn13G2 (xq1) as the quad began to conduct during the VDD ramp. The kit's HBT model with self-heating is known to stall near zero current. Lowering abstol to 1e-13 let the run pass, while gmin and maxord changes did not. The option is set once in the sign-off configuration, so every bench runs with it.
+The powerup bench stopped with "timestep too small" in an npn13G2 of the quad as the quad began to conduct during the VDD ramp, between 0.73 and 0.86 us. With ideal bias voltages (scratch) a lower abstol of 1e-13 let the run pass, and it is set for every bench in the sign-off configuration. With the real bias generator the run still stopped. The trapezoidal method, a gmin of 1e-10 and turning off the self-heating of every npn13G2 did not help. The ngspice default reltol of 1e-3 did, so the powerup deck sets it for itself. Its gain at tt, 13.50 dB, agrees with the conversion bench (13.49 dB at reltol 1e-4) within 0.01 dB.
+
+## Bias with a second operating point
+
+In the noise bench the quad bases are held at VBQ and 0.15 V above and below it, so one pair takes the whole side current. At tt the operating point landed in a latched state, with VBN near VDD, the gm pair in triode, the quad saturated and drawing 30 uA of base current, and VBQ pulled down by 0.28 V. The noise bench then read 43 dB. The first power-up run, with the same bias, also ended with the outputs near 0.23 V and a gain of -8.7 dB. VBQ came from a VBE over 9 kOhm, and the gm replica's drain was held from VBQ, so a sagging VBQ railed the VBN loop, which drew more base current. We gave the gm replica its own unloaded copy of the VBQ stack and made VBQ a regulated, low-impedance output that can source about 45 uA. With up to 40 uA drawn from VBQ it now moves by about 1 mV and VBN does not move. The noise bench reads 7.5 to 8.4 dB over the corners, and the power-up gain is 13.1 to 13.6 dB.
+
+## gm drains floating up without IBIAS
+
+With IBIAS absent the gm drains floated to about 1.1 V at tt and slow_cold (scratch transient, IBIAS 5 us late), toward VDD on sg13_lv devices. The boost sources sat 16 to 58 mV below full turn-off, and the VDD ramp also charged the drains through the boost capacitance, which the gm pair at a VBN of 20 mV could not discharge. VBP is now switched to VDD until the bias current flows, and VBN is held one VGS below VDD without IBIAS, so the gm pair drains the node while the quad, boost sources and loads are off. The drains now stay near 0 V before IBIAS, but still peak at 0.56 to 0.80 V for about 100 ns during the VDD ramp, before any bias device can act.
 
 ## gm pair in triode at 0.25 V
 
@@ -17,6 +25,14 @@ A boost source of w=40u, l=2u carried 27 uA instead of 0.4 mA at VBP = 0.55 V, b
 ## Gain steps short of 4 dB
 
 The first switched pairs were sized against a nominal 1.5 kOhm load and gave steps of 3.66, 3.80 and 3.87 dB (scratch, tt). The effective load also holds the load output resistance, the CMFB sense and the filter input, and each branch holds its switch. We refitted the pair conductances from the measured ratios. The pairs now have rppd of 8.5, 5.4 and 3.3 um length (w=2u).
+
+## Output common mode low with the LO running
+
+With the LO running the on device of each quad side follows the higher base, so the gm drains sit near 0.37 V instead of the 0.25 V of the operating point without LO. The short gm devices then carry more current, and the controlled quarter of the loads ran out of range. The output common mode sat 123 mV below VCMREF at slow_cold, 58 mV at tt and 47 mV at fast_hot (conversion bench, transient average), with the quad near saturation at slow_cold. We widened the fixed loads from w=300u to 340u, so the fixed part carries about 0.76 mA and the controlled part supplies the rest in both cases. The bias generator's replica still sets the gm current for 0.25 V on the drain, which a later change could match to the LO-running level.
+
+## CMFB tail at a low drain voltage
+
+The CMFB pair is sg13_hv NMOS with its inputs near 0.94 V, so its tail sits at only 0.14 to 0.36 V, while VBCM comes from a diode at full drain voltage. The ten tail devices therefore carry 0.13 to 0.18 mA instead of 0.2 mA, and the output common mode settles 12 mV below VCMREF at slow_cold and up to 26 mV above it at fast_hot (scratch runs). The phase margin still exceeds 78 degrees. This is left for the corner work.
 
 ## Gain switches at the edge of their budget
 
