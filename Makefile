@@ -38,7 +38,7 @@ test: deps netlists pytest signoff
 
 # main job: the conversion bench at typical, printing the gain
 conversion: deps netlists
-	signoff sim $(CONFIG) conversion --corner tt | grep -E '^(gain_db|idd_ma) '
+	signoff sim $(CONFIG) conversion --corner tt
 
 # one bench at one corner, e.g. make bench-steps CORNER=slow_cold
 CORNER ?= tt

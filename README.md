@@ -22,15 +22,15 @@ Figures from `signoff run signoff/viomix.toml` (`make test`) on the schematic wi
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.49 dB | 13.62 dB | 13.07 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 13.50 dB | 13.64 dB | 13.08 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.04 dB | 3.72 dB | 4.10 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.00 dB | 3.84 dB | 4.02 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 3.97 dB | 4.03 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.86 dB | 7.47 dB | 8.42 dB | noise |
-| CMFB phase margin, worst gain code | at least 55 deg | 78.0 deg | 82.4 deg | 78.9 deg | cmfb |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.23 V | 1.14 V | 1.05 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.34 mA | | | conversion |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.44 dB | 13.57 dB | 12.99 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 13.45 dB | 13.58 dB | 13.00 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.05 dB | 3.94 dB | 4.08 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.00 dB | 3.95 dB | 4.01 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.01 dB | 4.02 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.92 dB | 7.53 dB | 8.48 dB | noise |
+| CMFB phase margin, worst gain code | at least 55 deg | 85.1 deg | 81.5 deg | 110.0 deg | cmfb |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.22 V | 1.14 V | 0.90 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.35 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
 | IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | not built | | | model |
@@ -64,7 +64,7 @@ The project needs ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3 w
 Two commands do all the set-up on a fresh machine:
 
 ```
-make conversion   # the conversion bench at tt on the schematic; prints gain_db and idd_ma
+make conversion   # the conversion bench at tt on the schematic; prints gain_db, idd_ma and the row verdicts
 make test         # netlists, pytest, signoff run on signoff/viomix.toml, then the pending list
 ```
 
