@@ -66,8 +66,8 @@ severity, the fix, and the run or test that covers it now or will cover it.
        1.57 V.
      - medium
      - A weak always-on pull-up holds VCMFB and VBL at VDD, VBP is switched
-       to VDD until the bias current flows, and about 1 uA pulls each output
-       low without bias. Without IBIAS, VBN is held one VGS below VDD so
+       to VDD until the bias current flows, and about 0.4 uA pulls each
+       output low without bias. Without IBIAS, VBN is held one VGS below VDD so
        that the gm pair keeps its drains low.
      - powerup bench, second run with IBIAS 5 us late and no LO (row
        quad_vce)

@@ -27,5 +27,5 @@ C {lab_pin.sym} 680 0 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 720 -30 0 0 {name=l10 lab=OUTN}
 C {lab_pin.sym} 720 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=l12 lab=VSS}
-T {about 1 uA pull-down each, so the outputs
-stay low while the loads are off without bias} 460 60 0 0 0.2 0.2 {}
+T {0.36 to 0.50 uA pull-down each at 1 V, so the
+outputs stay low while the loads are off without bias} 460 60 0 0 0.2 0.2 {}

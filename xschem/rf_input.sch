@@ -18,8 +18,8 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=RFN}
 T {bottom plate on the driven side;
-about 2 pF: under 0.3 dB of loss against
-the gate capacitance at 2.14 GHz} -40 60 0 0 0.2 0.2 {}
+about 2 pF, large against the gate
+capacitance of the gm device at 2.14 GHz} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=VBN}
 C {lab_pin.sym} 500 30 0 0 {name=l6 lab=GP}

@@ -10,7 +10,7 @@ The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypass
 
 bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over rppd) and adds a PTAT share from the VBE difference of two npn13G2 densities across rppd. The gm current is mostly PTAT, which holds gm R within about +0.2 and -0.5 dB of tt at the other two corners (bias_gen block sweep outside CI, gm of one device at VDS = 0.25 V times a load rppd, schematic). VBN comes from a scaled replica of the gm device with its drain held at the gm drain voltage.
 
-Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and about 1 uA pulls each output low.
+Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI).
 
 ## Attenuation codes
 
@@ -37,7 +37,7 @@ Figures from `signoff run signoff/viomix.toml` (`make test`) on the schematic wi
 
 The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the core is not drawn yet. signoff/pending lists both.
 
-With the LO running, the output common mode averages 0.977 V at tt, 0.910 V at slow_cold and 1.029 V at fast_hot (conversion bench, printed as output_cm_v), against VCMREF of 0.975, 0.940 and 1.010 V. The CMFB loop crosses unity at 19, 21 and 5 MHz at maximum gain. Without IBIAS until 5 us after VDD, the largest quad VCE is 1.22 V at tt.
+With the LO running, the output common mode averages 0.977 V at tt, 0.910 V at slow_cold and 1.029 V at fast_hot (conversion bench, printed as output_cm_v), against VCMREF of 0.975, 0.940 and 1.010 V. At maximum gain the CMFB loop crosses unity at 19, 21 and 6.2 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 1.22 V at tt.
 
 ## Noise figure estimate
 
