@@ -9,14 +9,14 @@ C {iopin.sym} -300 -100 0 0 {name=p2 lab=OUTN}
 C {iopin.sym} -300 -80 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -60 0 0 {name=p4 lab=VSS}
 T {OUTPUT CAPACITORS} -300 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=VSS}
-T {about 4 pF each to VSS: first baseband pole near
-40 MHz, and a low common-mode impedance for the IM2 current} -40 60 0 0 0.2 0.2 {}
+T {about 2.9 pF each to VSS: first baseband pole at 40 MHz at tt and 34.5 MHz at slow_cold,
+where rppd and cap_cmim are both high, and a low common-mode impedance for the IM2 current} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M1 l=25u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 520 -30 0 0 {name=l6 lab=OUTP}
