@@ -11,8 +11,9 @@ ibias vdd ibias 50u
 
 * RF SOURCE
 * -40 dBm available from 100 Ohm differential is 8.94 mV peak EMF across both sides.
-vrfp rfsp 0 dc 0 sin(0 {arf} {frf} 0 0 0)
-vrfn rfsn 0 dc 0 sin(0 {arf} {frf} 0 0 180)
+* The ac values serve only the switch share at the end.
+vrfp rfsp 0 dc 0 ac 0.5 sin(0 {arf} {frf} 0 0 0)
+vrfn rfsn 0 dc 0 ac 0.5 180 sin(0 {arf} {frf} 0 0 180)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
@@ -39,6 +40,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn)
+save v(xdut.xcore.xgain.step1p) v(xdut.xcore.xgain.step1n) v(xdut.xcore.xgain.step2p)
+save v(xdut.xcore.xgain.step2n) v(xdut.xcore.xgain.step3p) v(xdut.xcore.xgain.step3n)
 tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps0.txt v(ifp) v(ifn) v(rfp) v(rfn)
@@ -55,11 +58,15 @@ tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps3.txt v(ifp) v(ifn) v(rfp) v(rfn)
 
-* SWITCH ON-RESISTANCE
-op
-let switch1_ron_ohm = 1/@n.xdut.xcore.xgain.xm1.nsg13_hv_pmos[gds]
-let switch2_ron_ohm = 1/@n.xdut.xcore.xgain.xm2.nsg13_hv_pmos[gds]
-let switch3_ron_ohm = 1/@n.xdut.xcore.xgain.xm3.nsg13_hv_pmos[gds]
-print switch1_ron_ohm switch2_ron_ohm switch3_ron_ohm
+* SWITCH SHARE
+* With every switch on, each switch's share of the voltage across its branch is its
+* on-resistance over the branch resistance. The op holds one pair of the quad on, since
+* the LO sources start at their low level, so a 10 MHz ac run sees the output network.
+ac lin 1 10meg 10meg
+let output = mag(v(ifp) - v(ifn))
+let switch1_share_pct = 100 * mag(v(xdut.xcore.xgain.step1p) - v(xdut.xcore.xgain.step1n)) / output
+let switch2_share_pct = 100 * mag(v(xdut.xcore.xgain.step2p) - v(xdut.xcore.xgain.step2n)) / output
+let switch3_share_pct = 100 * mag(v(xdut.xcore.xgain.step3p) - v(xdut.xcore.xgain.step3n)) / output
+print switch1_share_pct switch2_share_pct switch3_share_pct
 .endc
 .end

@@ -419,7 +419,8 @@ def test_cli_refuses_zero_transfer(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("arguments, reason", [
-    ([], "required: --rf-side"),
+    ([], "one of the arguments --rf-side --deck is required"),
+    (["--deck", "tests/cases/noise_sides.sp"], "--deck needs --rf-nets and --output-nets"),
     (["--rf-side"], "expected at least one argument"),
     (["--rf-side", "xrf.", "--rs", "100 Ohm"], "is not a number"),
     (["--rf-side", "xrf.", "--t0", "-1"], "both must be positive"),
@@ -432,6 +433,50 @@ def test_cli_refuses_bad_arguments(capsys, tmp_path, arguments, reason):
     assert result.returncode == 1
     assert result.stdout == ""
     assert reason in result.stderr
+
+
+# NET SPLIT
+
+SIDES_DECK = ROOT / "tests" / "cases" / "noise_sides.sp"
+NET_ARGUMENTS = ("--deck", SIDES_DECK, "--rf-nets", "gp", "gn", "xcore.ep", "xcore.en",
+                 "--output-nets", "ifp", "ifn")
+
+
+def test_net_split_equals_prefix_split(tmp_path):
+    # the stray runs put every device at both frequencies, so a wrong side moves the figure
+    rf_densities = {"n.xrf.xr1.nr1": rf_density(0.25), "n.xcore.xgm.xm2.nsg13_lv_nmos": rf_density(0.5),
+                    "n.xcore.xboost.xm1.nsg13_hv_pmos": rf_density(0.25)}
+    if_densities = {"q.xcore.xquad.xq1.qnpn13g2": baseband_density(0.5),
+                    "n.xcore.xload.xm1.nsg13_hv_pmos": baseband_density(0.25)}
+    folder = write_bench(tmp_path, rf_densities=rf_densities, if_densities=if_densities)
+
+    by_prefix = printed_figures(run_module(folder, "--rf-side", *PREFIXES).stdout)
+    result = run_module(folder, *NET_ARGUMENTS)
+
+    assert result.returncode == 0, result.stderr
+    assert printed_figures(result.stdout) == by_prefix
+    assert by_prefix["nf_dsb_db"] == pytest.approx(10 * math.log10(2.75), abs=1e-4)
+
+
+def test_net_split_refuses_generator_without_device(capsys, tmp_path):
+    folder = write_bench(tmp_path)
+    deck = tmp_path / "short.sp"
+    deck.write_text(SIDES_DECK.read_text().replace("xm1 ep vbp vdd vb sg13_hv_pmos w=320u l=2u ng=16\n", ""))
+
+    result = run_main(capsys, folder, "--deck", deck, *NET_ARGUMENTS[2:])
+
+    assert result.returncode == 1
+    assert "'xcore.xboost.xm1.nsg13_hv_pmos' belongs to no device of the netlist" in result.stderr
+
+
+def test_net_split_refuses_unknown_net(capsys, tmp_path):
+    folder = write_bench(tmp_path)
+
+    result = run_main(capsys, folder, "--deck", SIDES_DECK, "--rf-nets", "xcore.emitter",
+                      "--output-nets", "ifp")
+
+    assert result.returncode == 1
+    assert "no device touches net 'xcore.emitter'" in result.stderr
 
 
 # NGSPICE CASES

@@ -4,12 +4,14 @@ from pathlib import Path
 import pytest
 
 from conftest import kit_models
-from viomix.noise import noise_figures, read_noise
+from viomix.noise import noise_figures, read_noise, rf_side_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "noise.sp"
 RF_INPUT = ROOT / "build" / "xschem" / "rf_input.spice"
 PREFIXES = ["xrf.", "xcore.xgm.", "xcore.xboost."]
+RF_NETS = ["gp", "gn", "xcore.ep", "xcore.en"]
+OUTPUT_NETS = ["ifp", "ifn"]
 
 
 def bench_deck(folder, rf_input=None):
@@ -49,4 +51,8 @@ def test_bias_resistor_barely_moves_noise_figure(tmp_path, run_ngspice):
 
     before = dict(noise_figures(plain, PREFIXES))["nf_dsb_db"]
     after = dict(noise_figures(scaled, PREFIXES))["nf_dsb_db"]
+
+    # the bench's own split by nets gives the same figure as the prefixes
+    sides = rf_side_devices(plain / "noise.sp", RF_NETS, OUTPUT_NETS)
+    assert dict(noise_figures(plain, rf_devices=sides))["nf_dsb_db"] == pytest.approx(before, abs=1e-6)
     assert abs(after - before) < 0.2

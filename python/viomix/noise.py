@@ -19,10 +19,13 @@ sideband, so the conversion gain from source EMF to output at IF is
 
     G_c = (2/pi) |H| |Z(f_IF)| / |Z(f_RF)|
 
-Device totals (a generator name that extends no other with "_") are split by
-instance path. RF-side devices (rf_input, gm pair, boost sources, given as
-prefixes) are read at f_RF only and folded fully by the square wave. The rest
-is baseband and read at f_IF only. This keeps transconductor flicker, which
+Device totals (a generator name that extends no other with "_") are split
+into two sides. RF-side devices are those with a terminal on an RF-side net
+(the gm gates and drains) and none on the outputs, found in the bench's own
+netlist, so that an extracted core with renumbered devices splits alike; a
+list of instance path prefixes can stand in for a deck whose names are known.
+They are read at f_RF only and folded fully by the square wave. The rest is
+baseband and read at f_IF only. This keeps transconductor flicker, which
 the running quad moves to the LO, out of the figure.
 
     N_rf  = (pi/2)^2 * sum(onoise_rf^2) / |H|^2
@@ -41,6 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from viomix.gain import Parser, report, spice_number
+from viomix.netlist import devices, owner, side_devices
 from viomix.rawfile import read_single_plot
 
 BOLTZMANN = 1.380649e-23
@@ -115,8 +119,23 @@ def check_frequency(frequency, reference, path, reference_path):
                          f"at {reference:.9g} Hz")
 
 
-def split_sides(path, totals, prefixes):
+def split_sides(path, totals, prefixes, rf_devices=None):
     """Sum of squared densities of the RF-side devices and of the baseband devices."""
+    if rf_devices is not None:
+        leaves, rf_set = rf_devices
+        rf_side = baseband = 0.0
+        for instance, density in totals.items():
+            leaf = owner(instance, leaves)
+            if leaf is None:
+                raise ValueError(f"{path}: generator {instance!r} belongs to no device of the netlist")
+            if leaf in rf_set:
+                rf_side += density ** 2
+            else:
+                baseband += density ** 2
+        if not any(owner(instance, leaves) in rf_set for instance in totals):
+            raise ValueError(f"{path}: no generator belongs to an RF-side device")
+        return rf_side, baseband
+
     for prefix in prefixes:
         if not any(instance.startswith(prefix) for instance in totals):
             raise ValueError(f"{path}: no device matches the RF-side prefix {prefix!r}")
@@ -129,9 +148,14 @@ def split_sides(path, totals, prefixes):
     return rf_side, baseband
 
 
+def rf_side_devices(deck, rf_nets, output_nets):
+    """Leaf devices of a deck and the set of those on the RF side, for split_sides."""
+    return devices(deck), side_devices(deck, rf_nets, output_nets)
+
+
 # ESTIMATE
 
-def state_estimate(folder, state, prefixes, source_noise):
+def state_estimate(folder, state, prefixes, source_noise, rf_devices=None):
     """Noise factor, conversion gain and the two referred noise powers of one frozen state."""
     folder = Path(folder)
     paths = {run: folder / f"{run}_{state}.raw"
@@ -147,8 +171,8 @@ def state_estimate(folder, state, prefixes, source_noise):
     check_frequency(rf_noise_frequency, rf_frequency, paths["rf_noise"], paths["rf_gain"])
     check_frequency(if_noise_frequency, if_frequency, paths["if_noise"], paths["if_probe"])
 
-    rf_side, _ = split_sides(paths["rf_noise"], rf_totals, prefixes)
-    _, baseband = split_sides(paths["if_noise"], if_totals, prefixes)
+    rf_side, _ = split_sides(paths["rf_noise"], rf_totals, prefixes, rf_devices)
+    _, baseband = split_sides(paths["if_noise"], if_totals, prefixes, rf_devices)
 
     conversion = (2 / math.pi) * abs(transfer) * abs(if_impedance) / abs(rf_impedance)
     rf_referred = (math.pi / 2) ** 2 * rf_side / abs(transfer) ** 2
@@ -157,17 +181,20 @@ def state_estimate(folder, state, prefixes, source_noise):
     return factor, conversion, rf_referred, baseband_referred
 
 
-def noise_figures(folder, prefixes, source_resistance=100.0, source_temperature=290.0):
+def noise_figures(folder, prefixes=(), source_resistance=100.0, source_temperature=290.0,
+                  rf_devices=None):
     """The DSB noise figure averaged over both states and its parts, as (name, value) pairs."""
     prefixes = [prefix.lower() for prefix in prefixes]
-    if not prefixes:
-        raise ValueError("no RF-side prefix given")
+    if not prefixes and rf_devices is None:
+        raise ValueError("no RF-side prefix or netlist given")
+    if prefixes and rf_devices is not None:
+        raise ValueError("give RF-side prefixes or a netlist, not both")
     if not (source_resistance > 0 and source_temperature > 0):
         raise ValueError(f"source {source_resistance} Ohm at {source_temperature} K, "
                          "both must be positive")
     source_noise = 2 * 4 * BOLTZMANN * source_temperature * source_resistance
 
-    estimates = [state_estimate(folder, state, prefixes, source_noise) for state in STATES]
+    estimates = [state_estimate(folder, state, prefixes, source_noise, rf_devices) for state in STATES]
     factors = [estimate[0] for estimate in estimates]
     rf_referred = sum(estimate[2] for estimate in estimates)
     device_referred = sum(estimate[2] + estimate[3] for estimate in estimates)
@@ -191,16 +218,31 @@ def main(argv=None):
     parser = Parser(prog="python3 -m viomix.noise",
                     description="DSB noise figure of the noise bench, quad frozen in each state.")
     parser.add_argument("folder", metavar="DIR", help="folder with the bench's raw files")
-    parser.add_argument("--rf-side", dest="prefixes", nargs="+", required=True, metavar="PREFIX",
-                        help="instance path prefixes of the RF-side devices (xrf. xcore.xgm.)")
+    sides = parser.add_mutually_exclusive_group(required=True)
+    sides.add_argument("--rf-side", dest="prefixes", nargs="+", metavar="PREFIX",
+                       help="instance path prefixes of the RF-side devices (xrf. xcore.xgm.)")
+    sides.add_argument("--deck", metavar="FILE",
+                       help="the bench's netlist, whose devices on --rf-nets and off --output-nets are the RF side")
+    parser.add_argument("--rf-nets", nargs="+", default=[], metavar="NET",
+                        help="flattened RF-side nets, with --deck (gp gn xcore.ep xcore.en)")
+    parser.add_argument("--output-nets", nargs="+", default=[], metavar="NET",
+                        help="flattened output nets, with --deck (ifp ifn)")
     parser.add_argument("--rs", dest="source_resistance", type=spice_number, default=100.0,
                         metavar="OHM", help="differential source resistance (default: 100)")
     parser.add_argument("--t0", dest="source_temperature", type=spice_number, default=290.0,
                         metavar="K", help="source temperature (default: 290)")
     arguments = parser.parse_args(argv)
+    if arguments.deck and not (arguments.rf_nets and arguments.output_nets):
+        parser.error("--deck needs --rf-nets and --output-nets")
 
-    return report(lambda: noise_figures(arguments.folder, arguments.prefixes,
-                                        arguments.source_resistance, arguments.source_temperature))
+    def figures():
+        rf_devices = None
+        if arguments.deck:
+            rf_devices = rf_side_devices(arguments.deck, arguments.rf_nets, arguments.output_nets)
+        return noise_figures(arguments.folder, arguments.prefixes or (),
+                             arguments.source_resistance, arguments.source_temperature, rf_devices)
+
+    return report(figures)
 
 
 if __name__ == "__main__":
