@@ -51,11 +51,14 @@ def logical_lines(path, seen=None, title=True):
     return joined
 
 
-def parse(path):
-    """Top-level elements and subcircuit bodies of a deck, as lists of (name, nets, cell)."""
+def parse(path, title=True):
+    """Top-level elements and subcircuit bodies of a deck, as lists of (name, nets, cell, parameters).
+
+    A netlist file that is no deck (a cell's schematic) has no title line: give title=False.
+    """
     top, cells, body, name = [], {}, None, None
     in_control = False
-    for text in logical_lines(path):
+    for text in logical_lines(path, title=title):
         words = text.split()
         keyword = words[0].lower()
         if keyword == ".control":
@@ -91,33 +94,39 @@ def parse(path):
 def element(words, path):
     name = words[0].lower()
     kind = name[0]
+    params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     if kind == "x":
         plain = [word for word in words[1:] if "=" not in word]
         if len(plain) < 2:
             raise ValueError(f"{path}: instance {words[0]} has no nets")
-        return name, [word.lower() for word in plain[:-1]], plain[-1].lower()
+        return name, [word.lower() for word in plain[:-1]], plain[-1].lower(), params
     if kind not in NET_COUNTS:
         raise ValueError(f"{path}: element {words[0]} is of a kind this reader does not know")
     count = NET_COUNTS[kind]
     if len(words) < count + 1:
         raise ValueError(f"{path}: element {words[0]} has fewer than {count} nets")
-    return name, [word.lower() for word in words[1:count + 1]], None
+    return name, [word.lower() for word in words[1:count + 1]], None, params
 
 
 # FLATTENING
 
-def devices(path):
-    """Every leaf device by its ngspice instance path, with the flattened nets on its terminals.
+def instances(path, top_cell=None, title=True):
+    """Every leaf device by its ngspice instance path, as (flattened nets in order, cell, parameters).
 
-    An instance of a subcircuit that the deck does not define (a kit device) is a leaf.
+    An instance of a subcircuit that the deck does not define (a kit device) is a leaf. With
+    top_cell, the walk starts inside that subcircuit and its ports keep their names.
     """
-    top, cells = parse(path)
+    top, cells = parse(path, title)
     leaves = {}
+    if top_cell is not None:
+        if top_cell.lower() not in cells:
+            raise ValueError(f"{path}: no subcircuit {top_cell}")
+        ports, top = cells[top_cell.lower()]
 
     def walk(elements, prefix, mapping, depth):
         if depth > 20:
             raise ValueError(f"{path}: subcircuits nest more than 20 deep")
-        for name, nets, cell in elements:
+        for name, nets, cell, params in elements:
             local = [mapping.get(net, net if net == "0" else prefix + net) for net in nets]
             path_name = prefix + name
             if cell is not None and cell in cells:
@@ -127,10 +136,15 @@ def devices(path):
                                      f"which has {len(ports)} ports")
                 walk(body, path_name + ".", dict(zip(ports, local)), depth + 1)
             else:
-                leaves[path_name] = set(local)
+                leaves[path_name] = (local, cell, params)
 
     walk(top, "", {}, 0)
     return leaves
+
+
+def devices(path):
+    """Every leaf device by its ngspice instance path, with the set of nets on its terminals."""
+    return {name: set(nets) for name, (nets, _, _) in instances(path).items()}
 
 
 def side_devices(path, nets, excluded_nets):
