@@ -117,3 +117,122 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - The source resistors are noiseless in the deck and the source noise is
        added at 290 K at every corner.
      - test_noise.py, a case at 85 C against the same case at 27 C
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and run outside the project's own
+benches: an operating-point transient with the LO running, the two-tone on
+transistors at -25 and -31 dBm per tone, small-signal gains at LO + 5 and
+LO + 40 MHz, the three corners and four crossings, and six fixed seeds at tt
+with one group's mismatch removed at a time. A later reading of the revised
+plan added cases 17 to 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - IIP2 on transistors misses with mismatch: +31.3 dBm at the worst of
+       six seeds at tt, a true second-order product. The kit draws each
+       npn13G2 instance's area on its own, whatever its Nx.
+     - high
+     - Each quad position is four unit npn13G2 instances in parallel, drawn
+       as a common-centroid array. The model's IM2 leakage carries a quad
+       term checked seed by seed.
+     - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, recorded in
+       doc/twotone_seeds.md); the model_mismatch bench is the next work
+   * - 11
+     - The output pole is 29.9 MHz at slow_cold, where rppd and cap_cmim are
+       both high, against 30 MHz.
+     - high
+     - Output capacitors cut from 50 to 44 um on a side, for 40 MHz at tt.
+     - pole bench at every corner (row output_pole); the planted fault
+       large_sense_capacitors fails that row
+   * - 12
+     - Bias mismatch moves gain, supply current and output common mode
+       (gain sigma 0.43 dB over six seeds), since the gm replica is one
+       2u/0.13u device and the PTAT core uses single npn13G2.
+     - medium
+     - Replica and PTAT core split into unit instances and sized for the
+       matching of the devices they bias.
+     - ``make conversion-seeds`` (slow_cold and fast_hot, 20 seeds, recorded
+       in doc/conversion_seeds.md)
+   * - 13
+     - No bench gives the margins of bias_gen's three feedback loops.
+     - medium
+     - The bias bench breaks each loop with double injection and prints the
+       least margin.
+     - bias bench at every corner (row bias_phase_margin)
+   * - 14
+     - The nominal circuit shows a 5 MHz output of 57 uV at tt without
+       mismatch, which limits what a transistor run can show against the
+       stretch row.
+     - medium
+     - Its cause is found by runs that separate the orders of the products
+       and is written down.
+     - a note in doc/design_notes.md with the runs; the model's IM2 bin is
+       the next work
+   * - 15
+     - IIP3 is lowest at the fast and hot corners, where the gm drains dip
+       to 0.23 V at each LO crossing.
+     - medium
+     - The model's transconductor sweep covers the drain range of the running
+       LO.
+     - next work: ``make twotone-extracted`` at tt and fast_hot beside the
+       model's IIP3; the crossings run (``make crossings``)
+   * - 16
+     - bias_gen was written by a Python schematic writer from a list of
+       sizes, so it could not be edited in xschem.
+     - low
+     - bias_gen is a maintained xschem schematic with the reason for each
+       size beside the device, and the writer is gone.
+     - read in review
+   * - 17
+     - Mending the quad alone cannot reach the +45 dBm goal, since the worst
+       seed without quad mismatch is +38.1 dBm, 57 uV of it the nominal
+       product.
+     - high
+     - IIP2 is budgeted term by term from split runs over the 20 seeds
+       before the quad array is sized.
+     - ``make twotone-seeds``, once whole and once without the quad's
+       mismatch, with the split runs, recorded in doc/twotone_seeds.md
+   * - 18
+     - signoff's extraction is flat, renumbered and one device per finger, so
+       benches that probe device names break, and the core's fingers
+       simulate about six times slower (conversion at tt, 268 s against
+       47 s with every finger an instance).
+     - high
+     - Benches probe nets only: the steps bench measures each switch's
+       share of its branch from the step nets, and the noise bench finds its
+       RF-side devices from the nets of its own netlist. The project signs
+       off on its own extraction, signoff's flat netlist with parallel
+       fingers merged into the schematic's devices (viomix.fingers).
+     - test_noise.py and test_noise_bench.py (net split against the named
+       split), test_fingers.py; bench times on the extracted core in the
+       closing record
+   * - 19
+     - Seed k is not the same circuit in a block deck and in the top-level
+       two-tone, because mismatch draws follow netlist order.
+     - high
+     - Every fixed-seed offset of the model comes from the viomix_top
+       netlist, with the LO forced by DC and the blocks probed in place.
+     - next work: the model's offset runs, checked at one seed by each quad
+       device's VBE
+   * - 20
+     - A switching-pair offset explains about 33 uV of IM2 where the
+       transistors give about 200 uV.
+     - medium
+     - The quad path is found by split runs, and the nominal product gets
+       its own model term.
+     - next work: model_mismatch against twotone-seeds seed by seed
+   * - 21
+     - The bias loops close inside bias_gen and cannot be broken from a deck.
+     - medium
+     - Each loop passes through a pair of ports that viomix_top joins.
+     - bias bench at every corner
