@@ -19,10 +19,6 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -qi '\bnet[0-9]\+\b' $@ || { echo "error: $@ has an unconnected pin"; grep -i '\bnet[0-9]' $@; rm -f $@; exit 1; }
 
-# bias_gen.sch is generated from its device list and sizes
-xschem/bias_gen.sch: xschem/bias_gen.py xschem/bias_gen.json
-	python3 xschem/bias_gen.py xschem/bias_gen.json $@
-
 # pytest is the only package the project imports that the machine may lack
 deps:
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest

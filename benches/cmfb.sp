@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 50u
-xbias vdd vss ibias vbn vbp vbl vbq vcmref vwell vbcm bias_gen
+xbias vdd vss ibias vbn vbp vbl vbq vcmref vwell vbcm ibias vbn vbq bias_gen
 
 * RF PORTS
 rrfp rfp 0 50

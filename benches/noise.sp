@@ -41,7 +41,7 @@ iproben 0 ifn dc 0 ac 0
 xrf rfp rfn gp gn vbn 0 rf_input
 xcore vdd 0 gp gn lobp lobn ifp ifn vbp vbl vcmfb att1_n att2_n att3_n vwell mixer_core
 xcmfb vdd 0 ifp ifn vcmref vbcm vcmfb cmfb_amp
-xbias vdd 0 ibias vbn vbp vbl vbq vcmref vwell vbcm bias_gen
+xbias vdd 0 ibias vbn vbp vbl vbq vcmref vwell vbcm ibias vbn vbq bias_gen
 
 .control
 set filetype=ascii

@@ -14,7 +14,8 @@ xlo lop lon lobp lobn vbq vss lo_input
 xcore vdd vss gp gn lobp lobn ifp ifn vbp vbl vcmfb att1_n att2_n att3_n vwell mixer_core
 
 * COMMON-MODE FEEDBACK AND BIAS
+* Each bias loop closes here, at its sense port, so that a testbench can break it.
 xcmfb vdd vss ifp ifn vcmref vbcm vcmfb cmfb_amp
-xbias vdd vss ibias vbn vbp vbl vbq vcmref vwell vbcm bias_gen
+xbias vdd vss ibias vbn vbp vbl vbq vcmref vwell vbcm ibias vbn vbq bias_gen
 
 .ends viomix_top
