@@ -37,12 +37,13 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.vcmref)
 tran 5p 150n 50n
 meas tran idd_a avg i(vdd) from=50n to=150n
 let idd_ma = -1000*idd_a
 let output_cm = (v(ifp) + v(ifn))/2
 meas tran output_cm_v avg output_cm from=50n to=150n
+meas tran vcmref_v avg v(xdut.vcmref) from=50n to=150n
 print idd_ma
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)
