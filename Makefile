@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/viomix.toml
 
-.PHONY: all deps netlists test signoff pytest conversion bench-% clean
+.PHONY: all deps netlists test signoff pytest conversion conversion-seeds bench-% clean
 
 all: netlists
 
@@ -35,6 +35,17 @@ test: deps netlists pytest signoff
 # main job: the conversion bench at typical, printing the gain
 conversion: deps netlists
 	signoff sim $(CONFIG) conversion --corner tt
+
+# conversion over the 20 fixed seeds at the two extreme corners, one folder a sample
+SEED_CORNERS := slow_cold fast_hot
+conversion-seeds: deps netlists
+	@for corner in $(SEED_CORNERS); do \
+	  signoff sim $(CONFIG) conversion --corner $$corner --samples 20 -j 2 --out build/records/conversion_$$corner || exit 1; \
+	done
+	@for corner in $(SEED_CORNERS); do \
+	  echo "conversion seeds at $$corner:"; \
+	  PYTHONPATH=python python3 -m viomix.seeds build/records/conversion_$$corner/spec/conversion || exit 1; \
+	done
 
 # one bench at one corner, e.g. make bench-steps CORNER=slow_cold
 CORNER ?= tt
