@@ -37,3 +37,29 @@ The CMFB pair is sg13_hv NMOS with its inputs near 0.94 V, so its tail sits at o
 ## Gain switches at the edge of their budget
 
 At slow_cold the first switches (w=360u, 560u and 880u, l=0.45u) had 116, 75 and 48 Ohm, between 4.8% and 4.9% of their branches, just under the 5% of the plan. They were widened by about 22% to 440u, 680u and 1080u.
+
+## VBE loop read as positive feedback
+
+The first bias bench at tt read a DC loop gain of -17,400 for the VBE loop, with the phase rising from -180 to -90 degrees by 1 kHz, so the loop opened at the gate of M1 held an unstable pole. With M1's gate fixed, a current pushed into the IBIAS node lowered its voltage, about -73 MOhm in all. The single Q1 carried all 50 uA at 11 kK/W of thermal resistance, and its self-heating gave it a negative output conductance of about 0.4 uS against the ideal IBIAS source, more than the pull-down chain adds. The closed loop was stable only by the Nyquist encirclement, and the margin could not be read. Q1 is now four unit instances at 12.5 uA each, which cuts the heating term by four, and the loop reads 116 dB of DC gain and a normal single-pole roll-off (bias bench, tt, schematic). The same split serves the matching of the PTAT core below.
+
+## Output common mode railed by the gm replica
+
+`signoff sim signoff/viomix.toml cmfb --corner tt --samples 2` put the output common mode at 0.93 and 1.14 V over two seeds, with the CMFB DC loop gain down to 3.7 dB in one. The gm replica was one 2u/0.13u sg13_lv device, with about 7.6 mV of VT sigma and its own 2 nm L draw, and it sets the gm current against fixed load and boost currents that do not follow it. Any gm current error must be taken up by the controlled quarter of the loads. A scratch copy of the cmfb deck at tt with a DC offset in series with the replica gate (mismatch off) gave:
+
+| Replica gate offset | Output common mode | CMFB loop gain at 1 kHz |
+|---|---|---|
+| -15.2 mV | 0.889 V | 29.5 dB |
+| -7.6 mV | 0.955 V | 31.9 dB |
+| 0 | 1.009 V | 30.2 dB |
+| +7.6 mV | 1.076 V | 20.6 dB |
+| +15.2 mV | 1.248 V | -20.7 dB |
+
+A replica about 1.5 sigma low in current therefore reproduces the seed that was seen, with the controlled loads cut off. The replica is now four unit instances of the gm finger (M7A to M7D) with four quad replicas (Q20A to Q20D), R3 at a quarter and the VBN sources at four times their fingers, so the operating point is unchanged and the replica's VT and L spread halve. This costs about 0.2 mA (conversion bench idd_ma at tt 3.45 to 3.65 mA). Two seeds of the cmfb bench at tt now give 0.965 to 1.037 V and 27.3 to 32.1 dB. Note that the range is still lopsided: the nominal common mode with the LO stopped sits 34 mV above VCMREF, and a low gm current runs the controlled loads out first.
+
+## PTAT core matching
+
+The PTAT core was one npn13G2 for Q1 against eight PTAT units. The kit draws each instance's area with a 10% sigma whatever its Nx, so the delta VBE of 106 mV had about 2.8 mV of sigma, or 2.6% of the PTAT current, which is 90% of the gm current. With Q1 in four units and 32 PTAT units the density ratio stays at 60, R2 barely moves (63.6u to 63.1u, since the delta VBE came out 0.9 mV lower with Q1 at a quarter of the current density), and the sigma falls to about 1.3%. R1 went from 114.1u to 108.5u, because the four Q1 units sit 38 mV lower in VBE, which keeps the CTAT unit at 6.7 uA.
+
+## VBE loop margin at fast_hot
+
+With the units in place the VBE loop had 55.7 degrees at fast_hot and 58.6 degrees at tt, crossing at 2.6 MHz, against a budget of 65 degrees. The Miller capacitor C1 went from 3.2 pF (46u) to 5.8 pF (62u), which moves the crossing to 1.6 MHz and gives 66.9 degrees at fast_hot (bias bench, schematic).
