@@ -54,10 +54,7 @@ iinject_vbq 0 probe_vbq dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* LOOP GAIN PER LOOP
 * wrdata writes into the run folder, where the post script reads the files.
-op
-print v(ibias) v(vbn) v(vbq) v(vbp) v(vbl) v(vcmref) v(outp) v(outn)
 
 * VBE LOOP
 alter @vinject_vbe[acmag]=1
