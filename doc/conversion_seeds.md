@@ -33,13 +33,40 @@ Without mismatch the run gives 14.14 dB, 3.00 mA and -68 mV.
  worst    13.787    3.143        -380.5
 ```
 
-Every seed keeps more than 13.7 dB, but the gain sigma of 0.216 dB misses the 0.15 dB budget, and the common mode fails. Six seeds sit more than 150 mV below VCMREF, and seed 20 puts the outputs at 0.56 V, where the quad saturates. The gain follows the supply current at about 2.4 dB/mA, so both come from the spread of the gm current, which the replica still dominates (3.8 mV of VT sigma over four units against 1.7 mV for one gm device). A rerun of seed 20 with the inner nodes saved showed the CMFB amplifier at the end of its range, with VCMFB at 0.27 V against 0.30 V without mismatch and its tail at 0.13 V.
+Every seed keeps more than 13.7 dB, but the gain sigma of 0.216 dB misses the 0.15 dB budget, and the common mode fails. Five seeds sit more than 150 mV below VCMREF, and seed 20 puts the outputs at 0.56 V, where the quad saturates. The gain follows the supply current at about 2.4 dB/mA, so both come from the spread of the gm current, which the replica still dominates (3.8 mV of VT sigma over four units against 1.7 mV for one gm device). A rerun of seed 20 with the inner nodes saved showed the CMFB amplifier at the end of its range, with VCMFB at 0.27 V against 0.30 V without mismatch and its tail at 0.13 V.
 
 ## fast_hot
 
+Without mismatch the run gives 13.76 dB, 4.50 mA and -29 mV.
+
 ```
-FAST_HOT
+  seed   gain_db   idd_ma  cm_offset_mv
+     1    13.668    4.427         -13.0
+     2    13.814    4.457         -39.2
+     3    13.702    4.408         -18.4
+     4    14.052    4.616         -85.1
+     5    13.780    4.480         -26.4
+     6    14.059    4.684         -54.0
+     7    13.528    4.330           7.0
+     8    13.665    4.351         -12.9
+     9    13.909    4.580         -63.8
+    10    14.058    4.692         -60.3
+    11    13.690    4.401         -28.2
+    12    13.538    4.306           6.0
+    13    13.820    4.564         -40.5
+    14    13.750    4.516         -28.0
+    15    13.766    4.494         -51.0
+    16    13.857    4.483         -32.8
+    17    13.965    4.532         -78.8
+    18    13.925    4.637         -44.7
+    19    13.941    4.584         -69.7
+    20    14.149    4.658         -90.5
+  mean    13.832    4.510         -41.2
+ sigma     0.175    0.117          28.1
+ worst    13.528    4.692         -90.5
 ```
+
+Every seed keeps more than 13.5 dB and the common mode stays within about 90 mV of VCMREF, but the gain sigma of 0.175 dB also misses the budget.
 
 ## What limits the spread
 

@@ -66,4 +66,4 @@ With the units in place the VBE loop had 55.7 degrees at fast_hot and 58.6 degre
 
 ## Output common mode at slow_cold over the seeds
 
-With the replica in four units, the conversion bench over 20 seeds at slow_cold still put six seeds more than 150 mV below VCMREF and one at 0.56 V on the outputs, with a gain sigma of 0.216 dB (figures in the conversion seeds record). The replica drain is held near 0.25 V while the gm drains sit near 0.40 V with the LO running, so the controlled loads start near the top of their range, and the CMFB tail at 0.13 V leaves little output current. Shorting R3 moves the replica drain to 0.31 V and the tt offset from -37 to +11 mV (scratch run). This fix is open, because it moves the LO-stopped benches toward the bottom of the range, and the remaining gm spread needs more replica area than the supply budget allows.
+With the replica in four units, the conversion bench over 20 seeds at slow_cold put one seed at 0.56 V on the outputs, with a gain sigma of 0.216 dB, and five seeds more than 150 mV low (figures in the conversion seeds record). The replica drain is held near 0.25 V while the gm drains sit near 0.40 V with the LO running, so the controlled loads start near the top of their range, and the CMFB tail at 0.13 V leaves little output current. Shorting R3 moves the replica drain to 0.31 V and the tt offset from -37 to +11 mV (scratch run). This fix is open, because it moves the LO-stopped benches toward the bottom of the range, and the remaining gm spread needs more replica area than the supply budget allows.
