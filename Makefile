@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/viomix.toml
 
-.PHONY: all deps netlists test signoff pytest conversion bench-% clean
+.PHONY: all deps netlists test signoff pytest conversion conversion-seeds bench-% clean
 
 all: netlists
 
@@ -18,10 +18,6 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -qi '\bnet[0-9]\+\b' $@ || { echo "error: $@ has an unconnected pin"; grep -i '\bnet[0-9]' $@; rm -f $@; exit 1; }
-
-# bias_gen.sch is generated from its device list and sizes
-xschem/bias_gen.sch: xschem/bias_gen.py xschem/bias_gen.json
-	python3 xschem/bias_gen.py xschem/bias_gen.json $@
 
 # pytest is the only package the project imports that the machine may lack
 deps:
@@ -39,6 +35,17 @@ test: deps netlists pytest signoff
 # main job: the conversion bench at typical, printing the gain
 conversion: deps netlists
 	signoff sim $(CONFIG) conversion --corner tt
+
+# conversion over the 20 fixed seeds at the two extreme corners, one folder a sample
+SEED_CORNERS := slow_cold fast_hot
+conversion-seeds: deps netlists
+	@for corner in $(SEED_CORNERS); do \
+	  signoff sim $(CONFIG) conversion --corner $$corner --samples 20 -j 2 --out build/records/conversion_$$corner || exit 1; \
+	done
+	@for corner in $(SEED_CORNERS); do \
+	  echo "conversion seeds at $$corner:"; \
+	  PYTHONPATH=python python3 -m viomix.seeds build/records/conversion_$$corner/spec/conversion || exit 1; \
+	done
 
 # one bench at one corner, e.g. make bench-steps CORNER=slow_cold
 CORNER ?= tt
