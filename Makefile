@@ -5,7 +5,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/viomix.toml
 
-.PHONY: all deps netlists test signoff pytest conversion bench-% clean
+.PRECIOUS: build/variants/%/records.toml
+
+.PHONY: all deps netlists test signoff pytest conversion bench-% twotone-seeds twotone-seeds-no-% clean
 
 all: netlists
 
@@ -44,6 +46,51 @@ conversion: deps netlists
 CORNER ?= tt
 bench-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# RECORDS
+# Fixed-seed runs that no row carries. Their results go in doc/, failures too.
+RECORDS := benches/records.toml
+RECORDS_OUT ?= build/records
+JOBS ?= 3
+SEEDS := 20
+TWOTONE_WINDOW := --start 50n --stop 250n
+
+twotone-seeds: deps netlists
+	signoff sim $(RECORDS) twotone --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/twotone
+	PYTHONPATH=python python3 -m viomix.seeds $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+
+# The same seeds with the mismatch of some groups removed, e.g. make twotone-seeds-no-quad or
+# twotone-seeds-no-bias+quad. mm_ok=0 reshuffles the draws of the other devices, so these runs
+# compare with the whole run as distributions, not seed by seed.
+MISMATCH_quad := switch_quad XQ
+MISMATCH_pair := gm_pair XM
+MISMATCH_loads := active_load XM
+MISMATCH_caps := output_caps XC
+MISMATCH_bias := bias_gen X
+MISMATCH_cmfb := cmfb_amp X
+
+twotone-seeds-no-%: deps build/variants/no-%/records.toml
+	signoff sim build/variants/no-$*/records.toml twotone --corner tt --samples $(SEEDS) -j $(JOBS) \
+	  --out $(RECORDS_OUT)/twotone-no-$*
+	PYTHONPATH=python python3 -m viomix.seeds $(RECORDS_OUT)/twotone-no-$*/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+
+# A variant is a copy of the netlists, decks and configurations under build/variants/no-GROUPS,
+# laid out as the project is, so every relative include of the copy stays inside it.
+build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp
+	rm -rf $(@D) && mkdir -p $(@D)/build $(@D)/spice $(@D)/benches
+	cp -r build/xschem $(@D)/build/
+	cp spice/mixer_core.spice spice/viomix_top.spice $(@D)/spice/
+	cp benches/twotone.sp $(@D)/benches/
+	@$(foreach group,$(subst +, ,$*),\
+	  test -n "$(MISMATCH_$(group))" || { echo "error: no mismatch group '$(group)'"; exit 1; }; \
+	  file=$(@D)/build/xschem/$(word 1,$(MISMATCH_$(group))).spice; \
+	  sed -i '/^$(word 2,$(MISMATCH_$(group)))/ s/$$/ mm_ok=0/' $$file; \
+	  echo "$(group): mm_ok=0 on $$(grep -c 'mm_ok=0' $$file) devices of $$file"; \
+	  grep -q 'mm_ok=0' $$file || { echo "error: no device of $(group) changed"; exit 1; };)
+	{ echo 'name = "viomix"'; \
+	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"spice/|"$(@D)/spice/|' $(CONFIG); \
+	  sed -e '/^include = /d' -e '/^name = "viomix"/d' -e 's|"benches/|"$(@D)/benches/|' $(RECORDS); } > $@
+	signoff validate $@
 
 clean:
 	rm -rf build

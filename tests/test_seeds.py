@@ -1,0 +1,78 @@
+import pytest
+
+from test_gain import run_module
+from test_twotone import write_run
+from viomix.seeds import collect, worst
+
+WINDOW = {"start": 50e-9, "stop": 250e-9}
+
+
+def make_run(folder, im2_terms):
+    """One sample folder a seed, seed k with a2 = im2_terms[k - 1]."""
+    for seed, a2 in enumerate(im2_terms, start=1):
+        (folder / f"tt_sample_{seed}").mkdir(parents=True)
+        write_run(folder / f"tt_sample_{seed}" / "twotone.txt", a2=a2, a3=0)
+    return folder
+
+
+def test_worst_seed_is_the_largest_im2(tmp_path):
+    folder = make_run(tmp_path / "twotone", [0.005, 0.02, 0.01])
+
+    rows = collect(folder, "tt", 3, **WINDOW)
+    figures = dict(worst(rows))
+
+    # a2 0.2^2 over 0.2 V tones at -25 dBm: -25 + 20 log(0.2 / (0.04 a2))
+    assert rows[1]["iip2_dbm"] == pytest.approx(35.0, abs=0.01)
+    assert rows[2]["iip2_dbm"] == pytest.approx(22.96, abs=0.01)
+    assert figures["iip2_worst_dbm"] == pytest.approx(22.96, abs=0.01)
+    assert figures["im2_worst_uv"] == pytest.approx(800.0, rel=1e-6)
+    assert figures["im2_rms_uv"] == pytest.approx(((200 ** 2 + 800 ** 2 + 400 ** 2) / 3) ** 0.5, rel=1e-6)
+    assert "nominal" not in rows
+
+
+def test_nominal_folder_is_kept_apart(tmp_path):
+    folder = make_run(tmp_path / "twotone", [0.01, 0.01])
+    (folder / "tt").mkdir()
+    write_run(folder / "tt" / "twotone.txt", a2=0.1, a3=0)
+
+    rows = collect(folder, "tt", 2, **WINDOW)
+
+    assert rows["nominal"]["im2_uv"] == pytest.approx(4000.0, rel=1e-6)
+    assert dict(worst(rows))["im2_worst_uv"] == pytest.approx(400.0, rel=1e-6)
+
+
+def test_missing_seed_is_refused(tmp_path):
+    folder = make_run(tmp_path / "twotone", [0.01, 0.01, 0.01])
+
+    with pytest.raises(ValueError, match="no tt sample for seed 4, 5"):
+        collect(folder, "tt", 5, **WINDOW)
+
+
+def test_missing_wave_is_refused(tmp_path):
+    folder = make_run(tmp_path / "twotone", [0.01, 0.01])
+    (folder / "tt_sample_2" / "twotone.txt").unlink()
+
+    with pytest.raises(ValueError, match=r"tt_sample_2/twotone\.txt: file not found"):
+        collect(folder, "tt", 2, **WINDOW)
+
+
+def test_cli_prints_table_and_worst(tmp_path):
+    folder = make_run(tmp_path / "twotone", [0.005, 0.02])
+
+    result = run_module("viomix.seeds", folder, "--samples", "2", "--start", "50n", "--stop", "250n")
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "| Seed | iip2_dbm | iip3_dbm | im2_uv | output_min_v |"
+    assert lines[2].startswith("| 1 | 35.00 |")
+    worst_line = [line for line in lines if line.startswith("iip2_worst_dbm = ")]
+    assert len(worst_line) == 1
+    assert float(worst_line[0].split(" = ")[1]) == pytest.approx(22.96, abs=0.01)
+
+
+def test_cli_refuses_absent_folder(tmp_path):
+    result = run_module("viomix.seeds", tmp_path / "none", "--start", "50n", "--stop", "250n")
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no such run folder" in result.stderr
