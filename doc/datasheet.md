@@ -4,9 +4,9 @@ Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversio
 
 ## Operation
 
-The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.76 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 3.75 pF of cap_cmim from each output to VSS sets the first pole near 40 MHz.
+The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 3.75 pF of cap_cmim from each output to VSS sets the first pole near 40 MHz.
 
-The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled quarter of the loads from a diode-connected PMOS. VCMREF is (VDD + 0.45 V)/2, the middle of the usable output range at each corner.
+The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF is (VDD + 0.45 V)/2, the middle of the usable output range at each corner.
 
 bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over rppd) and adds a PTAT share from the VBE difference of two npn13G2 densities across rppd. The gm current is mostly PTAT, which holds gm R within about +0.2 and -0.5 dB of tt at the other two corners (bias_gen block sweep outside CI, gm of one device at VDS = 0.25 V times a load rppd, schematic). VBN comes from a scaled replica of the gm device with its drain held at the gm drain voltage.
 
@@ -51,7 +51,7 @@ The design ports the current-boosted mixer of "Design of low-voltage active mixe
 - **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints their on-resistance, 78, 50 and 32 Ohm at slow_cold, under 5% of each branch.
 - **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
 - **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 13.57 dB at slow_cold, 13.44 dB at tt and 12.99 dB at fast_hot.
-- **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and a quarter under CMFB for the CMFB phase margin.
+- **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 
 ## Area
