@@ -37,3 +37,27 @@ The CMFB pair is sg13_hv NMOS with its inputs near 0.94 V, so its tail sits at o
 ## Gain switches at the edge of their budget
 
 At slow_cold the first switches (w=360u, 560u and 880u, l=0.45u) had 116, 75 and 48 Ohm, between 4.8% and 4.9% of their branches, just under the 5% of the plan. They were widened by about 22% to 440u, 680u and 1080u.
+
+## A fifth-order product in the IM2 bin
+
+The nominal circuit without mismatch gives 70 uV at 5 MHz beside tones of 0.23 V, an apparent IIP2 of +45.4 dBm (twotone bench, tt, schematic, quad of four units a position, fixed loads at 340u). Four scratch runs of the same deck separate it:
+
+| Run | 5 MHz | 10 MHz (IM3) | 30 MHz (3f2 - 2f1) |
+|---|---|---|---|
+| Tones at LO + 15 and LO + 20 MHz, -25 dBm | 69.8 uV at 69 deg | 823 uV | 48.2 uV |
+| Both RF tones inverted | 64.8 uV at -111 deg | 822 uV | 48.1 uV |
+| 6 dB less drive | 26.1 uV | 115 uV | 17.4 uV |
+| ATT1_N low (4 dB less gain, same drive) | 32.9 uV | 134 uV | 21.4 uV |
+| Tones at LO + 20 and LO + 25 MHz | 9.6 uV | 25.4 uV (now 3f1 - 2f2) | |
+
+Inverting the RF turns the 5 MHz output by 180 degrees and keeps its size, so at most 3 uV of it is even in the drive, which fits a double-balanced circuit without mismatch. The rest is odd. With the tones moved, the 5 MHz output falls to 10 uV and the lower fifth-order product appears at 10 MHz. The nominal 5 MHz output is therefore 3f1 - 2f2, and not IM2.
+
+It does not follow a fifth-order law. Both fifth-order products fall by 8.5 to 9 dB for 6 dB less drive. With 4 dB less gain at the same drive, the tones fall 3.8 dB, IM3 15.8 dB and the fifth-order products 6.5 to 7 dB, so they come mostly from the output swing and not from the transconductor. At tt the outputs reach 0.68 and 1.15 V at the envelope peaks, where the quad's base-collector junction is forward biased by about 0.55 V and the loads, at about 0.39 V of overdrive, are close to triode. The product grows when the output common mode is raised toward VCMREF (88 uV with the load resized below), which points at the top of the window.
+
+This product sits in every seed of the 20-seed runs as a fixed vector that adds to the mismatch terms or cancels part of them. The baseband model must say whether its IM2 bin carries it, and it limits a transistor run to about +45 dBm against the stretch row. A smaller load overdrive or a lower VCMREF at tt would widen the window, and both are set in bias_gen.
+
+## CMFB out of range at mismatch seeds
+
+The first 20-seed two-tone (tt, schematic) had two seeds at +24 dBm, with the output common mode at 0.65 and 0.75 V and the lowest output at 0.40 V. At seed 7 VCMFB sat at 0.33 V, the bottom of the CMFB amplifier's range, against 0.41 V in the nominal circuit, which already left the output common mode 41 mV below VCMREF under the two-tone. The gm current, raised by bias_gen mismatch, then exceeded what the fixed load and the controlled quarter could supply, and the quad saturated. Without bias_gen's mismatch no seed fell below +37.7 dBm. The diode-loaded CMFB amplifier has a gain of only about 1.3 from output common mode to VCMFB, so the split between fixed and controlled load sets both the common-mode error and the range.
+
+With the controlled part at 200u (fixed 340u), seed 7 rose to +43.2 dBm and its lowest output to 0.73 V. We then narrowed the fixed part to 260u so that VCMFB sat at the amplifier's balance (0.46 V, common mode 8 mV above VCMREF), but the CMFB phase margin fell to 52.5 degrees at tt (cmfb bench). The load is now 320u fixed and 150u controlled, with 66.9, 66.9 and 75.5 degrees at tt, slow_cold and fast_hot.

@@ -1,0 +1,81 @@
+# Two-tone over the 20 seeds
+
+These are transistor two-tone runs at tt (1.5 V, 27 C) on the schematic with the wire-load estimates, -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
+
+Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3`, then `python3 -m viomix.seeds`). Split runs use `make twotone-seeds-no-GROUP`, which removes the mismatch of one group (mm_ok=0) in a netlist copy under build/variants. mm_ok=0 reshuffles the draws of every other device, so split runs compare with the whole run as distributions only.
+
+## Summary
+
+| Circuit | Run | Worst IIP2 | Worst IM2 | IM2 rms | Worst IIP3 | Lowest output |
+|---|---|---|---|---|---|---|
+| First circuit (load 340u fixed, 100u controlled) | whole | +23.7 dBm (seed 7) | 880 uV | 291 uV | -9.2 dBm | 0.40 V |
+| First circuit | without bias_gen mismatch | +37.7 dBm (seed 17) | 167 uV | 96 uV | -1.1 dBm | 0.66 V |
+| First circuit | nominal, no mismatch | +45.4 dBm | 70 uV | | -0.5 dBm | 0.68 V |
+| Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
+
+The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The runs without the quad's mismatch were not made, for the first or the current circuit.
+
+## Budget at 5 MHz
+
+The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
+
+| Term | 5 MHz output | Source |
+|---|---|---|
+| Nominal product (3f1 - 2f2) | 70 uV first circuit, 88 uV with the CM at VCMREF | nominal runs |
+| bias_gen, through the output common mode | up to 880 uV before the load change | whole against without bias_gen, first circuit |
+| Everything but bias_gen, first circuit | 167 uV worst, about 66 uV rms beside the nominal product | without bias_gen |
+| Quad, four units a position | about 13 uV for 2 mV at one position, so about 17 uV rms and 40 uV at the worst of 20 | deterministic offset, scratch, not a seed run |
+| Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model, not run |
+| gm pair, loads | not measured | |
+
+## Per seed, current circuit, whole
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 44.18 | -2.20 | 81.87 | 0.706 |
+| 2 | 42.53 | -2.97 | 95.17 | 0.759 |
+| 3 | 39.03 | -2.85 | 131.23 | 0.827 |
+| 4 | 40.93 | -2.32 | 118.96 | 0.709 |
+| 5 | 52.15 | -1.54 | 33.79 | 0.662 |
+| 6 | 37.83 | -3.03 | 164.11 | 0.753 |
+| 7 | 42.18 | -1.48 | 107.28 | 0.655 |
+| 8 | 41.04 | -3.30 | 111.37 | 0.778 |
+| 9 | 47.61 | -1.70 | 55.09 | 0.692 |
+| 10 | 36.39 | -3.35 | 186.88 | 0.790 |
+| 11 | 38.59 | -2.72 | 149.23 | 0.756 |
+| 12 | 40.57 | -2.86 | 117.63 | 0.769 |
+| 13 | 41.41 | -2.71 | 106.38 | 0.770 |
+| 14 | 42.35 | -2.31 | 102.83 | 0.691 |
+| 15 | 48.74 | -1.27 | 48.30 | 0.680 |
+| 16 | 37.60 | -4.11 | 164.42 | 0.800 |
+| 17 | 38.44 | -2.52 | 153.64 | 0.742 |
+| 18 | 43.95 | -2.62 | 81.32 | 0.744 |
+| 19 | 40.40 | -2.81 | 122.99 | 0.739 |
+| 20 | 38.48 | -1.82 | 158.67 | 0.702 |
+
+## Per seed, first circuit
+
+| Seed | Whole IIP2 (dBm) | Whole IIP3 (dBm) | Whole lowest (V) | No bias_gen IIP2 (dBm) | No bias_gen IIP3 (dBm) | No bias_gen lowest (V) |
+|---|---|---|---|---|---|---|
+| 1 | 48.67 | 1.10 | 0.620 | 45.42 | -0.11 | 0.669 |
+| 2 | 41.80 | -1.50 | 0.725 | 43.07 | -0.69 | 0.694 |
+| 3 | 39.62 | -1.76 | 0.806 | 43.08 | -0.93 | 0.704 |
+| 4 | 47.66 | 0.75 | 0.630 | 45.55 | -0.40 | 0.673 |
+| 5 | 24.25 | -4.02 | 0.465 | 44.90 | -0.40 | 0.682 |
+| 6 | 41.64 | -1.29 | 0.708 | 42.33 | -0.93 | 0.700 |
+| 7 | 23.71 | -9.23 | 0.403 | 41.49 | -0.39 | 0.686 |
+| 8 | 38.05 | -1.92 | 0.745 | 39.35 | -0.96 | 0.708 |
+| 9 | 44.24 | 1.52 | 0.607 | 44.33 | -0.57 | 0.680 |
+| 10 | 39.39 | -2.13 | 0.761 | 41.59 | -1.11 | 0.701 |
+| 11 | 43.57 | -1.00 | 0.709 | 44.79 | -0.36 | 0.671 |
+| 12 | 41.50 | -1.39 | 0.732 | 42.70 | -0.72 | 0.692 |
+| 13 | 42.85 | -1.19 | 0.731 | 44.13 | -0.56 | 0.686 |
+| 14 | 47.33 | 1.64 | 0.589 | 43.74 | -0.25 | 0.671 |
+| 15 | 52.13 | 3.13 | 0.558 | 46.59 | -0.02 | 0.658 |
+| 16 | 36.61 | -2.97 | 0.775 | 41.88 | -0.83 | 0.702 |
+| 17 | 38.08 | -0.62 | 0.696 | 37.73 | -0.89 | 0.706 |
+| 18 | 43.77 | -0.71 | 0.699 | 44.56 | -0.52 | 0.687 |
+| 19 | 45.31 | -0.88 | 0.689 | 47.18 | -0.34 | 0.668 |
+| 20 | 43.43 | 1.04 | 0.627 | 40.67 | -0.79 | 0.694 |
+
+IIP3 on the current circuit is about 2 dB lower than on the first, because the output common mode now sits at VCMREF instead of 40 mV below it, closer to the top of the output window at tt.
