@@ -18,24 +18,26 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-Figures from `signoff run signoff/viomix.toml` (`make test`) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI, at the merge of the bias, pole and two-tone work) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.44 dB | 13.57 dB | 12.99 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 13.45 dB | 13.58 dB | 13.00 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.05 dB | 3.94 dB | 4.08 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.00 dB | 3.95 dB | 4.01 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.01 dB | 4.02 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.92 dB | 7.53 dB | 8.48 dB | noise |
-| CMFB phase margin, worst gain code | at least 55 deg | 85.1 deg | 81.5 deg | 110.0 deg | cmfb |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.22 V | 1.14 V | 0.90 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.35 mA | | | conversion |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.11 dB | 14.22 dB | 13.74 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 14.11 dB | 14.15 dB | 13.76 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.10 dB | 4.02 dB | 4.12 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.02 dB | 3.99 dB | 4.02 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.04 dB | 4.03 dB | 4.03 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.66 dB | 7.31 dB | 8.15 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 40.1 MHz | 34.5 MHz | 47.3 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 64.4 deg | 64.7 deg | 71.6 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.8 deg | 66.9 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.77 V | 0.75 V | 0.79 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.66 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
 | IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | not built | | | model |
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the core is not drawn yet. signoff/pending lists both.
+The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the drawn core is not merged yet. signoff/pending lists them.
 
 ## Ports
 

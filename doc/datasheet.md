@@ -4,7 +4,7 @@ Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversio
 
 ## Operation
 
-The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 3.75 pF of cap_cmim from each output to VSS sets the first pole near 40 MHz.
+The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole at 40 MHz at tt.
 
 The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF is (VDD + 0.45 V)/2, the middle of the usable output range at each corner.
 
@@ -18,26 +18,28 @@ The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each h
 
 ## Results
 
-Figures from `signoff run signoff/viomix.toml` (`make test`) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI, at the merge of the bias, pole and two-tone work) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.44 dB | 13.57 dB | 12.99 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 13.45 dB | 13.58 dB | 13.00 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.05 dB | 3.94 dB | 4.08 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.00 dB | 3.95 dB | 4.01 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.01 dB | 4.02 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.92 dB | 7.53 dB | 8.48 dB | noise |
-| CMFB phase margin, worst gain code | at least 55 deg | 85.1 deg | 81.5 deg | 110.0 deg | cmfb |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.22 V | 1.14 V | 0.90 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.35 mA | | | conversion |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.11 dB | 14.22 dB | 13.74 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 14.11 dB | 14.15 dB | 13.76 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.10 dB | 4.02 dB | 4.12 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.02 dB | 3.99 dB | 4.02 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.04 dB | 4.03 dB | 4.03 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.66 dB | 7.31 dB | 8.15 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 40.1 MHz | 34.5 MHz | 47.3 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 64.4 deg | 64.7 deg | 71.6 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.8 deg | 66.9 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.77 V | 0.75 V | 0.79 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.66 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
 | IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | not built | | | model |
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the core is not drawn yet. signoff/pending lists both.
+The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the drawn core is not merged yet. signoff/pending lists them.
 
-With the LO running, the output common mode averages 0.977 V at tt, 0.910 V at slow_cold and 1.029 V at fast_hot (conversion bench, printed as output_cm_v), against VCMREF of 0.975, 0.940 and 1.010 V. At maximum gain the CMFB loop crosses unity at 19, 21 and 6.2 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 1.22 V at tt.
+With the LO running, the output common mode averages 0.983 V at tt, 0.928 V at slow_cold and 1.026 V at fast_hot (conversion bench, output_cm_v), against VCMREF of 0.973, 0.940 and 1.005 V (vcmref_v). At maximum gain the CMFB loop crosses unity at 35, 34 and 31 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 0.77 V at tt (powerup bench, vce_late). All from the same CI run.
 
 ## Noise figure estimate
 
@@ -48,9 +50,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 The design ports the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (sections 3.2 and 3.3) from 0.35 um BiCMOS to IHP SG13G2. We changed the following.
 
 - **Supply.** The low-voltage original runs from 1.2 V. Viomix needs 1.43 to 1.57 V, because at slow_cold the quad VBE is 0.89 V (kit model, bias_gen block runs), which with 0.25 V on the gm drains and about 0.3 V across the loads does not fit in 1.2 V.
-- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints their on-resistance, 78, 50 and 32 Ohm at slow_cold, under 5% of each branch.
+- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: 3.1% at slow_cold, under 5%.
 - **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
-- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 13.57 dB at slow_cold, 13.44 dB at tt and 12.99 dB at fast_hot.
+- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 14.22 dB at slow_cold, 14.11 dB at tt and 13.74 dB at fast_hot (same CI run).
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 
