@@ -1,6 +1,6 @@
 # Conversion gain over fixed seeds
 
-The conversion bench was run on the schematic over the 20 fixed mismatch seeds at slow_cold and fast_hot, with the bias generator's replica in four unit instances and its PTAT core in 4 + 32 units. The commands were `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 -j 2 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`. Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
+The conversion bench was run on the schematic over the 20 fixed mismatch seeds at slow_cold and fast_hot, with the bias generator's replica in four unit instances and its PTAT core in 4 + 32 units. These runs came before the active load was resized (fixed part 340u to 320u, controlled part 100u to 150u) for CMFB range, so they do not show the present circuit and must be repeated. The commands were `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 -j 2 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`. Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
 
 ## slow_cold
 
