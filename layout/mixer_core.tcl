@@ -1,0 +1,311 @@
+# Run by Magic from the build folder, which holds npn13G2.gds (layout/kit_npn.py).
+# Each block is a cell of its own with its ports labelled, placed and wired in mixer_core.
+
+drc off
+units microns
+snap internal
+
+# SIZES
+set quad_pitch_x 6.7             ;# kit npn13G2 cell, abutted
+set quad_pitch_y 7.11
+set track_pitch 0.7              ;# quad channel tracks, 0.3 wide
+set cap_unit 22                  ;# four units make one 44 um output capacitor
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a via of 0.4 um square unless given, centred
+proc via {layer x y {width 0.4} {height 0.4}} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# places a generated device or kit cell with its bounding box centred on x y
+proc centre {inst x y} {
+    select cell $inst
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
+    select clear
+}
+
+# substrate tap strip on M1, left to the level above to join VSS
+proc substrate_tap {x1 y1 x2 y2 {name ""}} {
+    rect psubdiff [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect psubdiffcont $x1 $y1 $x2 $y2
+    if {$name ne ""} {pin $name metal1 $x1 $y1 $x2 $y2}
+}
+
+proc device {inst type x y args} {
+    box values -500um -500um -500um -500um
+    eval magic::gencell sg13g2::$type $inst $args
+    centre $inst $x $y
+}
+
+proc kit_cell {inst cell x y} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $inst
+    centre $inst $x $y
+}
+
+# MOS ROWS
+# Units of a row share guard rings, each ring drawn on its neighbour's. Strips alternate from
+# the left, even strips carry vias in the top third of the finger and odd strips in the bottom
+# third. Returns name, fingers and centre of each unit.
+proc mos_row {type width length x0 y units {viagate 100}} {
+    set pitch [expr {$length + 0.38}]
+    set x $x0
+    set placed {}
+    foreach unit $units {
+        lassign $unit name fingers
+        set half [expr {$fingers * $pitch / 2.0 + 0.51}]
+        set centre [expr {$x + $half}]
+        device $name $type $centre $y w $width l $length nf $fingers guard 1 conn_gates 1 \
+            viagate $viagate viasrc +30 viadrn -30
+        lappend placed [list $name $fingers $centre]
+        set x [expr {$centre + $half}]
+    }
+    return $placed
+}
+
+proc strips {centre fingers length parity} {
+    set pitch [expr {$length + 0.38}]
+    set xs {}
+    for {set i $parity} {$i <= $fingers} {incr i 2} {
+        lappend xs [expr {$centre + ($i - $fingers / 2.0) * $pitch}]
+    }
+    return $xs
+}
+
+proc ring_edges {units length} {
+    set pitch [expr {$length + 0.38}]
+    set edges {}
+    foreach unit $units {
+        lassign $unit name fingers centre
+        set half [expr {$fingers * $pitch / 2.0 + 0.51}]
+        lappend edges [format %.4f [expr {$centre - $half}]] [format %.4f [expr {$centre + $half}]]
+    }
+    return [lsort -unique -real $edges]
+}
+
+# source strap over the even strips, tied to the ring at every ring edge
+proc source_strap {units length y1 y2} {
+    set edges [ring_edges $units $length]
+    rect metal2 [lindex $edges 0] $y1 [lindex $edges end] $y2
+    foreach x $edges {via via1 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]}
+}
+
+# SWITCH QUAD
+# Common-centroid 4 x 4 array, every group once in each row and column. Each channel between
+# rows holds six M2 tracks, bottom up EP EN OUTP OUTN LOBP LOBN: collectors rise to the OUT
+# tracks on M1, bases drop to the LO tracks on M1, emitters rise on M3 to the EP and EN tracks.
+gds readonly true
+gds read npn13G2.gds
+load switch_quad -silent
+
+set quad_groups {{1 2 3 4} {3 4 1 2} {2 1 4 3} {4 3 2 1}}
+array set collector {1 OUTP 2 OUTN 3 OUTN 4 OUTP}
+array set base {1 LOBP 2 LOBN 3 LOBP 4 LOBN}
+array set emitter {1 EP 2 EP 3 EN 4 EN}
+set quad_tracks {EP EN OUTP OUTN LOBP LOBN}
+
+proc track_y {row net} {
+    global quad_pitch_y track_pitch quad_tracks
+    expr {$row * $quad_pitch_y + 1.7 + [lsearch $quad_tracks $net] * $track_pitch}
+}
+
+set units {}
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 4} {incr column} {
+        set group [lindex $quad_groups $row $column]
+        set letter [string index ABCD [expr {[llength [lsearch -all $units "$group*"]]}]]
+        lappend units $group$letter
+        set x [expr {$column * $quad_pitch_x}]
+        set y [expr {$row * $quad_pitch_y}]
+        kit_cell Q$group$letter npn13G2 $x [expr {$y + 0.225}]
+
+        # collector up, base down, emitter up on M3
+        set cy [track_y $row $collector($group)]
+        rect metal1 [expr {$x - 0.15}] [expr {$y + 1.1}] [expr {$x + 0.15}] [expr {$cy + 0.2}]
+        via via1 $x $cy
+        set by [track_y [expr {$row - 1}] $base($group)]
+        rect metal1 [expr {$x - 0.15}] [expr {$by - 0.2}] [expr {$x + 0.15}] [expr {$y - 1.1}]
+        via via1 $x $by
+        set ey [track_y $row $emitter($group)]
+        via via2 $x $y
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ey
+        via via2 $x $ey
+    }
+}
+
+# tracks and side buses: emitters and LO on the left, outputs on the right
+set quad_left -7.0
+set quad_right [expr {3 * $quad_pitch_x + 5.0}]
+set quad_bottom [expr {[track_y -1 LOBP] - 0.6}]
+set quad_top [expr {[track_y 3 OUTN] + 0.6}]
+array set bus_x [list \
+    EP [expr {$quad_left + 0.3}] EN [expr {$quad_left + 1.1}] \
+    LOBP [expr {$quad_left + 1.9}] LOBN [expr {$quad_left + 2.7}] \
+    OUTP [expr {$quad_right - 1.1}] OUTN [expr {$quad_right - 0.3}]]
+for {set row -1} {$row < 4} {incr row} {
+    foreach net $quad_tracks {
+        if {$row == -1 && [lsearch {LOBP LOBN} $net] < 0} continue
+        if {$row == 3 && [lsearch {LOBP LOBN} $net] >= 0} continue
+        set ty [track_y $row $net]
+        rect metal2 [expr {$bus_x(EP) - 0.2}] [expr {$ty - 0.15}] [expr {$bus_x(OUTN) + 0.2}] [expr {$ty + 0.15}]
+        via via2 $bus_x($net) $ty
+    }
+}
+foreach net [array names bus_x] {
+    pin $net metal3 [expr {$bus_x($net) - 0.2}] $quad_bottom [expr {$bus_x($net) + 0.2}] $quad_top
+}
+substrate_tap -3.2 [expr {$quad_top - 0.1}] [expr {3 * $quad_pitch_x + 3.2}] [expr {$quad_top + 0.2}] VSS
+save switch_quad
+gds write switch_quad.gds
+
+# GM PAIR
+# Interdigitated A B B A A B B A between dummies, five fingers a unit. Drains drop on M3 to the
+# EP and EN tracks below, gates rise on M3 to the GP and GN tracks above, both tracks on M4.
+load gm_pair -silent
+set gm_length 0.13
+set gm_units [mos_row sg13_lv_nmos 2 $gm_length 0 0 {
+    {DL 1} {M1A 5} {M2A 5} {M2B 5} {M1B 5} {M1C 5} {M2C 5} {M2D 5} {M1D 5} {DR 1}}]
+set gm_edges [ring_edges $gm_units $gm_length]
+set gm_left [expr {[lindex $gm_edges 0] - 1.0}]
+set gm_right [expr {[lindex $gm_edges end] + 1.0}]
+array set gm_track {EP -2.5 EN -3.3 GP 2.5 GN 3.3}
+source_strap $gm_units $gm_length 0.4 0.75
+
+foreach unit $gm_units {
+    lassign $unit name fingers centre
+    if {[string index $name 0] eq "D"} {
+        # dummy: gate, source and drain on the source strap
+        rect metal2 [expr {$centre - 0.355}] -1.365 [expr {$centre + 0.355}] 1.365
+        continue
+    }
+    set drain [expr {[string index $name 1] == 1 ? "EP" : "EN"}]
+    set gate [expr {[string index $name 1] == 1 ? "GP" : "GN"}]
+    set odd [strips $centre $fingers $gm_length 1]
+    rect metal2 [expr {[lindex $odd 0] - 0.1}] -0.8 [expr {[lindex $odd end] + 0.1}] -0.35
+    set x [lindex $odd 1]
+    via via2 $x -0.575
+    rect metal3 [expr {$x - 0.2}] $gm_track($drain) [expr {$x + 0.2}] -0.575
+    via via3 $x $gm_track($drain)
+    via via2 $centre 1.22
+    rect metal3 [expr {$centre - 0.2}] 1.22 [expr {$centre + 0.2}] $gm_track($gate)
+    via via3 $centre $gm_track($gate)
+}
+foreach net {EP EN GP GN} {
+    pin $net metal4 $gm_left [expr {$gm_track($net) - 0.25}] $gm_right [expr {$gm_track($net) + 0.25}]
+}
+box values [lindex $gm_edges 0]um 0.4um [lindex $gm_edges end]um 0.75um
+label VSS c metal2
+port make
+save gm_pair
+gds write gm_pair.gds
+
+# gate line on M2 above the top gate bars, which the generator's own M2 bar would crowd
+proc gate_line {units y half x1 x2} {
+    foreach unit $units {
+        via via1 [lindex $unit 2] [expr {$y + $half + 0.22}] 0.29 0.21
+    }
+    rect metal2 $x1 [expr {$y + $half + 0.115}] $x2 [expr {$y + $half + 0.6}]
+}
+
+# drain strap over the odd strips of one unit, with via2 onto its track at every odd strip
+proc drain_strap {unit length y1 y2 track_y track_height} {
+    lassign $unit name fingers centre
+    set odd [strips $centre $fingers $length 1]
+    rect metal2 [expr {[lindex $odd 0] - 0.1}] $y1 [expr {[lindex $odd end] + 0.1}] $y2
+    foreach x $odd {via via2 $x $track_y 0.4 $track_height}
+}
+
+# BOOST SOURCES
+# Interleaved A B B A A B B A, A on EP and B on EN, gates joined along the top bar.
+load boost_sources -silent
+set boost_length 2
+set boost_units [mos_row sg13_hv_pmos 20 $boost_length 0 0 {
+    {M1A 4} {M2A 4} {M2B 4} {M1B 4} {M1C 4} {M2C 4} {M2D 4} {M1D 4}} 0]
+set boost_edges [ring_edges $boost_units $boost_length]
+set boost_left [expr {[lindex $boost_edges 0] - 1.0}]
+set boost_right [expr {[lindex $boost_edges end] + 1.0}]
+array set boost_track {EP -8.5 EN -5.2}
+source_strap $boost_units $boost_length 4 9.75
+foreach unit $boost_units {
+    set net [expr {[string index [lindex $unit 0] 1] == 1 ? "EP" : "EN"}]
+    drain_strap $unit $boost_length -9.75 -4 $boost_track($net) 1.0
+}
+foreach net {EP EN} {
+    pin $net metal3 $boost_left [expr {$boost_track($net) - 0.6}] $boost_right [expr {$boost_track($net) + 0.6}]
+}
+gate_line $boost_units 0 10 $boost_left [lindex $boost_edges end]
+box values ${boost_left}um 10.115um [expr {$boost_left + 1}]um 10.6um
+label VBP c metal2
+port make
+box values [lindex $boost_edges 0]um 4um [lindex $boost_edges end]um 9.75um
+label VDD c metal2
+port make
+save boost_sources
+gds write boost_sources.gds
+
+# ACTIVE LOAD
+# Two rows on shared rings. The fixed part is a 2 x 8 common-centroid array, the CMFB part
+# three units a row, interleaved. A units (M1, M3) drive OUTP, B units (M2, M4) OUTN.
+load active_load -silent
+set load_length 1
+set load_rows {
+    {5.59 {{M1A 4} {M2A 4} {M2B 4} {M1B 4} {M1C 4} {M2C 4} {M2D 4} {M1D 4} {M3A 5} {M4A 5} {M3B 5}}}
+    {-5.59 {{M2E 4} {M1E 4} {M1F 4} {M2F 4} {M2G 4} {M1G 4} {M1H 4} {M2H 4} {M4B 5} {M3C 5} {M4C 5}}}
+}
+foreach row $load_rows {
+    lassign $row y units
+    set placed [mos_row sg13_hv_pmos 10 $load_length 0 $y $units 0]
+    set edges [ring_edges $placed $load_length]
+    set split [lindex $edges 8]
+    set load_left [expr {[lindex $edges 0] - 1.5}]
+    set load_right [expr {[lindex $edges end] + 1.5}]
+    set load_track(OUTP) [expr {$y - 4.1}]
+    set load_track(OUTN) [expr {$y - 2.7}]
+    source_strap $placed $load_length [expr {$y + 2}] [expr {$y + 4.75}]
+    foreach unit $placed {
+        set net [expr {[string index [lindex $unit 0] 1] % 2 ? "OUTP" : "OUTN"}]
+        drain_strap $unit $load_length [expr {$y - 4.75}] [expr {$y - 2}] $load_track($net) 0.8
+    }
+    foreach net {OUTP OUTN} {
+        rect metal3 [lindex $edges 0] [expr {$load_track($net) - 0.4}] [lindex $edges end] [expr {$load_track($net) + 0.4}]
+        set x [expr {$net eq "OUTP" ? [lindex $edges 0] + 1 : [lindex $edges end] - 1}]
+        via via3 $x $load_track($net) 0.6 0.6
+    }
+
+    # gate lines, fixed part to the left, CMFB part to the right
+    gate_line [lrange $placed 0 7] $y 5 $load_left [expr {$split - 0.51}]
+    gate_line [lrange $placed 8 end] $y 5 [expr {$split + 0.51}] $load_right
+    via via2 [expr {$load_left + 0.3}] [expr {$y + 5.36}]
+    via via2 [expr {$load_right - 0.3}] [expr {$y + 5.36}]
+}
+set load_top [expr {5.59 + 5.6}]
+set load_bottom [expr {-5.59 + 5.115}]
+pin VBL metal3 $load_left $load_bottom [expr {$load_left + 0.6}] $load_top
+pin VCMFB metal3 [expr {$load_right - 0.6}] $load_bottom $load_right $load_top
+pin OUTP metal4 [expr {[lindex $edges 0] + 0.6}] [expr {-5.59 - 4.5}] [expr {[lindex $edges 0] + 1.4}] [expr {5.59 - 2.3}]
+pin OUTN metal4 [expr {[lindex $edges end] - 1.4}] [expr {-5.59 - 4.5}] [expr {[lindex $edges end] - 0.6}] [expr {5.59 - 2.3}]
+box values [lindex $edges 0]um 7.59um [lindex $edges end]um 10.34um
+label VDD c metal2
+port make
+save active_load
+gds write active_load.gds
+
+quit -noprompt
