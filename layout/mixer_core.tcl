@@ -308,4 +308,102 @@ port make
 save active_load
 gds write active_load.gds
 
+# GAIN NETWORK
+# Each switch is two stacked halves on a shared VWELL ring, with its resistors on either side:
+# OUTP, resistor, STEPkP strap (top of the halves), switch, STEPkN strap, resistor, OUTN.
+load gain_network -silent
+set gain_length 0.45
+set gain_pitch [expr {$gain_length + 0.38}]
+array set gain_line {OUTP 12.6 OUTN 13.6 VSS -12.6 VWELL -13.6}
+
+proc resistor {inst length x} {
+    device $inst rppd $x 0 w 2 l $length bar 0
+    return [expr {$length / 2.0 + 0.24}]
+}
+
+# stacked vias from a resistor's guard ring down to the VSS line
+proc ring_to_vss {x length} {
+    global gain_line
+    set y [expr {-$length / 2.0 - 1.15}]
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.1}]
+    via via1 $x [expr {$y - 0.05}]
+    via via2 $x [expr {$y - 0.05}]
+    rect metal3 [expr {$x - 0.2}] $gain_line(VSS) [expr {$x + 0.2}] [expr {$y - 0.05}]
+    via via3 $x $gain_line(VSS)
+}
+
+proc pad_to_line {x y net} {
+    global gain_line
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $gain_line($net)
+    via via3 $x $gain_line($net)
+}
+
+set x 0
+set number 0
+foreach {fingers length} {22 8.5 34 5.4 54 3.3} {
+    incr number
+    set left_resistor [expr {$x + 1.74}]
+    set pad [resistor R[expr {2 * $number + 1}] $length $left_resistor]
+    set x_well [expr {$x + 3.0}]
+    set x_gate [expr {$x + 3.7}]
+    set x_p [expr {$x + 4.4}]
+    set edge [expr {$x + 5.4}]
+    set halves {}
+    foreach y {5.59 -5.59} half {A B} {
+        set unit [lindex [mos_row sg13_hv_pmos 10 $gain_length $edge $y [list [list M$number$half $fingers]] 0] 0]
+        set even [strips [lindex $unit 2] $fingers $gain_length 0]
+        set odd [strips [lindex $unit 2] $fingers $gain_length 1]
+        set right [expr {$edge + $fingers * $gain_pitch + 1.02}]
+        set x_n [expr {$right + 1.2}]
+        rect metal2 [expr {$x_p - 0.2}] [expr {$y + 2}] [expr {[lindex $even end] + 0.1}] [expr {$y + 4.75}]
+        via via2 $x_p [expr {$y + 3.375}]
+        rect metal2 [expr {[lindex $odd 0] - 0.1}] [expr {$y - 4.75}] [expr {$x_n + 0.2}] [expr {$y - 2}]
+        via via2 $x_n [expr {$y - 3.375}]
+        gate_line [list $unit] $y 5 [expr {$x_gate - 0.2}] [expr {[lindex $even end] + 0.1}]
+        via via2 $x_gate [expr {$y + 5.36}]
+    }
+
+    # verticals: gate, STEPkP and STEPkN, and the well tapped from the shared ring
+    rect metal3 [expr {$x_gate - 0.2}] [expr {$gain_line(VWELL) - 0.8}] [expr {$x_gate + 0.2}] [expr {5.59 + 5.6}]
+    box values [expr {$x_gate - 0.2}]um [expr {$gain_line(VWELL) - 0.8}]um [expr {$x_gate + 0.2}]um [expr {$gain_line(VWELL) - 0.4}]um
+    label ATT${number}_N c metal3
+    port make
+    rect metal3 [expr {$x_p - 0.2}] [expr {-$pad - 0.2}] [expr {$x_p + 0.2}] [expr {5.59 + 4.75}]
+    rect metal3 [expr {$x_n - 0.2}] [expr {-5.59 - 4.75}] [expr {$x_n + 0.2}] [expr {5.59 - 2}]
+    via via1 $edge -5.59 0.3 0.4
+    rect metal2 [expr {$x_well - 0.2}] -5.79 $edge -5.39
+    via via2 $x_well -5.59
+    rect metal3 [expr {$x_well - 0.2}] $gain_line(VWELL) [expr {$x_well + 0.2}] -5.59
+    via via3 $x_well $gain_line(VWELL)
+
+    # resistors: outer ends on the output lines, inner ends on the switch verticals
+    set right_resistor [expr {$right + 3.51}]
+    resistor R[expr {2 * $number + 2}] $length $right_resistor
+    rect metal2 $left_resistor [expr {-$pad - 0.2}] [expr {$x_p + 0.2}] [expr {-$pad + 0.2}]
+    via via2 $x_p [expr {-$pad}]
+    rect metal2 [expr {$x_n - 0.2}] [expr {-$pad - 0.2}] $right_resistor [expr {-$pad + 0.2}]
+    via via2 $x_n [expr {-$pad}]
+    pad_to_line $left_resistor $pad OUTP
+    pad_to_line $right_resistor $pad OUTN
+    ring_to_vss $left_resistor $length
+    ring_to_vss $right_resistor $length
+    set x [expr {$right_resistor + 1.74 + 1.0}]
+}
+
+# centre tap pair R1 and R2, joined at MID
+set pad [resistor R1 6 [expr {$x + 1.74}]]
+resistor R2 6 [expr {$x + 5.74}]
+rect metal2 [expr {$x + 1.74}] [expr {-$pad - 0.2}] [expr {$x + 5.74}] [expr {-$pad + 0.2}]
+pad_to_line [expr {$x + 1.74}] $pad OUTP
+pad_to_line [expr {$x + 5.74}] $pad OUTN
+ring_to_vss [expr {$x + 1.74}] 6
+ring_to_vss [expr {$x + 5.74}] 6
+set gain_width [expr {$x + 7.48}]
+foreach net {OUTP OUTN VSS VWELL} {
+    pin $net metal4 0 [expr {$gain_line($net) - 0.3}] $gain_width [expr {$gain_line($net) + 0.3}]
+}
+save gain_network
+gds write gain_network.gds
+
 quit -noprompt
