@@ -332,6 +332,12 @@ proc ring_to_vss {x length} {
     via via3 $x $gain_line(VSS)
 }
 
+proc pad_to_line_caps {x y line_y} {
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {min($y, $line_y)}] [expr {$x + 0.2}] [expr {max($y, $line_y)}]
+    via via3 $x $line_y
+}
+
 proc pad_to_line {x y net} {
     global gain_line
     via via2 $x $y
@@ -405,5 +411,73 @@ foreach net {OUTP OUTN VSS VWELL} {
 }
 save gain_network
 gds write gain_network.gds
+
+# OUTPUT CAPACITORS
+# Four MIM units a side in columns P N N P, two rows, so both sides share one centroid.
+# Bottom plates (M5) are joined into one VSS plate, top plates (TopMetal1) run up each column
+# and drop to the output lines. The long bleeders sit above, beside each other.
+load output_caps -silent
+set cap_pitch [expr {$cap_unit + 2.6}]
+set cap_half [expr {$cap_unit / 2.0 + 0.6}]
+array set cap_line {OUTP 41.5 OUTN 43.0 VSS 51.0 VDD 52.5}
+set cap_left -14.0
+set cap_right [expr {3 * $cap_pitch + 14.0}]
+set column_nets {OUTP OUTN OUTN OUTP}
+for {set column 0} {$column < 4} {incr column} {
+    set x [expr {$column * $cap_pitch}]
+    foreach row {0 1} {
+        device C$column$row cap_cmim $x [expr {$row * $cap_pitch}] w $cap_unit l $cap_unit
+    }
+    set net [lindex $column_nets $column]
+    rect metal6 [expr {$x - 5}] 0 [expr {$x + 5}] [expr {$cap_pitch + $cap_half + 3.6}]
+    set y [expr {$cap_pitch + $cap_half + 2.4}]
+    via via5 $x $y 2.0 2.0
+    via via4 $x $y 1.0 1.0
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $cap_line($net)
+    via via3 $x $cap_line($net)
+}
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$column * $cap_pitch + $cap_half}]
+    foreach row {0 1} {
+        set y [expr {$row * $cap_pitch}]
+        rect metal5 [expr {$x - 0.1}] [expr {$y - 3}] [expr {$x + $cap_pitch - 2 * $cap_half + 0.1}] [expr {$y + 3}]
+    }
+}
+for {set column 0} {$column < 4} {incr column} {
+    set x [expr {$column * $cap_pitch}]
+    rect metal5 [expr {$x - 8}] [expr {$cap_half - 0.1}] [expr {$x - 3}] [expr {$cap_pitch - $cap_half + 0.1}]
+}
+
+# plate to the VSS line on M3 beside the array
+set x [expr {-$cap_half - 1.2}]
+rect metal5 [expr {$x - 0.6}] -3 [expr {-$cap_half + 0.1}] 3
+via via4 $x 0 1.0 1.0
+via via3 $x 0
+rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $cap_line(VSS)
+via via3 $x $cap_line(VSS)
+
+# bleeders: drain on the output, gate on VDD, source and body on VSS
+set bleeder_y 46.0
+foreach net {OUTP OUTN} x [list 18.0 [expr {3 * $cap_pitch - 18.0}]] {
+    device ML$net sg13_hv_nmos $x $bleeder_y w 0.3 l 25 nf 1 guard 0 conn_gates 1 viagate 0
+    set drain [expr {$x - 12.69}]
+    set source [expr {$x + 12.69}]
+    via via1 $drain $bleeder_y
+    pad_to_line_caps $drain $bleeder_y $cap_line($net)
+    via via1 $source $bleeder_y
+    pad_to_line_caps $source $bleeder_y $cap_line(VSS)
+    rect metal1 [expr {$x - 0.3}] [expr {$bleeder_y + 0.29}] [expr {$x + 0.3}] [expr {$bleeder_y + 0.9}]
+    via via1 $x [expr {$bleeder_y + 0.7}]
+    pad_to_line_caps $x [expr {$bleeder_y + 0.7}] $cap_line(VDD)
+    substrate_tap [expr {$source - 1.5}] [expr {$bleeder_y + 1.3}] [expr {$source + 0.15}] [expr {$bleeder_y + 1.6}]
+    via via1 $source [expr {$bleeder_y + 1.45}] 0.3 0.3
+    via via2 $source [expr {$bleeder_y + 1.45}]
+}
+foreach net {OUTP OUTN VSS VDD} {
+    pin $net metal4 $cap_left [expr {$cap_line($net) - 0.4}] $cap_right [expr {$cap_line($net) + 0.4}]
+}
+save output_caps
+gds write output_caps.gds
 
 quit -noprompt
