@@ -463,9 +463,9 @@ foreach net {OUTP OUTN} x [list 18.0 [expr {3 * $cap_pitch - 18.0}]] {
     device ML$net sg13_hv_nmos $x $bleeder_y w 0.3 l 25 nf 1 guard 0 conn_gates 1 viagate 0
     set drain [expr {$x - 12.69}]
     set source [expr {$x + 12.69}]
-    via via1 $drain $bleeder_y
+    rect metal1 [expr {$drain - 0.6}] [expr {$bleeder_y - 0.105}] $drain [expr {$bleeder_y + 0.105}]
     pad_to_line_caps $drain $bleeder_y $cap_line($net)
-    via via1 $source $bleeder_y
+    rect metal1 $source [expr {$bleeder_y - 0.105}] [expr {$source + 0.6}] [expr {$bleeder_y + 0.105}]
     pad_to_line_caps $source $bleeder_y $cap_line(VSS)
     rect metal1 [expr {$x - 0.3}] [expr {$bleeder_y + 0.29}] [expr {$x + 0.3}] [expr {$bleeder_y + 0.9}]
     via via1 $x [expr {$bleeder_y + 0.7}]
