@@ -347,6 +347,7 @@ proc pad_to_line {x y net} {
 
 set x 0
 set number 0
+set gain_gates {}
 foreach {fingers length} {22 8.5 34 5.4 54 3.3} {
     incr number
     set left_resistor [expr {$x + 1.74}]
@@ -375,6 +376,7 @@ foreach {fingers length} {22 8.5 34 5.4 54 3.3} {
     box values [expr {$x_gate - 0.2}]um [expr {$gain_line(VWELL) - 0.8}]um [expr {$x_gate + 0.2}]um [expr {$gain_line(VWELL) - 0.4}]um
     label ATT${number}_N c metal3
     port make
+    lappend gain_gates $x_gate
     rect metal3 [expr {$x_p - 0.2}] [expr {-$pad - 0.2}] [expr {$x_p + 0.2}] [expr {5.59 + 4.75}]
     rect metal3 [expr {$x_n - 0.2}] [expr {-5.59 - 4.75}] [expr {$x_n + 0.2}] [expr {5.59 - 2}]
     via via1 $edge -5.59 0.3 0.4
@@ -474,10 +476,135 @@ foreach net {OUTP OUTN} x [list 18.0 [expr {3 * $cap_pitch - 18.0}]] {
     via via1 $source [expr {$bleeder_y + 1.45}] 0.3 0.3
     via via2 $source [expr {$bleeder_y + 1.45}]
 }
+# the supply lines stop short of the right end, where the core's OUTN riser passes
+array set cap_line_end [list OUTP $cap_right OUTN $cap_right VSS 69.5 VDD 57.0]
 foreach net {OUTP OUTN VSS VDD} {
-    pin $net metal4 $cap_left [expr {$cap_line($net) - 0.4}] $cap_right [expr {$cap_line($net) + 0.4}]
+    pin $net metal4 $cap_left [expr {$cap_line($net) - 0.4}] $cap_line_end($net) [expr {$cap_line($net) + 0.4}]
 }
 save output_caps
 gds write output_caps.gds
+
+# CORE
+# Bottom up: gain network, output capacitors with the quad and gm pair beside them, boost
+# sources, active load. RF nets (EP, EN, LO) stay on the right, within the quad's column;
+# the outputs rise on a trunk at each side.
+load mixer_core -silent
+# getcell puts the cell's lower left corner at the box, so shift by the cell's own corner
+proc place {cell x y} {
+    load $cell
+    select top cell
+    lassign [box values] left bottom
+    load mixer_core
+    set x [expr {$x + $left}]
+    set y [expr {$y + $bottom}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify x$cell
+    select clear
+}
+array set origin {
+    gain_network {2 14.9} output_caps {16 42.1} switch_quad {113.4 37.0}
+    gm_pair {106 67.0} boost_sources {53 107.86} active_load {3.5 132.65}
+}
+foreach cell [array names origin] {place $cell {*}$origin($cell)}
+proc at {cell x y} {
+    global origin
+    lassign $origin($cell) x0 y0
+    list [expr {$x0 + $x}] [expr {$y0 + $y}]
+}
+proc vline {layer x y1 y2} {rect $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
+proc hline {layer y x1 x2 {half 0.2}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+
+# block pins in core coordinates
+foreach net {EP EN LOBP LOBN OUTP OUTN} {set quad($net) [lindex [at switch_quad $bus_x($net) 0] 0]}
+set quad_top_y [lindex [at switch_quad 0 $quad_top] 1]
+set quad_bottom_y [lindex [at switch_quad 0 $quad_bottom] 1]
+foreach net {EP EN GP GN} {set gm($net) [lindex [at gm_pair 0 $gm_track($net)] 1]}
+foreach net {EP EN} {set boost($net) [lindex [at boost_sources 0 $boost_track($net)] 1]}
+foreach net {OUTP OUTN VSS VWELL} {set gain($net) [lindex [at gain_network 0 $gain_line($net)] 1]}
+foreach net {OUTP OUTN VSS VDD} {set caps($net) [lindex [at output_caps 0 $cap_line($net)] 1]}
+set core_right 140.6
+set gain_right [lindex [at gain_network $gain_width 0] 0]
+
+# EP and EN: quad buses up through the gm tracks to the boost tracks
+vline metal3 $quad(EP) $quad_top_y [expr {$boost(EP) + 0.2}]
+via via3 $quad(EP) $gm(EP)
+vline metal3 $quad(EN) $quad_top_y 98.4
+via via3 $quad(EN) $gm(EN)
+via via3 $quad(EN) 98.2
+vline metal4 $quad(EN) 98.0 [expr {$boost(EN) + 0.2}]
+via via3 $quad(EN) $boost(EN)
+
+# OUTP: left trunk to the gain, capacitor and load lines, quad bus up to the capacitor line
+vline metal3 0.8 [expr {$gain(OUTP) - 0.3}] 124.7
+hline metal4 $gain(OUTP) 0.6 2.2 0.3
+via via3 0.8 $gain(OUTP)
+hline metal4 $caps(OUTP) 0.6 [expr {$quad(OUTP) + 0.4}] 0.4
+via via3 0.8 $caps(OUTP)
+hline metal4 124.5 0.6 [lindex [at active_load [expr {[lindex $edges 0] + 1.4}] 0] 0]
+via via3 0.8 124.5
+vline metal3 $quad(OUTP) $quad_top_y [expr {$caps(OUTP) + 0.2}]
+via via3 $quad(OUTP) $caps(OUTP)
+
+# OUTN: quad bus down to the gain line and up to the capacitor line, riser to the load
+vline metal3 $quad(OUTN) [expr {$gain(OUTN) - 0.2}] [expr {$caps(OUTN) + 0.2}]
+via via3 $quad(OUTN) $gain(OUTN)
+via via3 $quad(OUTN) $caps(OUTN)
+hline metal4 $caps(OUTN) 100 [expr {$quad(OUTN) + 0.4}] 0.4
+set load_outn [lindex [at active_load [expr {[lindex $edges end] - 1.4}] 0] 0]
+vline metal4 88 [expr {$caps(OUTN) - 0.2}] 123.2
+hline metal4 123.0 $load_outn 88.2
+
+# VSS: left trunk from the gain line to the capacitor line, right riser to the gm pair
+vline metal3 1.6 [expr {$gain(VSS) - 0.2}] [expr {$caps(VSS) + 0.2}]
+hline metal4 $gain(VSS) 1.4 2.2 0.3
+via via3 1.6 $gain(VSS)
+hline metal4 $caps(VSS) 1.4 2.2 0.4
+via via3 1.6 $caps(VSS)
+hline metal4 $gain(VSS) $gain_right $core_right 0.3
+vline metal4 140.1 [expr {$gain(VSS) - 0.3}] 67.775
+set gm_vss [lindex [at gm_pair 0 0.575] 1]
+via via2 120 $gm_vss
+via via3 120 $gm_vss
+hline metal4 $gm_vss 120 140.3
+
+# VDD: one riser from the capacitor line through the boost strap to the load strap
+set boost_vdd [lindex [at boost_sources 0 6.875] 1]
+set load_vdd [lindex [at active_load 0 -2.215] 1]
+vline metal4 60 [expr {$caps(VDD) - 0.4}] 145.0
+foreach y [list $boost_vdd $load_vdd] {
+    via via2 60 $y
+    via via3 60 $y
+}
+
+# PORTS
+pin outp metal3 0.6 60 1.0 61
+pin outn metal4 139 84.7 139.6 85.5
+rect metal4 $quad(OUTN) 84.7 139.6 85.5
+pin vss metal4 139.9 20 140.3 21
+pin vdd metal4 59.8 144.0 60.2 145.0
+pin vwell metal4 0.2 [expr {$gain(VWELL) - 0.3}] 2.2 [expr {$gain(VWELL) + 0.3}]
+foreach net {gp gn} {
+    set y $gm([string toupper $net])
+    pin $net metal4 [lindex [at gm_pair $gm_right 0] 0] [expr {$y - 0.25}] $core_right [expr {$y + 0.25}]
+}
+foreach net {lobp lobn} {
+    set y [lindex [at switch_quad 0 [track_y -1 [string toupper $net]]] 1]
+    pin $net metal2 [expr {$quad(OUTN) + 0.2}] [expr {$y - 0.15}] $core_right [expr {$y + 0.15}]
+}
+set y [lindex [at boost_sources 0 10.115] 1]
+pin vbp metal2 0.2 $y [lindex [at boost_sources $boost_left 0] 0] [expr {$y + 0.485}]
+set top [lindex [at active_load 0 $load_top] 1]
+set x [lindex [at active_load $load_left 0] 0]
+pin vbl metal3 $x [expr {$top - 0.5}] [expr {$x + 0.6}] 145.0
+set x [lindex [at active_load $load_right 0] 0]
+pin vcmfb metal3 [expr {$x - 0.6}] [expr {$top - 0.5}] $x 145.0
+foreach number {1 2 3} x $gain_gates {
+    set x [lindex [at gain_network $x 0] 0]
+    set y [lindex [at gain_network 0 [expr {$gain_line(VWELL) - 0.8}]] 1]
+    pin att${number}_n metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
+}
+save mixer_core
+gds write mixer_core.gds
 
 quit -noprompt

@@ -19,15 +19,4 @@ xload vdd vbl vcmfb outp outn active_load
 xgain outp outn att1_n att2_n att3_n vwell vss gain_network
 xcaps outp outn vdd vss output_caps
 
-* WIRE LOAD ESTIMATES
-* These stand for the routing of the undrawn core and go when the extracted core replaces it.
-xwire_ep ep vss cparasitic c=25f
-xwire_en en vss cparasitic c=25f
-xwire_outp outp vss cparasitic c=40f
-xwire_outn outn vss cparasitic c=40f
-xwire_lobp lobp vss cparasitic c=15f
-xwire_lobn lobn vss cparasitic c=15f
-xwire_gp gp vss cparasitic c=15f
-xwire_gn gn vss cparasitic c=15f
-
 .ends mixer_core
