@@ -4,10 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/viomix.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/%/records.toml
 
-.PHONY: all deps netlists test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% crossings clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% crossings clean
 
 all: netlists
 
@@ -28,10 +30,37 @@ deps:
 pytest: deps
 	python3 -m pytest -q
 
-signoff: netlists
-	signoff run $(CONFIG)
+# LAYOUT
+# Magic draws the core from its script. A Tcl error would leave Magic at its prompt, so it
+# reads /dev/null and its log is searched for errors.
+layout: build/layout/mixer_core.gds
 
-test: deps netlists pytest signoff
+build/layout/mixer_core.gds: layout/mixer_core.tcl layout/kit_npn.py layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds build/layout/*.mag
+	$(PYTHON_EXE) layout/kit_npn.py build/layout/npn13G2.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl \
+	  < /dev/null > magic.log 2>&1
+	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/magic.log || \
+	  { echo "error: Magic reported the lines above, see build/layout/magic.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's flat netlist, then our own with the parallel fingers merged, on which the benches run
+extracted: build/layout/mixer_core_extracted.spice
+
+build/layout/mixer_core_extracted.spice: build/layout/mixer_core.gds $(NETLISTS) spice/mixer_core.spice
+	signoff extract signoff/mixer_core.toml mixer_core -D merged=
+	PYTHONPATH=python python3 -m viomix.fingers build/extracted/mixer_core.spice spice/mixer_core.spice $@
+
+layout-png: build/layout/mixer_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/layout.png
+
+signoff: netlists layout extracted
+	signoff run $(CONFIG)
+	signoff run signoff/mixer_core.toml
+
+test: deps netlists layout extracted pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # main job: the conversion bench at typical, printing the gain
