@@ -90,3 +90,13 @@ This product sits in every seed of the 20-seed runs as a fixed vector that adds 
 The first 20-seed two-tone (tt, schematic) had two seeds at +24 dBm, with the output common mode at 0.65 and 0.75 V and the lowest output at 0.40 V. At seed 7 VCMFB sat at 0.33 V, the bottom of the CMFB amplifier's range, against 0.41 V in the nominal circuit, which already left the output common mode 41 mV below VCMREF under the two-tone. The gm current, raised by bias_gen mismatch, then exceeded what the fixed load and the controlled quarter could supply, and the quad saturated. Without bias_gen's mismatch no seed fell below +37.7 dBm. The diode-loaded CMFB amplifier has a gain of only about 1.3 from output common mode to VCMFB, so the split between fixed and controlled load sets both the common-mode error and the range.
 
 With the controlled part at 200u (fixed 340u), seed 7 rose to +43.2 dBm and its lowest output to 0.73 V. We then narrowed the fixed part to 260u so that VCMFB sat at the amplifier's balance (0.46 V, common mode 8 mV above VCMREF), but the CMFB phase margin fell to 52.5 degrees at tt (cmfb bench). The load is now 320u fixed and 150u controlled, with 66.9, 66.9 and 75.5 degrees at tt, slow_cold and fast_hot.
+
+## Drawing the core
+
+The core is drawn by layout/mixer_core.tcl, each block a Magic cell of its own, and checked block by block with signoff's drc and lvs before the blocks were placed. These failures came up on the way.
+
+- **Gate bars against the source vias.** With the generator's M2 gate bars (viagate) on the sg13_hv PMOS units, the top source vias end 0.205 um below the bar, and the kit's M2.b spacing of 0.21 um fails at every even strip once a strap or gate line joins the units. The hv units now take the gate through one via1 of 0.29 by 0.21 um on the generator's M1 bar and an M2 gate line 0.115 um above it, 0.245 um clear of the vias. The lv gm pair keeps the generator's bars, since its 2 um fingers leave 0.31 um.
+- **rppd lost in the core.** The gain network passed lvs as a block, but in the whole core Magic wrote the pSD over each resistor body into the parent cell, leaving the rppd cell with a pSD ring only, and lvs found none of the eight resistors. layout/extblock.py now fills each rppd cell's pSD to its outline, as Magic writes it for the block alone, before it adds EXTBlock.
+- **EXTBlock over the guard ring.** The first EXTBlock covered the rppd's whole pSD area, so the contacts of its guard ring counted as resistor contacts (Rppd.c, 452 errors). EXTBlock now covers the salicide block stretched 0.61 um over the heads, as in the kit's own rppd cell.
+- **Units on top of each other.** A second unit with the same sizes, generated at the spot where the first unit had been moved to, was refused as an exact copy, and the active load lost one unit a row. New devices are now generated far from the drawing before they are moved.
+- **Ring edges counted twice.** The ring edges of a row were sorted as floating-point sums, so equal edges did not merge and the split between the fixed and the CMFB gate lines fell one unit early (one 40u unit on VCMFB in each row). The edges are now rounded to 0.1 nm before they are merged.
