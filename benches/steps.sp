@@ -40,8 +40,9 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn)
-save v(xdut.xcore.xgain.step1p) v(xdut.xcore.xgain.step1n) v(xdut.xcore.xgain.step2p)
-save v(xdut.xcore.xgain.step2n) v(xdut.xcore.xgain.step3p) v(xdut.xcore.xgain.step3n)
+* step nets by their names in the extracted core, where xgain.step1p becomes xgain_step1p
+save v(xdut.xcore.xgain_step1p) v(xdut.xcore.xgain_step1n) v(xdut.xcore.xgain_step2p)
+save v(xdut.xcore.xgain_step2n) v(xdut.xcore.xgain_step3p) v(xdut.xcore.xgain_step3n)
 tran 5p 150n 50n
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata steps0.txt v(ifp) v(ifn) v(rfp) v(rfn)
@@ -64,9 +65,9 @@ wrdata steps3.txt v(ifp) v(ifn) v(rfp) v(rfn)
 * the LO sources start at their low level, so a 10 MHz ac run sees the output network.
 ac lin 1 10meg 10meg
 let output = mag(v(ifp) - v(ifn))
-let switch1_share_pct = 100 * mag(v(xdut.xcore.xgain.step1p) - v(xdut.xcore.xgain.step1n)) / output
-let switch2_share_pct = 100 * mag(v(xdut.xcore.xgain.step2p) - v(xdut.xcore.xgain.step2n)) / output
-let switch3_share_pct = 100 * mag(v(xdut.xcore.xgain.step3p) - v(xdut.xcore.xgain.step3n)) / output
+let switch1_share_pct = 100 * mag(v(xdut.xcore.xgain_step1p) - v(xdut.xcore.xgain_step1n)) / output
+let switch2_share_pct = 100 * mag(v(xdut.xcore.xgain_step2p) - v(xdut.xcore.xgain_step2n)) / output
+let switch3_share_pct = 100 * mag(v(xdut.xcore.xgain_step3p) - v(xdut.xcore.xgain_step3n)) / output
 print switch1_share_pct switch2_share_pct switch3_share_pct
 .endc
 .end
