@@ -214,8 +214,10 @@ plan added cases 17 to 21.
        off on its own extraction, signoff's flat netlist with parallel
        fingers merged into the schematic's devices (viomix.fingers).
      - test_noise.py and test_noise_bench.py (net split against the named
-       split), test_fingers.py; bench times on the extracted core in the
-       closing record
+       split), test_fingers.py; ``make extracted``, whose merged netlist
+       every bench of signoff/viomix.toml and signoff/mixer_core.toml now
+       simulates. At tt on it, one bench at a time: conversion 64 s, steps
+       242 s, powerup 671 s, noise 8 s, cmfb 11 s, pole 3 s, bias 5 s
    * - 19
      - Seed k is not the same circuit in a block deck and in the top-level
        two-tone, because mismatch draws follow netlist order.
