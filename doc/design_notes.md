@@ -90,3 +90,7 @@ This product sits in every seed of the 20-seed runs as a fixed vector that adds 
 The first 20-seed two-tone (tt, schematic) had two seeds at +24 dBm, with the output common mode at 0.65 and 0.75 V and the lowest output at 0.40 V. At seed 7 VCMFB sat at 0.33 V, the bottom of the CMFB amplifier's range, against 0.41 V in the nominal circuit, which already left the output common mode 41 mV below VCMREF under the two-tone. The gm current, raised by bias_gen mismatch, then exceeded what the fixed load and the controlled quarter could supply, and the quad saturated. Without bias_gen's mismatch no seed fell below +37.7 dBm. The diode-loaded CMFB amplifier has a gain of only about 1.3 from output common mode to VCMFB, so the split between fixed and controlled load sets both the common-mode error and the range.
 
 With the controlled part at 200u (fixed 340u), seed 7 rose to +43.2 dBm and its lowest output to 0.73 V. We then narrowed the fixed part to 260u so that VCMFB sat at the amplifier's balance (0.46 V, common mode 8 mV above VCMREF), but the CMFB phase margin fell to 52.5 degrees at tt (cmfb bench). The load is now 320u fixed and 150u controlled, with 66.9, 66.9 and 75.5 degrees at tt, slow_cold and fast_hot.
+
+## VBE loop heating at slow MOS with fast passives
+
+At slow_cold_fast_passives (ss, 1.43 V, -20 C, bcs passives) the bias bench gave no margin, because the VBE loop read -180 deg at DC with 117 dB of gain, rising to -90 deg by 100 Hz (bias bench, schematic, `make crossings`). The four Q1 units still heat enough to give the IBIAS node a negative conductance, and there it outweighs the Early conductance of Q1, the only positive term of any size. With self-heating turned off in Q1A to Q1D alone the loop reads a normal 93 dB. At tt the heating already cancels 94% of that conductance, which is why the VBE loop has 116 dB of DC gain. Nx=2 on Q1A to Q1D and on the 32 PTAT units halves the heating term, keeps the density ratio at 60 and gives 68.3 deg at slow_cold_fast_passives, with R1 shortened from 108.5u to 104.8u for the lower VBE. It still lowers some locked-corner figures slightly (by up to 0.005 dB of gain and 0.06 deg of CMFB margin), so it is not applied until the bias_gen owner decides. The figures are in "Crossing corners".
