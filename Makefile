@@ -59,6 +59,7 @@ layout-png: build/layout/mixer_core.gds
 signoff: netlists layout extracted
 	signoff run $(CONFIG)
 	signoff run signoff/mixer_core.toml
+	signoff run signoff/crossings.toml
 
 test: deps netlists layout extracted pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
@@ -129,20 +130,10 @@ build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spic
 	signoff validate $@
 
 # CROSSINGS
-# The shortest bench of each block, once at each corner that benches/crossings.toml adds to the
-# locked three. signoff sim also judges idd_ma at these corners and exits 1 when it is over,
-# although the lock holds it at tt alone, so the rule fails only when a run gave no figure.
-CROSSINGS := benches/crossings.toml
-CROSSINGS_OUT := $(RECORDS_OUT)/crossings
-CROSSING_CORNERS := fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives
-CROSSING_BENCHES := conversion pole cmfb bias
-
-crossings: deps netlists
-	@signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out $(CROSSINGS_OUT); \
-	status=$$?; table=$(CROSSINGS_OUT)/spec/table.md; \
-	if [ $$status -gt 1 ] || [ ! -f $$table ] || grep -q 'not measured' $$table; then \
-	  echo "error: a crossing run failed or gave no figure"; exit 1; \
-	fi
+# Rows of our own at the four corners where supply, temperature and process cross the locked
+# pairing, judged by signoff like the locked rows
+crossings: deps netlists layout extracted
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ make conversion   # the conversion bench at tt on the schematic; prints gain_db,
 make test         # netlists, pytest, signoff run on signoff/viomix.toml, then the pending list
 ```
 
-`make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold and fast_hot (recorded in "Conversion gain over fixed seeds"). `make crossings` runs the conversion, pole, cmfb and bias benches once at each of the four corners that benches/crossings.toml adds, where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
+`make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold and fast_hot (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 

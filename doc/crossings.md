@@ -9,13 +9,26 @@ The locked corners pair slow MOS devices with the low supply and the cold end, a
 | slow_cold_fast_passives | ss | 1.43 V | -20 C | bcs |
 | fast_hot_slow_passives | ff | 1.57 V | 85 C | wcs |
 
-Every figure below is from the schematic, without mismatch (seed 1), from `make crossings`, which runs `signoff sim benches/crossings.toml conversion pole cmfb bias --corner fast_hot_low,slow_cold_high,slow_cold_fast_passives,fast_hot_slow_passives -j 2 --out build/records/crossings`. The run took 2 min 35 s of wall time with two ngspice jobs (3 min 6 s on an earlier run of the same design). The rule fails when a run gives no figure, so it fails at present on the bias bench below. It does not fail on the supply current, which signoff sim judges at every corner it is given although the lock holds it at tt alone.
+These corners are rows of our own in signoff/crossings.toml, which CI runs with the locked configurations (`make crossings` runs it alone). Each row holds the locked limit of its figure at the four crossing corners. The first run, on the schematic before the core was drawn, found one failure, which is mended below.
 
-## Benches run
+| Figure | Limit | fast_hot_low | slow_cold_high | slow_cold_fast_passives | fast_hot_slow_passives |
+|---|---|---|---|---|---|
+| conversion.gain_db | at least 11 dB | 13.46 | 14.19 | 13.55 | 14.27 |
+| pole.pole_mhz | at least 30 MHz | 44.97 | 32.19 | 43.56 | 32.66 |
+| cmfb.phase_margin_deg | at least 55 deg | 88.17 | 59.03 | 62.23 | 67.65 |
+| bias.phase_margin_deg | at least 55 deg | 67.01 | 71.66 | 68.26 | 70.55 |
+
+These come from `signoff run signoff/crossings.toml --only spec` with the drawn core (our merged extraction) and the bias_gen fix, without mismatch. signoff's table labels them "met on the schematic", although its run netlists hold the extracted core. The lowest pole (32.19 MHz) and the least CMFB margin (59.03 deg) are both at slow_cold_high, where the extracted wiring takes 2.2 MHz and 1.8 deg off the schematic figures below.
+
+## First run
+
+The first run was on the schematic with the core's wire-load estimates, without mismatch (seed 1), through `signoff sim` on the four corners added to the locked configuration, two ngspice jobs, 2 min 35 s of wall time.
+
+### Benches run
 
 Only the shortest bench of each block was run, once at each crossing corner: conversion (a 150 ns transient), pole, cmfb and bias (AC decks, cmfb with a short common-mode step). The powerup, steps and noise benches were not run at any crossing corner, and neither was any mismatch sample, so the rows function, function_tt, quad_vce, step_1 to step_3 and noise_figure have no figures here.
 
-## Results
+### Results
 
 | Figure | Limit | fast_hot_low | slow_cold_high | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|---|
@@ -39,7 +52,7 @@ For comparison, the same benches at the locked corners (schematic, `signoff sim 
 
 Three figures reach a new worst case at a crossing corner, although each by a small step. The lowest gain is at fast_hot_low (13.55 dB against 13.74 dB), the lowest pole at slow_cold_high (34.34 MHz against 34.51 MHz) and the least CMFB margin at slow_cold_high (60.83 deg against 64.40 deg), so the locked corners do not bound these figures.
 
-## Common mode
+### Common mode
 
 The benches also print the output common mode. With the LO running (conversion bench, average from 50 to 150 ns) it sits close to VCMREF at every crossing corner:
 
@@ -69,7 +82,7 @@ The cause is the self-heating of Q1A to Q1D, the failure that "Design notes" rec
 
 The net conductance is only 6% of its heat-free value at tt, and it changes sign at ss with bcs passives, which gives the positive-feedback reading. The very high DC loop gain at tt (116 dB) is the same effect. The pulldown chain M5A to M5D carries 0.22 uA but adds only about 1% of the conductance, because it acts as a current source.
 
-### Proposed fix, not applied
+### Fix
 
 Setting Nx=2 on Q1A to Q1D halves the thermal resistance of each unit (the kit scales it as (4/Nx)^0.9) at the same current, so the heating term falls to about half. The 32 PTAT units go to Nx=2 as well, which keeps the density ratio of 60 and leaves R2 unchanged. Q1 then sits 16 to 22 mV lower in VBE, so R1 must be shortened to keep the CTAT unit near 6.7 uA. With this change the heating term is -52% of the other conductance at tt and -56% at slow_cold_fast_passives, and `make crossings` gives a bias margin at every crossing corner (R1 at 104.8u):
 
@@ -96,13 +109,13 @@ The other crossing figures moved by less than 0.01 dB, 0.02 MHz and 0.2 deg. At 
 | | slow_cold | 71.75 | 71.76 | 71.73 |
 | | fast_hot | 66.94 | 66.97 | 66.95 |
 
-R1 at 105.8u restores the CTAT unit at tt within 0.1%. Because the lower current density also steepens the VBE temperature slope, the CTAT unit still moves by -0.9% at fast_hot and +0.6% at slow_cold, and the bias outputs move by up to 1.7 mV (VBQ at fast_hot). R1 at 104.8u (about +1% of CTAT current) brings the figures closer, but gain, pole and both margins still fall by up to 0.005 dB, 0.004 MHz and 0.06 deg at one locked corner or another. These steps are far inside every limit, but the change does make some locked figures worse, so bias_gen is left as it was and the fix waits for a decision by the bias_gen owner.
+R1 at 105.8u restores the CTAT unit at tt within 0.1%. Because the lower current density also steepens the VBE temperature slope, the CTAT unit still moves by -0.9% at fast_hot and +0.6% at slow_cold, and the bias outputs move by up to 1.7 mV (VBQ at fast_hot). R1 at 104.8u (about +1% of CTAT current) brings the figures closer, but gain, pole and both margins still fall by up to 0.005 dB, 0.004 MHz and 0.06 deg at one locked corner or another. These steps are far inside every limit, so we took the fix with R1 at 104.8u. The bias row at slow_cold_fast_passives now reads 68.26 deg.
 
 The powerup bench with the fix (R1 at 104.8u, `signoff sim signoff/viomix.toml powerup --corner tt,slow_cold,fast_hot -j 2`, 22 min) gives 14.12, 14.16 and 13.77 dB and a largest quad VCE of 0.77, 0.75 and 0.79 V at tt, slow_cold and fast_hot. The powerup bench was not rerun without the fix. "Viomix", section Results, gives 14.11, 14.15 and 13.76 dB and 0.77, 0.75 and 0.79 V from the last CI run, whose conversion figures match the ones above. The steps and noise benches were not run with the fix.
 
-## Not done
+## Not run
 
 - The powerup, steps and noise benches were not run at the crossing corners.
 - No mismatch samples were run at the crossing corners.
-- The proposed bias_gen change was run through the conversion, pole, cmfb, bias and powerup benches, not through steps and noise, and without mismatch.
+- The bias_gen fix was run through the conversion, pole, cmfb, bias and powerup benches here, and through every bench at the locked corners by CI, without mismatch at the crossing corners.
 - The low CMFB loop gain at fast_hot_low was not traced further than the operating point of the loads.

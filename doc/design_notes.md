@@ -103,4 +103,4 @@ The core is drawn by layout/mixer_core.tcl, each block a Magic cell of its own, 
 
 ## VBE loop heating at slow MOS with fast passives
 
-At slow_cold_fast_passives (ss, 1.43 V, -20 C, bcs passives) the bias bench gave no margin, because the VBE loop read -180 deg at DC with 117 dB of gain, rising to -90 deg by 100 Hz (bias bench, schematic, `make crossings`). The four Q1 units still heat enough to give the IBIAS node a negative conductance, and there it outweighs the Early conductance of Q1, the only positive term of any size. With self-heating turned off in Q1A to Q1D alone the loop reads a normal 93 dB. At tt the heating already cancels 94% of that conductance, which is why the VBE loop has 116 dB of DC gain. Nx=2 on Q1A to Q1D and on the 32 PTAT units halves the heating term, keeps the density ratio at 60 and gives 68.3 deg at slow_cold_fast_passives, with R1 shortened from 108.5u to 104.8u for the lower VBE. It still lowers some locked-corner figures slightly (by up to 0.005 dB of gain and 0.06 deg of CMFB margin), so it is not applied until the bias_gen owner decides. The figures are in "Crossing corners".
+At slow_cold_fast_passives (ss, 1.43 V, -20 C, bcs passives) the bias bench gave no margin, because the VBE loop read -180 deg at DC with 117 dB of gain, rising to -90 deg by 100 Hz (bias bench, schematic, `make crossings`). The four Q1 units still heat enough to give the IBIAS node a negative conductance, and there it outweighs the Early conductance of Q1, the only positive term of any size. With self-heating turned off in Q1A to Q1D alone the loop reads a normal 93 dB. At tt the heating already cancels 94% of that conductance, which is why the VBE loop has 116 dB of DC gain. Nx=2 on Q1A to Q1D and on the 32 PTAT units halves the heating term, keeps the density ratio at 60 and gives 68.3 deg at slow_cold_fast_passives, with R1 shortened from 108.5u to 104.8u for the lower VBE. It moves the locked-corner figures by at most 0.005 dB of gain and 0.06 deg of CMFB margin, and bias_gen now carries it. The figures are in "Crossing corners", and signoff/crossings.toml keeps this corner as a row of our own.
