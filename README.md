@@ -14,7 +14,7 @@ LOP/LON -> lo_input --------------------+           | output_caps
 IBIAS -> bias_gen -> VBN VBP VBL VBQ VCMREF VWELL VBCM
 ```
 
-mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps, and is the block that will be drawn.
+mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps. It is drawn by layout/mixer_core.tcl in 140.4 by 144.5 um (`make layout`), and every bench simulates it extracted. The rest of the IP is simulated from its schematics.
 
 ## Results
 
@@ -67,8 +67,10 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make conversion   # the conversion bench at tt on the schematic; prints gain_db, idd_ma and the row verdicts
-make test         # netlists, pytest, signoff run on signoff/viomix.toml, then the pending list
+make test         # netlists, layout and extraction, pytest, signoff run on every configuration, then the pending list
 ```
+
+`make layout` draws the core with Magic into build/layout/mixer_core.gds, `make extracted` writes the merged extracted netlist that the benches simulate, and `make layout-png` redraws doc/layout.png. Only sources are committed: GDS and netlists are built.
 
 `make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold and fast_hot (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
 
@@ -79,7 +81,8 @@ make test         # netlists, pytest, signoff run on signoff/viomix.toml, then t
 | xschem/ | leaf schematics, one block a file |
 | spice/ | mixer_core and viomix_top, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, one a bench |
-| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate |
-| tests/ | pytest tests, tests/cases/ for inputs that we write |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core |
+| layout/ | Magic script of the core, the kit npn copy, the EXTBlock step and the layout plot |
+| tests/ | pytest tests, tests/cases/ for inputs that we write, tests/faults/ for the planted faults |
+| signoff/ | sign-off configurations (viomix, mixer_core, crossings), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes |

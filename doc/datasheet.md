@@ -56,6 +56,12 @@ The design ports the current-boosted mixer of "Design of low-voltage active mixe
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 
-## Area
+## Layout and area
 
-The core is not drawn yet, so there is no area figure.
+mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 140.4 by 144.5 um, 20,288 um2 (signoff's lvs figure mixer_core.area_um2, from `make layout`). The kit's KLayout deck finds no error, lvs matches the schematic, and Magic extracts 1,577 fF of wiring capacitance (pex figure mixer_core.wiring_fF). The rest of the IP (rf_input, lo_input, cmfb_amp, bias_gen) is not drawn.
+
+![Drawn core](layout.png)
+
+The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). From the bottom up it holds the gain network (each switch as two stacked halves between its resistors), the output capacitors in P N N P columns with the bleeders above them, the quad as a 4 by 4 common-centroid array of npn13G2 units with the gm pair above it, the boost sources in A B B A A B B A order, and the active load as a 2 by 8 common-centroid fixed part with three CMFB units a row. RF nodes (EP, EN, LOBP, LOBN) stay within the quad's column on the right. Each block is a cell of its own and passed drc and lvs alone before the blocks were placed.
+
+Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers), which simulated the conversion bench about five times slower than the schematic, so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
