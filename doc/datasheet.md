@@ -64,4 +64,4 @@ mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 140
 
 The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). From the bottom up it holds the gain network (each switch as two stacked halves between its resistors), the output capacitors in P N N P columns with the bleeders above them, the quad as a 4 by 4 common-centroid array of npn13G2 units with the gm pair above it, the boost sources in A B B A A B B A order, and the active load as a 2 by 8 common-centroid fixed part with three CMFB units a row. RF nodes (EP, EN, LOBP, LOBN) stay within the quad's column on the right. Each block is a cell of its own and passed drc and lvs alone before the blocks were placed.
 
-Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers), which simulated the conversion bench about five times slower than the schematic, so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
+Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers here). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
