@@ -5,9 +5,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/viomix.toml
 
-.PRECIOUS: build/variants/%/records.toml
+.PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% crossings clean
+.PHONY: all deps netlists test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
 
 all: netlists
 
@@ -81,13 +81,22 @@ twotone-seeds-no-%: deps build/variants/no-%/records.toml
 	  --out $(RECORDS_OUT)/twotone-no-$*
 	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-no-$*/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
 
+# The conversion bench on the same variants at one corner, e.g. make conversion-seeds-no-pair or
+# make conversion-seeds-no-loads CORNER=fast_hot
+conversion-seeds-no-%: CORNER = slow_cold
+conversion-seeds-no-%: deps build/variants/no-%/records.toml
+	signoff sim build/variants/no-$*/records.toml conversion --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) \
+	  --out $(RECORDS_OUT)/conversion_$(CORNER)-no-$*
+	PYTHONPATH=python python3 -m viomix.seeds $(RECORDS_OUT)/conversion_$(CORNER)-no-$*/spec/conversion
+
 # A variant is a copy of the netlists, decks and configurations under build/variants/no-GROUPS,
 # laid out as the project is, so every relative include of the copy stays inside it.
-build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp
+build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp \
+  benches/conversion.sp
 	rm -rf $(@D) && mkdir -p $(@D)/build $(@D)/spice $(@D)/benches
 	cp -r build/xschem $(@D)/build/
 	cp spice/mixer_core.spice spice/viomix_top.spice $(@D)/spice/
-	cp benches/twotone.sp $(@D)/benches/
+	cp benches/twotone.sp benches/conversion.sp $(@D)/benches/
 	@$(foreach group,$(subst +, ,$*),\
 	  test -n "$(MISMATCH_$(group))" || { echo "error: no mismatch group '$(group)'"; exit 1; }; \
 	  file=$(@D)/build/xschem/$(word 1,$(MISMATCH_$(group))).spice; \
@@ -95,7 +104,8 @@ build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spic
 	  echo "$(group): mm_ok=0 on $$(grep -c 'mm_ok=0' $$file) devices of $$file"; \
 	  grep -q 'mm_ok=0' $$file || { echo "error: no device of $(group) changed"; exit 1; };)
 	{ echo 'name = "viomix"'; \
-	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"spice/|"$(@D)/spice/|' $(CONFIG); \
+	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"spice/|"$(@D)/spice/|' \
+	    -e 's|"benches/conversion.sp"|"$(@D)/benches/conversion.sp"|' $(CONFIG); \
 	  sed -e '/^include = /d' -e '/^name = "viomix"/d' -e 's|"benches/|"$(@D)/benches/|' $(RECORDS); } > $@
 	signoff validate $@
 

@@ -70,8 +70,31 @@ Without mismatch the run gives 13.74 dB, 4.50 mA and +21 mV.
 
 Every seed keeps more than 13.5 dB and the common mode stays between -13 and +46 mV of VCMREF, but the gain sigma of 0.168 dB also misses the budget. The gain follows the supply current at about 1.3 dB/mA (correlation 0.93).
 
+## Mismatch groups at slow_cold
+
+To find the group behind the gain sigma, we repeated the slow_cold run with the mismatch of one group removed. `make conversion-seeds-no-GROUP` sets mm_ok=0 on the devices of that group in a netlist copy under build/variants and runs `signoff sim build/variants/no-GROUP/records.toml conversion --corner slow_cold --samples 20 --out build/records/conversion_slow_cold-no-GROUP`, then the same summary (CORNER=fast_hot picks the other corner). The groups are the ones of the two-tone split runs:
+
+| Group | Cell | Devices with mm_ok=0 |
+|---|---|---|
+| bias | bias_gen | 113 |
+| quad | switch_quad | 16 |
+| pair | gm_pair | 2 |
+| loads | active_load | 4 |
+
+mm_ok=0 reshuffles the draws of every other device, so seed N of a split run is not seed N of the whole run, and the runs compare as distributions only. With 20 seeds a sigma is known to about 0.8 to 1.4 times its value (90% chi-square range), and two sigmas differ clearly only when their ratio is above about 1.5.
+
+| Run | Gain sigma (dB) | Lowest gain (dB) | Mean gain (dB) | Supply sigma (mA) | CM offset sigma (mV) | Largest CM offset (mV) |
+|---|---|---|---|---|---|---|
+| whole | 0.211 | 13.878 | 14.277 | 0.095 | 20.0 | -49.9 |
+| without bias | 0.060 | 14.113 | 14.219 | 0.032 | 8.4 | -24.0 |
+| without quad | 0.231 | 13.755 | 14.212 | 0.098 | 32.6 | -121.9 |
+| without pair | 0.184 | 13.980 | 14.308 | 0.084 | 22.1 | -54.0 |
+| without loads | 0.214 | 13.896 | 14.233 | 0.091 | 25.2 | -65.5 |
+
+The bias generator sets the gain spread. Without its mismatch the sigma falls to 0.060 dB, inside the 0.15 dB budget, and the supply current sigma falls from 0.095 to 0.032 mA, so about 0.20 dB of the 0.211 dB comes from bias_gen. Removing the mismatch of the quad, the gm pair or the loads leaves the sigma between 0.184 and 0.231 dB, within the scatter of 20 seeds. The bias group holds the replica and the PTAT core together, and these runs do not tell the two apart. The fast_hot split was not run.
+
 ## What limits the spread
 
-- The replica matches the gm devices only as well as its area allows. Four units cost 0.2 mA at tt, and reaching the 1.7 mV of one gm device would take 20 units, about 1.3 mA.
+- The replica matches the gm devices only as well as its area allows, and bias_gen is the group that sets the gain sigma. Four units cost 0.2 mA at tt, and reaching the 1.7 mV of one gm device would take 20 units, about 1.3 mA.
 - The resize fixed the common mode but not the gain spread. With the LO running the gm drains sit higher than the replica drain, which is held near 0.25 V, so every error of the replica current reaches the gm pair and the gain. Before the resize a scratch run at tt with R3 shorted raised the replica drain to 0.31 V and moved the offset from -37 to +11 mV and the supply current from 3.65 to 3.51 mA. It was not adopted and has not been repeated on the present circuit.
 - Before the resize a rerun of the worst slow_cold seed showed the CMFB tail at 0.13 V, which leaves the amplifier little output current. That rerun has not been repeated on the present circuit.
