@@ -12,8 +12,9 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 | First circuit | without bias_gen mismatch | +37.7 dBm (seed 17) | 167 uV | 96 uV | -1.1 dBm | 0.66 V |
 | First circuit | nominal, no mismatch | +45.4 dBm | 70 uV | | -0.5 dBm | 0.68 V |
 | Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
+| Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
 
-The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The runs without the quad's mismatch were not made, for the first or the current circuit.
+The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
 
 ## Budget at 5 MHz
 
@@ -52,6 +53,33 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | 18 | 43.95 | -2.62 | 81.32 | 0.744 |
 | 19 | 40.40 | -2.81 | 122.99 | 0.739 |
 | 20 | 38.48 | -1.82 | 158.67 | 0.702 |
+
+## Per seed, current circuit, without switch_quad mismatch
+
+Command: `make twotone-seeds-no-quad` (mm_ok=0 on the 16 quad transistors, `signoff sim build/variants/no-quad/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-quad`, then `python3 -m viomix.twotone_seeds`). The worst seed is 17 at +32.8 dBm, below the +35 dBm requirement.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 38.36 | -2.40 | 160.53 | 0.716 |
+| 2 | 36.15 | -3.29 | 196.40 | 0.778 |
+| 3 | 40.41 | -2.52 | 128.27 | 0.708 |
+| 4 | 45.47 | -2.93 | 70.62 | 0.734 |
+| 5 | 45.57 | -2.28 | 70.68 | 0.707 |
+| 6 | 44.70 | -2.76 | 74.52 | 0.757 |
+| 7 | 45.61 | -2.84 | 70.46 | 0.719 |
+| 8 | 41.08 | -2.89 | 115.57 | 0.742 |
+| 9 | 41.68 | -2.90 | 111.27 | 0.710 |
+| 10 | 35.47 | -2.60 | 224.48 | 0.720 |
+| 11 | 45.09 | -1.12 | 78.53 | 0.633 |
+| 12 | 49.12 | -2.31 | 47.72 | 0.699 |
+| 13 | 45.44 | -2.62 | 73.28 | 0.692 |
+| 14 | 41.21 | -2.54 | 115.82 | 0.718 |
+| 15 | 45.89 | -2.48 | 67.39 | 0.724 |
+| 16 | 40.36 | -2.85 | 124.28 | 0.741 |
+| 17 | 32.85 | -2.96 | 299.44 | 0.738 |
+| 18 | 44.08 | -3.17 | 81.79 | 0.747 |
+| 19 | 37.60 | -3.11 | 171.50 | 0.754 |
+| 20 | 41.09 | -2.50 | 114.64 | 0.742 |
 
 ## Per seed, first circuit
 
