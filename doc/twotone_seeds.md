@@ -13,6 +13,7 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 | First circuit | nominal, no mismatch | +45.4 dBm | 70 uV | | -0.5 dBm | 0.68 V |
 | Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
 | Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
+| Current circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
 
 The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
 
@@ -80,6 +81,33 @@ Command: `make twotone-seeds-no-quad` (mm_ok=0 on the 16 quad transistors, `sign
 | 18 | 44.08 | -3.17 | 81.79 | 0.747 |
 | 19 | 37.60 | -3.11 | 171.50 | 0.754 |
 | 20 | 41.09 | -2.50 | 114.64 | 0.742 |
+
+## Per seed, current circuit, without gm_pair mismatch
+
+Command: `make twotone-seeds-no-pair` (mm_ok=0 on the two gm transistors, `signoff sim build/variants/no-pair/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-pair`, then `python3 -m viomix.twotone_seeds`). The worst seed is 8 at +34.97 dBm, just below the +35 dBm requirement.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 49.17 | -1.83 | 47.33 | 0.685 |
+| 2 | 44.46 | -2.69 | 78.15 | 0.742 |
+| 3 | 41.42 | -2.50 | 112.51 | 0.731 |
+| 4 | 43.96 | -2.99 | 83.72 | 0.737 |
+| 5 | 46.41 | -2.59 | 64.30 | 0.708 |
+| 6 | 44.95 | -2.85 | 75.78 | 0.716 |
+| 7 | 51.93 | -1.96 | 34.52 | 0.681 |
+| 8 | 34.97 | -3.00 | 236.98 | 0.728 |
+| 9 | 42.63 | -2.20 | 99.63 | 0.707 |
+| 10 | 41.07 | -2.27 | 118.25 | 0.711 |
+| 11 | 38.37 | -2.80 | 164.74 | 0.697 |
+| 12 | 42.83 | -2.35 | 94.73 | 0.736 |
+| 13 | 43.35 | -3.47 | 87.66 | 0.766 |
+| 14 | 44.00 | -2.38 | 86.49 | 0.685 |
+| 15 | 41.63 | -2.52 | 110.75 | 0.719 |
+| 16 | 40.60 | -2.98 | 124.26 | 0.730 |
+| 17 | 47.63 | -2.91 | 57.71 | 0.690 |
+| 18 | 50.32 | -2.50 | 42.42 | 0.684 |
+| 19 | 43.89 | -2.18 | 84.39 | 0.722 |
+| 20 | 43.30 | -2.56 | 91.79 | 0.718 |
 
 ## Per seed, first circuit
 
