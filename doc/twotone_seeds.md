@@ -14,6 +14,7 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 | Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
 | Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
 | Current circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
+| Current circuit | without active_load mismatch | +41.6 dBm (seed 3) | 107 uV | 89 uV | -3.7 dBm | 0.67 V |
 
 The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
 
@@ -108,6 +109,33 @@ Command: `make twotone-seeds-no-pair` (mm_ok=0 on the two gm transistors, `signo
 | 18 | 50.32 | -2.50 | 42.42 | 0.684 |
 | 19 | 43.89 | -2.18 | 84.39 | 0.722 |
 | 20 | 43.30 | -2.56 | 91.79 | 0.718 |
+
+## Per seed, current circuit, without active_load mismatch
+
+Command: `make twotone-seeds-no-loads` (mm_ok=0 on the four load transistors, `signoff sim build/variants/no-loads/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-loads`, then `python3 -m viomix.twotone_seeds`). The worst seed is 3 at +41.6 dBm, and every seed meets +35 dBm.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 43.16 | -2.69 | 90.75 | 0.741 |
+| 2 | 42.62 | -3.43 | 99.31 | 0.729 |
+| 3 | 41.61 | -3.66 | 107.19 | 0.770 |
+| 4 | 44.67 | -2.36 | 77.63 | 0.719 |
+| 5 | 44.15 | -1.74 | 82.71 | 0.703 |
+| 6 | 42.16 | -3.13 | 100.45 | 0.758 |
+| 7 | 44.13 | -3.01 | 83.24 | 0.720 |
+| 8 | 45.14 | -2.29 | 74.12 | 0.710 |
+| 9 | 43.19 | -2.90 | 90.47 | 0.744 |
+| 10 | 41.97 | -3.30 | 102.16 | 0.769 |
+| 11 | 44.10 | -2.44 | 84.08 | 0.709 |
+| 12 | 42.30 | -2.39 | 100.66 | 0.731 |
+| 13 | 43.21 | -2.74 | 88.87 | 0.751 |
+| 14 | 43.66 | -2.26 | 90.94 | 0.676 |
+| 15 | 46.95 | -2.40 | 61.42 | 0.687 |
+| 16 | 42.81 | -2.88 | 97.66 | 0.718 |
+| 17 | 42.00 | -2.54 | 104.65 | 0.730 |
+| 18 | 47.07 | -1.91 | 61.30 | 0.672 |
+| 19 | 45.06 | -2.61 | 73.83 | 0.727 |
+| 20 | 43.22 | -2.75 | 94.09 | 0.708 |
 
 ## Per seed, first circuit
 
