@@ -15,6 +15,7 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 | Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
 | Current circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
 | Current circuit | without active_load mismatch | +41.6 dBm (seed 3) | 107 uV | 89 uV | -3.7 dBm | 0.67 V |
+| Current circuit | without output_caps mismatch | +36.3 dBm (seed 7) | 198 uV | 123 uV | -3.9 dBm | 0.68 V |
 
 The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
 
@@ -136,6 +137,33 @@ Command: `make twotone-seeds-no-loads` (mm_ok=0 on the four load transistors, `s
 | 18 | 47.07 | -1.91 | 61.30 | 0.672 |
 | 19 | 45.06 | -2.61 | 73.83 | 0.727 |
 | 20 | 43.22 | -2.75 | 94.09 | 0.708 |
+
+## Per seed, current circuit, without output_caps mismatch
+
+Command: `make twotone-seeds-no-caps` (mm_ok=0 on the two output capacitors, `signoff sim build/variants/no-caps/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-caps`, then `python3 -m viomix.twotone_seeds`). The worst seed is 7 at +36.3 dBm.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 42.50 | -3.28 | 99.45 | 0.740 |
+| 2 | 45.79 | -2.82 | 67.37 | 0.737 |
+| 3 | 45.13 | -2.56 | 73.07 | 0.733 |
+| 4 | 38.24 | -3.93 | 156.33 | 0.782 |
+| 5 | 42.69 | -3.29 | 93.75 | 0.768 |
+| 6 | 40.65 | -2.04 | 127.09 | 0.684 |
+| 7 | 36.27 | -3.68 | 197.79 | 0.771 |
+| 8 | 44.87 | -2.56 | 73.70 | 0.749 |
+| 9 | 46.90 | -2.61 | 60.63 | 0.710 |
+| 10 | 37.50 | -2.64 | 179.02 | 0.713 |
+| 11 | 41.17 | -2.64 | 119.87 | 0.694 |
+| 12 | 41.40 | -2.25 | 115.23 | 0.705 |
+| 13 | 42.40 | -2.83 | 98.24 | 0.752 |
+| 14 | 41.25 | -3.21 | 115.27 | 0.728 |
+| 15 | 44.44 | -2.03 | 81.90 | 0.676 |
+| 16 | 42.01 | -3.05 | 105.15 | 0.742 |
+| 17 | 37.81 | -3.01 | 168.42 | 0.744 |
+| 18 | 44.88 | -2.75 | 74.58 | 0.739 |
+| 19 | 39.22 | -3.12 | 140.98 | 0.754 |
+| 20 | 37.13 | -3.19 | 175.79 | 0.780 |
 
 ## Per seed, first circuit
 
