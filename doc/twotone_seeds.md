@@ -19,6 +19,8 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 
 The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
 
+The split runs point at the active load. Taking the 88 uV nominal product out of the IM2 rms leaves about 84 uV rms of mismatch in the whole run, 15 uV without the load's mismatch, and 57 to 102 uV without that of the gm pair, the quad or the output capacitors. Without the load's mismatch every seed lies between 61 and 107 uV, close to the nominal product, and the worst IIP2 rises from +36.4 to +41.6 dBm. The other three runs keep a worst seed between +32.8 and +36.3 dBm, and their differences from the whole run are within the scatter of 20 seeds. Note that even without the load's mismatch only 4 of 20 seeds reach +45 dBm, because the nominal product alone takes most of the 68 uV allowance. The bias_gen split was not repeated on the current circuit.
+
 ## Budget at 5 MHz
 
 The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
@@ -29,8 +31,11 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | bias_gen, through the output common mode | up to 880 uV before the load change | whole against without bias_gen, first circuit |
 | Everything but bias_gen, first circuit | 167 uV worst, about 66 uV rms beside the nominal product | without bias_gen |
 | Quad, four units a position | about 13 uV for 2 mV at one position, so about 17 uV rms and 40 uV at the worst of 20 | deterministic offset, scratch, not a seed run |
-| Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model, not run |
-| gm pair, loads | not measured | |
+| Quad, split run | not resolved: 102 uV rms of mismatch without it against 84 uV whole | without switch_quad, current circuit |
+| Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model |
+| Output capacitors, split run | not resolved: 86 uV rms of mismatch without them against 84 uV whole | without output_caps, current circuit |
+| Active load | about 83 uV rms, from 84 uV of mismatch whole against 15 uV without it | without active_load, current circuit |
+| gm pair | not resolved: 57 uV rms of mismatch without it against 84 uV whole | without gm_pair, current circuit |
 
 ## Per seed, current circuit, whole
 
