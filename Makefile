@@ -7,9 +7,9 @@ CONFIG := signoff/viomix.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PRECIOUS: build/variants/%/records.toml
+.PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% crossings clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
 
 all: netlists
 
@@ -111,21 +111,47 @@ twotone-seeds-no-%: deps build/variants/no-%/records.toml
 	  --out $(RECORDS_OUT)/twotone-no-$*
 	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-no-$*/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
 
-# A variant is a copy of the netlists, decks and configurations under build/variants/no-GROUPS,
-# laid out as the project is, so every relative include of the copy stays inside it.
-build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) $(RECORDS) spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp
-	rm -rf $(@D) && mkdir -p $(@D)/build $(@D)/spice $(@D)/benches
+# The conversion bench on the same variants at one corner, e.g. make conversion-seeds-no-pair or
+# make conversion-seeds-no-loads CORNER=fast_hot
+conversion-seeds-no-%: CORNER = slow_cold
+conversion-seeds-no-%: deps build/variants/no-%/records.toml
+	signoff sim build/variants/no-$*/records.toml conversion --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) \
+	  --out $(RECORDS_OUT)/conversion_$(CORNER)-no-$*
+	PYTHONPATH=python python3 -m viomix.seeds $(RECORDS_OUT)/conversion_$(CORNER)-no-$*/spec/conversion
+
+# A variant is a copy of the netlists, the extracted core, decks and configurations under
+# build/variants/no-GROUPS, laid out as the project is, so every relative include of the copy
+# stays inside it. The merged extraction names its devices differently, so each group also has a
+# pattern for its lines there (none for the blocks outside the core).
+EXTRACTED := build/layout/mixer_core_extracted.spice
+EXTRACTED_quad := npn13g2
+EXTRACTED_pair := ^xgm_
+EXTRACTED_loads := ^xload_
+EXTRACTED_caps := cap_cmim
+
+build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit.toml $(RECORDS) $(EXTRACTED) \
+  spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp benches/conversion.sp
+	rm -rf $(@D) && mkdir -p $(@D)/build/layout $(@D)/spice $(@D)/benches
 	cp -r build/xschem $(@D)/build/
+	cp build/layout/mixer_core.gds $(EXTRACTED) $(@D)/build/layout/
 	cp spice/mixer_core.spice spice/viomix_top.spice $(@D)/spice/
-	cp benches/twotone.sp $(@D)/benches/
+	cp benches/twotone.sp benches/conversion.sp $(@D)/benches/
 	@$(foreach group,$(subst +, ,$*),\
 	  test -n "$(MISMATCH_$(group))" || { echo "error: no mismatch group '$(group)'"; exit 1; }; \
 	  file=$(@D)/build/xschem/$(word 1,$(MISMATCH_$(group))).spice; \
 	  sed -i '/^$(word 2,$(MISMATCH_$(group)))/ s/$$/ mm_ok=0/' $$file; \
 	  echo "$(group): mm_ok=0 on $$(grep -c 'mm_ok=0' $$file) devices of $$file"; \
-	  grep -q 'mm_ok=0' $$file || { echo "error: no device of $(group) changed"; exit 1; };)
-	{ echo 'name = "viomix"'; \
-	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"spice/|"$(@D)/spice/|' $(CONFIG); \
+	  grep -q 'mm_ok=0' $$file || { echo "error: no device of $(group) changed"; exit 1; }; \
+	  if [ -n "$(EXTRACTED_$(group))" ]; then \
+	    core=$(@D)/$(EXTRACTED); \
+	    sed -i '/$(EXTRACTED_$(group))/ s/$$/ mm_ok=0/' $$core; \
+	    echo "$(group): mm_ok=0 on $$(grep -c '$(EXTRACTED_$(group)).*mm_ok=0' $$core) devices of $$core"; \
+	    grep -q '$(EXTRACTED_$(group)).*mm_ok=0' $$core || { echo "error: no core device of $(group) changed"; exit 1; }; \
+	  fi;)
+	{ echo 'name = "viomix"'; echo 'include = "signoff/viomix.limits.toml"'; \
+	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"build/layout/|"$(@D)/build/layout/|' \
+	    -e 's|"spice/|"$(@D)/spice/|' -e 's|"benches/conversion.sp"|"$(@D)/benches/conversion.sp"|' \
+	    benches/circuit.toml; \
 	  sed -e '/^include = /d' -e '/^name = "viomix"/d' -e 's|"benches/|"$(@D)/benches/|' $(RECORDS); } > $@
 	signoff validate $@
 

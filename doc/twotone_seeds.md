@@ -12,8 +12,14 @@ Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corne
 | First circuit | without bias_gen mismatch | +37.7 dBm (seed 17) | 167 uV | 96 uV | -1.1 dBm | 0.66 V |
 | First circuit | nominal, no mismatch | +45.4 dBm | 70 uV | | -0.5 dBm | 0.68 V |
 | Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
+| Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
+| Current circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
+| Current circuit | without active_load mismatch | +41.6 dBm (seed 3) | 107 uV | 89 uV | -3.7 dBm | 0.67 V |
+| Current circuit | without output_caps mismatch | +36.3 dBm (seed 7) | 198 uV | 123 uV | -3.9 dBm | 0.68 V |
 
-The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The runs without the quad's mismatch were not made, for the first or the current circuit.
+The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
+
+The split runs point at the active load. Taking the 88 uV nominal product out of the IM2 rms leaves about 84 uV rms of mismatch in the whole run, 15 uV without the load's mismatch, and 57 to 102 uV without that of the gm pair, the quad or the output capacitors. Without the load's mismatch every seed lies between 61 and 107 uV, close to the nominal product, and the worst IIP2 rises from +36.4 to +41.6 dBm. The other three runs keep a worst seed between +32.8 and +36.3 dBm, and their differences from the whole run are within the scatter of 20 seeds. Note that even without the load's mismatch only 4 of 20 seeds reach +45 dBm, because the nominal product alone takes most of the 68 uV allowance. The bias_gen split was not repeated on the current circuit.
 
 ## Budget at 5 MHz
 
@@ -25,8 +31,11 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | bias_gen, through the output common mode | up to 880 uV before the load change | whole against without bias_gen, first circuit |
 | Everything but bias_gen, first circuit | 167 uV worst, about 66 uV rms beside the nominal product | without bias_gen |
 | Quad, four units a position | about 13 uV for 2 mV at one position, so about 17 uV rms and 40 uV at the worst of 20 | deterministic offset, scratch, not a seed run |
-| Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model, not run |
-| gm pair, loads | not measured | |
+| Quad, split run | not resolved: 102 uV rms of mismatch without it against 84 uV whole | without switch_quad, current circuit |
+| Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model |
+| Output capacitors, split run | not resolved: 86 uV rms of mismatch without them against 84 uV whole | without output_caps, current circuit |
+| Active load | about 83 uV rms, from 84 uV of mismatch whole against 15 uV without it | without active_load, current circuit |
+| gm pair | not resolved: 57 uV rms of mismatch without it against 84 uV whole | without gm_pair, current circuit |
 
 ## Per seed, current circuit, whole
 
@@ -52,6 +61,114 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | 18 | 43.95 | -2.62 | 81.32 | 0.744 |
 | 19 | 40.40 | -2.81 | 122.99 | 0.739 |
 | 20 | 38.48 | -1.82 | 158.67 | 0.702 |
+
+## Per seed, current circuit, without switch_quad mismatch
+
+Command: `make twotone-seeds-no-quad` (mm_ok=0 on the 16 quad transistors, `signoff sim build/variants/no-quad/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-quad`, then `python3 -m viomix.twotone_seeds`). The worst seed is 17 at +32.8 dBm, below the +35 dBm requirement.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 38.36 | -2.40 | 160.53 | 0.716 |
+| 2 | 36.15 | -3.29 | 196.40 | 0.778 |
+| 3 | 40.41 | -2.52 | 128.27 | 0.708 |
+| 4 | 45.47 | -2.93 | 70.62 | 0.734 |
+| 5 | 45.57 | -2.28 | 70.68 | 0.707 |
+| 6 | 44.70 | -2.76 | 74.52 | 0.757 |
+| 7 | 45.61 | -2.84 | 70.46 | 0.719 |
+| 8 | 41.08 | -2.89 | 115.57 | 0.742 |
+| 9 | 41.68 | -2.90 | 111.27 | 0.710 |
+| 10 | 35.47 | -2.60 | 224.48 | 0.720 |
+| 11 | 45.09 | -1.12 | 78.53 | 0.633 |
+| 12 | 49.12 | -2.31 | 47.72 | 0.699 |
+| 13 | 45.44 | -2.62 | 73.28 | 0.692 |
+| 14 | 41.21 | -2.54 | 115.82 | 0.718 |
+| 15 | 45.89 | -2.48 | 67.39 | 0.724 |
+| 16 | 40.36 | -2.85 | 124.28 | 0.741 |
+| 17 | 32.85 | -2.96 | 299.44 | 0.738 |
+| 18 | 44.08 | -3.17 | 81.79 | 0.747 |
+| 19 | 37.60 | -3.11 | 171.50 | 0.754 |
+| 20 | 41.09 | -2.50 | 114.64 | 0.742 |
+
+## Per seed, current circuit, without gm_pair mismatch
+
+Command: `make twotone-seeds-no-pair` (mm_ok=0 on the two gm transistors, `signoff sim build/variants/no-pair/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-pair`, then `python3 -m viomix.twotone_seeds`). The worst seed is 8 at +34.97 dBm, just below the +35 dBm requirement.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 49.17 | -1.83 | 47.33 | 0.685 |
+| 2 | 44.46 | -2.69 | 78.15 | 0.742 |
+| 3 | 41.42 | -2.50 | 112.51 | 0.731 |
+| 4 | 43.96 | -2.99 | 83.72 | 0.737 |
+| 5 | 46.41 | -2.59 | 64.30 | 0.708 |
+| 6 | 44.95 | -2.85 | 75.78 | 0.716 |
+| 7 | 51.93 | -1.96 | 34.52 | 0.681 |
+| 8 | 34.97 | -3.00 | 236.98 | 0.728 |
+| 9 | 42.63 | -2.20 | 99.63 | 0.707 |
+| 10 | 41.07 | -2.27 | 118.25 | 0.711 |
+| 11 | 38.37 | -2.80 | 164.74 | 0.697 |
+| 12 | 42.83 | -2.35 | 94.73 | 0.736 |
+| 13 | 43.35 | -3.47 | 87.66 | 0.766 |
+| 14 | 44.00 | -2.38 | 86.49 | 0.685 |
+| 15 | 41.63 | -2.52 | 110.75 | 0.719 |
+| 16 | 40.60 | -2.98 | 124.26 | 0.730 |
+| 17 | 47.63 | -2.91 | 57.71 | 0.690 |
+| 18 | 50.32 | -2.50 | 42.42 | 0.684 |
+| 19 | 43.89 | -2.18 | 84.39 | 0.722 |
+| 20 | 43.30 | -2.56 | 91.79 | 0.718 |
+
+## Per seed, current circuit, without active_load mismatch
+
+Command: `make twotone-seeds-no-loads` (mm_ok=0 on the four load transistors, `signoff sim build/variants/no-loads/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-loads`, then `python3 -m viomix.twotone_seeds`). The worst seed is 3 at +41.6 dBm, and every seed meets +35 dBm.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 43.16 | -2.69 | 90.75 | 0.741 |
+| 2 | 42.62 | -3.43 | 99.31 | 0.729 |
+| 3 | 41.61 | -3.66 | 107.19 | 0.770 |
+| 4 | 44.67 | -2.36 | 77.63 | 0.719 |
+| 5 | 44.15 | -1.74 | 82.71 | 0.703 |
+| 6 | 42.16 | -3.13 | 100.45 | 0.758 |
+| 7 | 44.13 | -3.01 | 83.24 | 0.720 |
+| 8 | 45.14 | -2.29 | 74.12 | 0.710 |
+| 9 | 43.19 | -2.90 | 90.47 | 0.744 |
+| 10 | 41.97 | -3.30 | 102.16 | 0.769 |
+| 11 | 44.10 | -2.44 | 84.08 | 0.709 |
+| 12 | 42.30 | -2.39 | 100.66 | 0.731 |
+| 13 | 43.21 | -2.74 | 88.87 | 0.751 |
+| 14 | 43.66 | -2.26 | 90.94 | 0.676 |
+| 15 | 46.95 | -2.40 | 61.42 | 0.687 |
+| 16 | 42.81 | -2.88 | 97.66 | 0.718 |
+| 17 | 42.00 | -2.54 | 104.65 | 0.730 |
+| 18 | 47.07 | -1.91 | 61.30 | 0.672 |
+| 19 | 45.06 | -2.61 | 73.83 | 0.727 |
+| 20 | 43.22 | -2.75 | 94.09 | 0.708 |
+
+## Per seed, current circuit, without output_caps mismatch
+
+Command: `make twotone-seeds-no-caps` (mm_ok=0 on the two output capacitors, `signoff sim build/variants/no-caps/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-caps`, then `python3 -m viomix.twotone_seeds`). The worst seed is 7 at +36.3 dBm.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
+|---|---|---|---|---|
+| 1 | 42.50 | -3.28 | 99.45 | 0.740 |
+| 2 | 45.79 | -2.82 | 67.37 | 0.737 |
+| 3 | 45.13 | -2.56 | 73.07 | 0.733 |
+| 4 | 38.24 | -3.93 | 156.33 | 0.782 |
+| 5 | 42.69 | -3.29 | 93.75 | 0.768 |
+| 6 | 40.65 | -2.04 | 127.09 | 0.684 |
+| 7 | 36.27 | -3.68 | 197.79 | 0.771 |
+| 8 | 44.87 | -2.56 | 73.70 | 0.749 |
+| 9 | 46.90 | -2.61 | 60.63 | 0.710 |
+| 10 | 37.50 | -2.64 | 179.02 | 0.713 |
+| 11 | 41.17 | -2.64 | 119.87 | 0.694 |
+| 12 | 41.40 | -2.25 | 115.23 | 0.705 |
+| 13 | 42.40 | -2.83 | 98.24 | 0.752 |
+| 14 | 41.25 | -3.21 | 115.27 | 0.728 |
+| 15 | 44.44 | -2.03 | 81.90 | 0.676 |
+| 16 | 42.01 | -3.05 | 105.15 | 0.742 |
+| 17 | 37.81 | -3.01 | 168.42 | 0.744 |
+| 18 | 44.88 | -2.75 | 74.58 | 0.739 |
+| 19 | 39.22 | -3.12 | 140.98 | 0.754 |
+| 20 | 37.13 | -3.19 | 175.79 | 0.780 |
 
 ## Per seed, first circuit
 
