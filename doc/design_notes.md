@@ -67,6 +67,12 @@ With the units in place the VBE loop had 55.7 degrees at fast_hot and 58.6 degre
 ## Output common mode at slow_cold over the seeds
 
 With the replica in four units, the conversion bench over 20 seeds at slow_cold put one seed at 0.56 V on the outputs, with a gain sigma of 0.216 dB, and five seeds more than 150 mV low (figures in the conversion seeds record). The replica drain is held near 0.25 V while the gm drains sit near 0.40 V with the LO running, so the controlled loads start near the top of their range, and the CMFB tail at 0.13 V leaves little output current. Shorting R3 moves the replica drain to 0.31 V and the tt offset from -37 to +11 mV (scratch run). This fix is open, because it moves the LO-stopped benches toward the bottom of the range, and the remaining gm spread needs more replica area than the supply budget allows.
+After the active load was resized (fixed part 320u, controlled part 150u), the same run keeps every seed within -50 and +21 mV of VCMREF at slow_cold, so the common mode holds. The gain sigma stays at 0.211 dB, and without bias_gen's mismatch it falls to 0.060 dB (conversion seeds record, schematic).
+
+## Longer gm replica
+
+To give the gm replica more area without more current, we drew its four units at twice the length, first 4u/0.26u (the gm devices' W/L) and then 2u/0.26u (conversion bench, tt, slow_cold and fast_hot, extracted core, scratch copy). Both lost the operating point. With 4u/0.26u the supply current fell to 1.2 to 1.9 mA and the outputs railed at VDD (gain -35 to -144 dB), and with 2u/0.26u it was 2.4 mA at tt with the outputs at 1.43 V. The VBN loop copies the replica current to the gm pair through equal VGS, and at these lengths the longer replica carries more current per square than the 0.13 um gm devices at the same VGS, so VBN fell and the gm pair starved. The replica holds VBN only while it has the gm devices' length. We went back to 2u/0.13u, and the gain sigma stays open in signoff/pending.
+
 ## A fifth-order product in the IM2 bin
 
 The nominal circuit without mismatch gives 70 uV at 5 MHz beside tones of 0.23 V, an apparent IIP2 of +45.4 dBm (twotone bench, tt, schematic, quad of four units a position, fixed loads at 340u). Four scratch runs of the same deck separate it:
