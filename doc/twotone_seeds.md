@@ -2,6 +2,8 @@
 
 These are transistor two-tone runs at tt (1.5 V, 27 C) on the schematic with the wire-load estimates, -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
 
+All of these runs came before the core was drawn and before the bias_gen heating fix (Q1 and the PTAT units at Nx=2). `make twotone-seeds` and its split runs now simulate the extracted core, with each group's mismatch removed from the extracted netlist as well, and they have not been repeated on it.
+
 Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3`, then `python3 -m viomix.twotone_seeds`). Split runs use `make twotone-seeds-no-GROUP`, which removes the mismatch of one group (mm_ok=0) in a netlist copy under build/variants. mm_ok=0 reshuffles the draws of every other device, so split runs compare with the whole run as distributions only.
 
 ## Summary
