@@ -146,7 +146,9 @@ plan added cases 17 to 21.
        as a common-centroid array. The model's IM2 leakage carries a quad
        term checked seed by seed.
      - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, recorded in
-       doc/twotone_seeds.md); the model_mismatch bench is the next work
+       doc/twotone_seeds.md), whose split runs show the active load, not
+       the quad, setting the worst seed now; the model_mismatch bench is the
+       next work
    * - 11
      - The output pole is 29.9 MHz at slow_cold, where rppd and cap_cmim are
        both high, against 30 MHz.
@@ -162,7 +164,9 @@ plan added cases 17 to 21.
      - Replica and PTAT core split into unit instances and sized for the
        matching of the devices they bias.
      - ``make conversion-seeds`` (slow_cold and fast_hot, 20 seeds, recorded
-       in doc/conversion_seeds.md)
+       in doc/conversion_seeds.md) and ``make conversion-seeds-no-GROUP``.
+       The sigma still misses 0.15 dB, set by the replica, and stays in
+       signoff/pending
    * - 13
      - No bench gives the margins of bias_gen's three feedback loops.
      - medium
