@@ -1,10 +1,82 @@
 # Conversion gain over fixed seeds
 
+The conversion bench was run over the 20 fixed mismatch seeds at slow_cold and fast_hot on the present circuit: the drawn core from our merged extraction, the resized active load (fixed part 320u, controlled part 150u) and bias_gen with Q1 and its PTAT units at Nx=2. The command was `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`, here with four runs at a time for each corner (about 8 minutes a corner). Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
+
+The seeds draw in netlist order, so seed N of this run is not seed N of the schematic runs below.
+
+## slow_cold, extracted core
+
+Without mismatch the run gives 14.15 dB, 3.00 mA and -8 mV.
+
+```
+  seed   gain_db   idd_ma  cm_offset_mv
+     1    14.423    3.081         -37.1
+     2    14.226    3.037         -18.9
+     3    14.367    3.110         -17.3
+     4    14.042    2.920           4.8
+     5    13.861    2.872          25.8
+     6    14.205    3.016          -9.9
+     7    14.215    3.025         -18.6
+     8    14.040    2.969           5.7
+     9    14.069    2.969          -1.1
+    10    14.037    2.944           1.8
+    11    14.053    2.925           6.4
+    12    13.667    2.775          34.7
+    13    14.254    3.029         -28.1
+    14    13.984    2.906          15.4
+    15    14.158    2.981           5.6
+    16    14.174    2.973          -7.3
+    17    14.290    3.053         -30.0
+    18    14.475    3.101         -54.2
+    19    14.188    2.972          -7.0
+    20    14.030    2.935          -0.5
+  mean    14.138    2.980          -6.5
+ sigma     0.189    0.081          21.3
+ worst    13.667    3.110         -54.2
+```
+
+## fast_hot, extracted core
+
+Without mismatch the run gives 13.66 dB, 4.48 mA and +25 mV.
+
+```
+  seed   gain_db   idd_ma  cm_offset_mv
+     1    13.927    4.597          -2.6
+     2    13.698    4.526          13.5
+     3    13.795    4.631          18.9
+     4    13.652    4.398          33.4
+     5    13.432    4.348          62.1
+     6    13.767    4.550          18.8
+     7    13.710    4.524          16.2
+     8    13.521    4.451          43.1
+     9    13.567    4.451          30.3
+    10    13.595    4.437          32.1
+    11    13.685    4.441          34.9
+    12    13.292    4.207          67.0
+    13    13.736    4.519           9.2
+    14    13.538    4.371          43.4
+    15    13.636    4.454          39.3
+    16    13.717    4.451          20.9
+    17    13.725    4.545          10.9
+    18    13.937    4.588         -12.4
+    19    13.796    4.480          21.9
+    20    13.589    4.417          29.3
+  mean    13.666    4.469          26.5
+ sigma     0.154    0.098          19.4
+ worst    13.292    4.631          67.0
+```
+
+Every seed keeps more than 13.2 dB, and the common mode stays within -54 and +67 mV of VCMREF. The gain sigma is 0.189 dB at slow_cold and 0.154 dB at fast_hot, so it still misses the 0.15 dB budget at both corners, and signoff/pending lists it. The split runs below show that bias_gen sets it, and "Design notes" records the attempt to give the gm replica more area at the same current.
+
+## Earlier runs on the schematic
+
+The runs below came before the core was drawn and before the bias_gen heating fix, on the schematic with the wire-load estimates, and are kept for the split by mismatch group.
+
 The conversion bench was run on the schematic over the 20 fixed mismatch seeds at slow_cold and fast_hot, with the bias generator's replica in four unit instances, its PTAT core in 4 + 32 units and the resized active load (fixed part 320u, controlled part 150u). The commands were `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 -j 2 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`. Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
 
-Both corners took 24.7 minutes of wall time with two runs at a time. Note that `make conversion-seeds` stops with an error after the fast_hot simulation, because `signoff sim` judges the supply current row (at most 4 mA, stated at tt only) at fast_hot as well and exits non-zero at 4.50 mA. The two tables below were then printed with the `python3 -m viomix.seeds` command above.
+Both corners took 24.7 minutes of wall time with two runs at a time. At that time `make conversion-seeds` stopped with an error after the fast_hot simulation, because `signoff sim` judges the supply current row (at most 4 mA, stated at tt only) at fast_hot as well and exits with status 1 at 4.50 mA, so the two tables below were printed with the `python3 -m viomix.seeds` command above. The target now lets status 1 pass and leaves it to viomix.seeds to fail on any sample without a figure.
 
-## slow_cold
+### slow_cold
 
 Without mismatch the run gives 14.22 dB, 3.00 mA and -12 mV.
 
@@ -37,7 +109,7 @@ Without mismatch the run gives 14.22 dB, 3.00 mA and -12 mV.
 
 Every seed keeps more than 13.8 dB, but the gain sigma of 0.211 dB misses the 0.15 dB budget. The common mode now holds. Every seed stays between -50 and +21 mV of VCMREF with a sigma of 20 mV, where the run before the resize had five seeds more than 150 mV low and one at 0.56 V on the outputs. The gain follows the supply current at about 2.2 dB/mA (correlation 0.98), and the gain left over after that fit has a sigma of only 0.04 dB. Both still come from the spread of the gm current.
 
-## fast_hot
+### fast_hot
 
 Without mismatch the run gives 13.74 dB, 4.50 mA and +21 mV.
 
@@ -70,7 +142,7 @@ Without mismatch the run gives 13.74 dB, 4.50 mA and +21 mV.
 
 Every seed keeps more than 13.5 dB and the common mode stays between -13 and +46 mV of VCMREF, but the gain sigma of 0.168 dB also misses the budget. The gain follows the supply current at about 1.3 dB/mA (correlation 0.93).
 
-## Mismatch groups at slow_cold
+### Mismatch groups at slow_cold
 
 To find the group behind the gain sigma, we repeated the slow_cold run with the mismatch of one group removed. `make conversion-seeds-no-GROUP` sets mm_ok=0 on the devices of that group in a netlist copy under build/variants and runs `signoff sim build/variants/no-GROUP/records.toml conversion --corner slow_cold --samples 20 --out build/records/conversion_slow_cold-no-GROUP`, then the same summary (CORNER=fast_hot picks the other corner). The groups are the ones of the two-tone split runs:
 
@@ -93,7 +165,7 @@ mm_ok=0 reshuffles the draws of every other device, so seed N of a split run is 
 
 The bias generator sets the gain spread. Without its mismatch the sigma falls to 0.060 dB, inside the 0.15 dB budget, and the supply current sigma falls from 0.095 to 0.032 mA, so about 0.20 dB of the 0.211 dB comes from bias_gen. Removing the mismatch of the quad, the gm pair or the loads leaves the sigma between 0.184 and 0.231 dB, within the scatter of 20 seeds. The bias group holds the replica and the PTAT core together, and these runs do not tell the two apart. The fast_hot split was not run.
 
-## What limits the spread
+### What limits the spread
 
 - The replica matches the gm devices only as well as its area allows, and bias_gen is the group that sets the gain sigma. Four units cost 0.2 mA at tt, and reaching the 1.7 mV of one gm device would take 20 units, about 1.3 mA.
 - The resize fixed the common mode but not the gain spread. With the LO running the gm drains sit higher than the replica drain, which is held near 0.25 V, so every error of the replica current reaches the gm pair and the gain. Before the resize a scratch run at tt with R3 shorted raised the replica drain to 0.31 V and moved the offset from -37 to +11 mV and the supply current from 3.65 to 3.51 mA. It was not adopted and has not been repeated on the present circuit.
