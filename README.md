@@ -18,26 +18,28 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI, at the merge of the bias, pole and two-tone work) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows are not built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.11 dB | 14.22 dB | 13.74 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 14.11 dB | 14.15 dB | 13.76 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.10 dB | 4.02 dB | 4.12 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.02 dB | 3.99 dB | 4.02 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.04 dB | 4.03 dB | 4.03 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.66 dB | 7.31 dB | 8.15 dB | noise |
-| Output pole at maximum gain | at least 30 MHz | 40.1 MHz | 34.5 MHz | 47.3 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 64.4 deg | 64.7 deg | 71.6 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.8 deg | 66.9 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.77 V | 0.75 V | 0.79 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.66 mA | | | conversion |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.04 dB | 14.15 dB | 13.66 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 14.05 dB | 14.09 dB | 13.69 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.08 dB | 3.99 dB | 4.10 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.01 dB | 3.98 dB | 4.01 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.02 dB | 4.03 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.62 dB | 7.26 dB | 8.11 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 37.5 MHz | 32.4 MHz | 44.1 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 62.4 deg | 62.8 deg | 69.1 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
 | IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | not built | | | model |
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the drawn core is not merged yet. signoff/pending lists them.
+signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
+
+The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model. signoff/pending lists them.
 
 ## Ports
 
@@ -73,6 +75,19 @@ make test         # netlists, layout and extraction, pytest, signoff run on ever
 `make layout` draws the core with Magic into build/layout/mixer_core.gds, `make extracted` writes the merged extracted netlist that the benches simulate, and `make layout-png` redraws doc/layout.png. Only sources are committed: GDS and netlists are built.
 
 `make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold and fast_hot (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
+
+## Records
+
+These make targets are run by hand, outside CI, and their results are kept in doc/. Each line gives what the target last gave.
+
+| Target | Last result | Netlist | Record |
+|---|---|---|---|
+| `make conversion-seeds` | gain sigma 0.189 dB at slow_cold and 0.154 dB at fast_hot over 20 seeds, lowest seed 13.29 dB; misses the 0.15 dB budget | extracted core | "Conversion gain over fixed seeds" |
+| `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
+| `make twotone-seeds` | worst IIP2 +36.4 dBm over 20 seeds at tt, worst IIP3 -4.1 dBm; misses the +45 dBm goal, holds +35 dBm | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
+| `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
+| `make crossings` | every crossing row met, worst 13.46 dB, 32.2 MHz, 59.0 deg and 67.0 deg (also run by CI) | extracted core | "Crossing corners" |
+| `make layout` and `make extracted` | 140.4 by 144.5 um, no DRC error, LVS match, 1,577 fF of wiring; 390 fingers merged into 13 devices | drawn core | "Viomix datasheet", Layout and area |
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Viomix datasheet
 
-Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversion cellular receiver. It sits between an AC-coupled LNA and an unbuffered baseband filter, on IHP SG13G2, from 1.43 to 1.57 V and -20 to 85 C. All figures below come from the schematic with estimated wire loads on the core's nodes. The core is not drawn yet, so no figure here comes from an extracted layout, and the baseband model that carries IIP3 and IIP2 is not built yet.
+Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversion cellular receiver. It sits between an AC-coupled LNA and an unbuffered baseband filter, on IHP SG13G2, from 1.43 to 1.57 V and -20 to 85 C. The figures below come from the drawn core, extracted, with the other blocks as schematics, unless a figure says otherwise. The baseband model that carries IIP3 and IIP2 is not built yet.
 
 ## Operation
 
@@ -18,28 +18,30 @@ The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each h
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI, at the merge of the bias, pole and two-tone work) on the schematic with estimated wire loads, corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Nothing here is from an extracted layout yet.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows are not built.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.11 dB | 14.22 dB | 13.74 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 14.11 dB | 14.15 dB | 13.76 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.10 dB | 4.02 dB | 4.12 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.02 dB | 3.99 dB | 4.02 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.04 dB | 4.03 dB | 4.03 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.66 dB | 7.31 dB | 8.15 dB | noise |
-| Output pole at maximum gain | at least 30 MHz | 40.1 MHz | 34.5 MHz | 47.3 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 64.4 deg | 64.7 deg | 71.6 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.8 deg | 66.9 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.77 V | 0.75 V | 0.79 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.66 mA | | | conversion |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.04 dB | 14.15 dB | 13.66 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 14.05 dB | 14.09 dB | 13.69 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.08 dB | 3.99 dB | 4.10 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.01 dB | 3.98 dB | 4.01 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.02 dB | 4.03 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.62 dB | 7.26 dB | 8.11 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 37.5 MHz | 32.4 MHz | 44.1 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 62.4 deg | 62.8 deg | 69.1 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
 | IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | not built | | | model |
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model, and the drawn core is not merged yet. signoff/pending lists them.
+signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
 
-With the LO running, the output common mode averages 0.983 V at tt, 0.928 V at slow_cold and 1.026 V at fast_hot (conversion bench, output_cm_v), against VCMREF of 0.973, 0.940 and 1.005 V (vcmref_v). At maximum gain the CMFB loop crosses unity at 35, 34 and 31 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 0.77 V at tt (powerup bench, vce_late). All from the same CI run.
+The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model. signoff/pending lists them.
+
+With the LO running, the output common mode averages 0.988 V at tt, 0.933 V at slow_cold and 1.030 V at fast_hot (conversion bench, output_cm_v), against VCMREF of 0.974, 0.942 and 1.005 V (vcmref_v). At maximum gain the CMFB loop crosses unity at 37, 36 and 33 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 0.78 V at tt (powerup bench, vce_late). All from the same CI run, extracted core.
 
 ## Noise figure estimate
 
@@ -50,9 +52,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 The design ports the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (sections 3.2 and 3.3) from 0.35 um BiCMOS to IHP SG13G2. We changed the following.
 
 - **Supply.** The low-voltage original runs from 1.2 V. Viomix needs 1.43 to 1.57 V, because at slow_cold the quad VBE is 0.89 V (kit model, bias_gen block runs), which with 0.25 V on the gm drains and about 0.3 V across the loads does not fit in 1.2 V.
-- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: 3.1% at slow_cold, under 5%.
+- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: 3.1% at slow_cold, under 5% (same CI run, extracted core).
 - **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
-- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 14.22 dB at slow_cold, 14.11 dB at tt and 13.74 dB at fast_hot (same CI run).
+- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 14.15 dB at slow_cold, 14.04 dB at tt and 13.66 dB at fast_hot (same CI run, extracted core).
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 
