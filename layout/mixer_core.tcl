@@ -41,7 +41,7 @@ proc centre {inst x y} {
     select clear
 }
 
-# substrate tap strip on M1, left to the level above to join VSS
+# substrate tap strip on M1, joined to VSS by the level above
 proc substrate_tap {x1 y1 x2 y2 {name ""}} {
     rect psubdiff [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect psubdiffcont $x1 $y1 $x2 $y2
@@ -416,7 +416,7 @@ gds write gain_network.gds
 
 # OUTPUT CAPACITORS
 # Four MIM units a side in columns P N N P, two rows, so both sides share one centroid.
-# Bottom plates (M5) are joined into one VSS plate, top plates (TopMetal1) run up each column
+# Bottom plates (M5) are joined by M5 strips into one VSS net, top plates (TopMetal1) run up each column
 # and drop to the output lines. The long bleeders sit above, beside each other.
 load output_caps -silent
 set cap_pitch [expr {$cap_unit + 2.6}]
@@ -567,6 +567,12 @@ set gm_vss [lindex [at gm_pair 0 0.575] 1]
 via via2 120 $gm_vss
 via via3 120 $gm_vss
 hline metal4 $gm_vss 120 140.3
+
+# quad substrate tap on M1 up to the gm pair's guard ring, which the gm source strap holds at VSS
+set gm_ring [lindex [at gm_pair 0 -1.59] 1]
+foreach x {112.0 134.0} {
+    rect metal1 [expr {$x - 0.25}] [expr {$quad_top_y - 0.1}] [expr {$x + 0.25}] [expr {$gm_ring + 0.05}]
+}
 
 # VDD: one riser from the capacitor line through the boost strap to the load strap
 set boost_vdd [lindex [at boost_sources 0 6.875] 1]
