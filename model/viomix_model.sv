@@ -1,0 +1,176 @@
+// Baseband model of the Viomix mixer from the source EMF envelope to the IF outputs.
+`timescale 1ns / 1ps
+
+module viomix_model (
+  input  logic       clk,
+  input  logic       reset,          // loads the noise seed and clears the output pole
+  input  logic [2:0] att_n,          // {ATT3_N, ATT2_N, ATT1_N}, active low
+  input  real        emf_i,          // source EMF envelope in phase with the LO (V)
+  input  real        emf_q,          // source EMF envelope in quadrature (V)
+  output real        ifp,
+  output real        ifn,
+  output logic       code_legal
+);
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real UNIT_53 = 1.0 / 9007199254740992.0;  // 2^-53
+
+  // PARAMETERS
+  real step;
+  real source_to_gate;
+  real gm1, gm3, gm5;
+  real emitter_loss;
+  real conversion;
+  real im2_cm;
+  real leakage_switch, leakage_load;
+  real resistance_0, resistance_1, resistance_2, resistance_3;
+  real pole_0, pole_1, pole_2, pole_3;
+  real limit3, limit5, limit_max;
+  real cm_output, cm_transimpedance, cm_low;
+  real noise_density;
+  logic [31:0] noise_seed;
+
+  function automatic real plusarg(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "viomix_model: no plusarg +%s", name);
+    return value;
+  endfunction
+
+  initial begin
+    step = plusarg("step");
+    source_to_gate = plusarg("source_to_gate");
+    gm1 = plusarg("gm1");
+    gm3 = plusarg("gm3");
+    gm5 = plusarg("gm5");
+    emitter_loss = plusarg("emitter_loss");
+    conversion = plusarg("conversion");
+    im2_cm = plusarg("im2_cm");
+    leakage_switch = plusarg("leakage_switch");
+    leakage_load = plusarg("leakage_load");
+    resistance_0 = plusarg("resistance_0");
+    resistance_1 = plusarg("resistance_1");
+    resistance_2 = plusarg("resistance_2");
+    resistance_3 = plusarg("resistance_3");
+    pole_0 = plusarg("pole_0");
+    pole_1 = plusarg("pole_1");
+    pole_2 = plusarg("pole_2");
+    pole_3 = plusarg("pole_3");
+    limit3 = plusarg("limit3");
+    limit5 = plusarg("limit5");
+    limit_max = plusarg("limit_max");
+    cm_output = plusarg("cm_output");
+    cm_transimpedance = plusarg("cm_transimpedance");
+    cm_low = plusarg("cm_low");
+    noise_density = plusarg("noise_density");
+    if (!$value$plusargs("noise_seed=%d", noise_seed))
+      $fatal(1, "viomix_model: no plusarg +noise_seed");
+  end
+
+  // GAIN CODE
+  // att_n[0] is ATT1_N, att_n[1] ATT2_N and att_n[2] ATT3_N. The pairs switch in cumulatively,
+  // so any other code has no defined gain and the outputs are driven to 0.
+  real resistance, pole;
+
+  always @* begin
+    code_legal = 1'b1;
+    case (att_n)
+      3'b111: begin resistance = resistance_0; pole = pole_0; end
+      3'b110: begin resistance = resistance_1; pole = pole_1; end
+      3'b100: begin resistance = resistance_2; pole = pole_2; end
+      3'b000: begin resistance = resistance_3; pole = pole_3; end
+      default: begin
+        code_legal = 1'b0;
+        resistance = 0.0;
+        pole = 0.0;
+      end
+    endcase
+  end
+
+  // NOISE GENERATOR
+  // xorshift64 draws two uniforms a step and Box-Muller turns them into one Gaussian sample.
+  logic [63:0] noise_state;
+  logic [63:0] draw_radius, draw_angle;
+  real uniform_radius, uniform_angle, gaussian, noise;
+
+  function automatic logic [63:0] xorshift(input logic [63:0] state);
+    logic [63:0] next;
+    next = state ^ (state << 13);
+    next = next ^ (next >> 7);
+    next = next ^ (next << 17);
+    return next;
+  endfunction
+
+  // The seed goes through splitmix64 first, because xorshift keeps two nearby states close
+  // for several draws.
+  function automatic logic [63:0] scramble(input logic [31:0] seed);
+    logic [63:0] mixed;
+    mixed = {32'd0, seed} + 64'h9E37_79B9_7F4A_7C15;
+    mixed = (mixed ^ (mixed >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+    mixed = (mixed ^ (mixed >> 27)) * 64'h94D0_49BB_1331_11EB;
+    mixed = mixed ^ (mixed >> 31);
+    return (mixed == 64'd0) ? 64'h9E37_79B9_7F4A_7C15 : mixed;
+  endfunction
+
+  assign draw_radius = xorshift(noise_state);
+  assign draw_angle = xorshift(draw_radius);
+  assign uniform_radius = (real'(draw_radius >> 11) + 1.0) * UNIT_53;  // (0, 1], so the log is finite
+  assign uniform_angle = real'(draw_angle >> 11) * UNIT_53;
+  assign gaussian = $sqrt(-2.0 * $ln(uniform_radius)) * $cos(2.0 * PI * uniform_angle);
+  assign noise = noise_density / $sqrt(2.0 * step) * gaussian;
+
+  // GATE ENVELOPE
+  real x_i, x_q, p;
+
+  assign x_i = source_to_gate * (emf_i + noise);
+  assign x_q = source_to_gate * emf_q;
+  assign p = x_i ** 2 + x_q ** 2;
+
+  // TRANSCONDUCTOR AND DOWNCONVERSION
+  // Constants go last in a product, because Verilator moves a constant factor to the front
+  // and a product regrouped that way rounds unlike Icarus.
+  real i_rf, i_if;
+
+  assign i_rf = emitter_loss * (gm1 * x_i + gm3 * p * x_i * 0.75 + gm5 * p ** 2 * x_i * 0.625);
+  assign i_if = conversion * i_rf;
+
+  // PAIR IM2 AND LEAKAGE
+  real i_cm, i_out;
+
+  assign i_cm = im2_cm * p / 2.0;
+  assign i_out = i_if + (leakage_switch + leakage_load) * i_cm;
+
+  // OUTPUT POLE
+  // pole * step is grouped for the same reason.
+  real alpha, v_lin, v_lin_previous;
+
+  assign alpha = 1.0 - $exp(-2.0 * PI * (pole * step));
+  assign v_lin = v_lin_previous + alpha * (resistance * i_out - v_lin_previous);
+
+  // OUTPUT LIMIT
+  real v_held, v_diff;
+
+  assign v_held = (v_lin > limit_max) ? limit_max : (v_lin < -limit_max) ? -limit_max : v_lin;
+  assign v_diff = v_held + limit3 * v_held ** 3 + limit5 * v_held ** 5;
+
+  // COMMON MODE AND OUTPUTS
+  real v_cm, v_plus, v_minus;
+
+  assign v_cm = cm_output + cm_transimpedance * i_cm;
+  assign v_plus = v_cm + v_diff / 2.0;
+  assign v_minus = v_cm - v_diff / 2.0;
+  assign ifp = !code_legal ? 0.0 : (v_plus > cm_low) ? v_plus : cm_low;
+  assign ifn = !code_legal ? 0.0 : (v_minus > cm_low) ? v_minus : cm_low;
+
+  // STATE
+  always @(posedge clk) begin
+    if (reset) begin
+      noise_state <= scramble(noise_seed);
+      v_lin_previous <= 0.0;
+    end else begin
+      noise_state <= draw_angle;
+      v_lin_previous <= v_lin;
+    end
+  end
+
+endmodule

@@ -63,7 +63,7 @@ The attenuation pins switch parallel pairs, so the steps are cumulative and only
 
 ## Running it
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog and Verilator for the baseband model, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -96,7 +96,8 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | xschem/ | leaf schematics, one block a file |
 | spice/ | mixer_core and viomix_top, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, one a bench |
-| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core |
+| model/ | SystemVerilog baseband model (viomix_model) and its two-tone testbench, for Icarus Verilog and Verilator |
+| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core, and the model runner |
 | layout/ | Magic script of the core, the kit npn copy, the EXTBlock step and the layout plot |
 | tests/ | pytest tests, tests/cases/ for inputs that we write, tests/faults/ for the planted faults |
 | signoff/ | sign-off configurations (viomix, mixer_core, crossings), the locked limits and the pending list |
