@@ -5,8 +5,8 @@ module viomix_model (
   input  logic       clk,
   input  logic       reset,          // loads the noise seed and clears the output pole
   input  logic [2:0] att_n,          // {ATT3_N, ATT2_N, ATT1_N}, active low
-  input  real        emf_i,          // source EMF envelope in phase with the LO (V)
-  input  real        emf_q,          // source EMF envelope in quadrature (V)
+  input  real        emf_i,          // source EMF envelope, real part (V)
+  input  real        emf_q,          // source EMF envelope, imaginary part (V)
   output real        ifp,
   output real        ifn,
   output logic       code_legal
@@ -20,7 +20,7 @@ module viomix_model (
   real source_to_gate;
   real gm1, gm3, gm5;
   real emitter_loss;
-  real conversion;
+  real conversion, conversion_phase;
   real im2_cm;
   real leakage_switch, leakage_load;
   real resistance_0, resistance_1, resistance_2, resistance_3;
@@ -45,6 +45,7 @@ module viomix_model (
     gm5 = plusarg("gm5");
     emitter_loss = plusarg("emitter_loss");
     conversion = plusarg("conversion");
+    conversion_phase = plusarg("conversion_phase");
     im2_cm = plusarg("im2_cm");
     leakage_switch = plusarg("leakage_switch");
     leakage_load = plusarg("leakage_load");
@@ -88,10 +89,11 @@ module viomix_model (
   end
 
   // NOISE GENERATOR
-  // xorshift64 draws two uniforms a step and Box-Muller turns them into one Gaussian sample.
+  // xorshift64 draws two uniforms a step and Box-Muller turns them into one Gaussian sample
+  // for each quadrature.
   logic [63:0] noise_state;
   logic [63:0] draw_radius, draw_angle;
-  real uniform_radius, uniform_angle, gaussian, noise;
+  real uniform_radius, uniform_angle, radius, noise_i, noise_q;
 
   function automatic logic [63:0] xorshift(input logic [63:0] state);
     logic [63:0] next;
@@ -116,23 +118,27 @@ module viomix_model (
   assign draw_angle = xorshift(draw_radius);
   assign uniform_radius = (real'(draw_radius >> 11) + 1.0) * UNIT_53;  // (0, 1], so the log is finite
   assign uniform_angle = real'(draw_angle >> 11) * UNIT_53;
-  assign gaussian = $sqrt(-2.0 * $ln(uniform_radius)) * $cos(2.0 * PI * uniform_angle);
-  assign noise = noise_density / $sqrt(2.0 * step) * gaussian;
+  assign radius = noise_density / $sqrt(2.0 * step) * $sqrt(-2.0 * $ln(uniform_radius));
+  assign noise_i = radius * $cos(2.0 * PI * uniform_angle);
+  assign noise_q = radius * $sin(2.0 * PI * uniform_angle);
 
   // GATE ENVELOPE
   real x_i, x_q, p;
 
-  assign x_i = source_to_gate * (emf_i + noise);
-  assign x_q = source_to_gate * emf_q;
+  assign x_i = source_to_gate * (emf_i + noise_i);
+  assign x_q = source_to_gate * (emf_q + noise_q);
   assign p = x_i ** 2 + x_q ** 2;
 
   // TRANSCONDUCTOR AND DOWNCONVERSION
   // Constants go last in a product, because Verilator moves a constant factor to the front
-  // and a product regrouped that way rounds unlike Icarus.
-  real i_rf, i_if;
+  // and a product regrouped that way rounds unlike Icarus. The IF takes the part of the
+  // quad current in phase with the fundamental of the quad's switching.
+  real compression, i_rf_i, i_rf_q, i_if;
 
-  assign i_rf = emitter_loss * (gm1 * x_i + gm3 * p * x_i * 0.75 + gm5 * p ** 2 * x_i * 0.625);
-  assign i_if = conversion * i_rf;
+  assign compression = gm1 + gm3 * p * 0.75 + gm5 * p ** 2 * 0.625;
+  assign i_rf_i = emitter_loss * compression * x_i;
+  assign i_rf_q = emitter_loss * compression * x_q;
+  assign i_if = conversion * ($cos(conversion_phase) * i_rf_i + $sin(conversion_phase) * i_rf_q);
 
   // PAIR IM2 AND LEAKAGE
   real i_cm, i_out;

@@ -75,12 +75,15 @@ module viomix_model_tb;
     #1 clk = 1'b0;
     reset = 1'b0;
 
+    // Each tone is sin(2 pi (LO + f) t), as the transistor benches start their RF sources, so
+    // its envelope is -j exp(j 2 pi f t).
+    //
     // Each row is written after the inputs of its step have settled and before the edge
     // that moves the model on to the next step.
     for (int n = 0; n <= steps; n++) begin
       time_s = n * step;
-      emf_i = emf1 * $cos(omega1 * time_s) + emf2 * $cos(omega2 * time_s);
-      emf_q = emf1 * $sin(omega1 * time_s) + emf2 * $sin(omega2 * time_s);
+      emf_i = emf1 * $sin(omega1 * time_s) + emf2 * $sin(omega2 * time_s);
+      emf_q = -emf1 * $cos(omega1 * time_s) - emf2 * $cos(omega2 * time_s);
       #1;
       $fwrite(file, "%.12e %.12e %.12e %.12e %.12e %.12e %.12e\n", time_s, ifp, ifn,
               source_to_pin * emf_i / 2.0, -source_to_pin * emf_i / 2.0, emf_i / 2.0, -emf_i / 2.0);

@@ -23,6 +23,7 @@ FAR = 1e12  # Hz, a pole whose discrete alpha is exactly 1
 LINEAR = {
     "step": 1e-10, "source_to_pin": 0.95, "source_to_gate": 0.45,
     "gm1": 0.011, "gm3": 0.0, "gm5": 0.0, "emitter_loss": 0.9, "conversion": 0.6,
+    "conversion_phase": 0.0,
     "im2_cm": 0.0, "leakage_switch": 0.0, "leakage_load": 0.0,
     "resistance_0": 1500.0, "resistance_1": 950.0, "resistance_2": 600.0, "resistance_3": 380.0,
     "pole_0": FAR, "pole_1": FAR, "pole_2": FAR, "pole_3": FAR,
@@ -90,6 +91,16 @@ def test_linear_gain(icarus):
     at_input = tone(data.column("time"), data.column("rfp") - data.column("rfn"), 10e6, START, STOP)
     assert abs(cmath.phase(output_tone(path, 10e6) / at_input)) < math.radians(1)
     assert run_figures(path) == {"code_legal": 1, "rows": 2501}
+
+
+def test_conversion_phase_turns_the_output(icarus):
+    reference = output_tone(run(icarus, LINEAR, one_tone(), "phase_0.txt"), 10e6)
+    for phase in (math.pi / 2, -2.0, math.pi):
+        parameters = dict(LINEAR, conversion_phase=phase)
+        turned = output_tone(run(icarus, parameters, one_tone(), "phase.txt"), 10e6)
+        assert abs(turned) == pytest.approx(abs(reference), rel=1e-6)
+        assert cmath.phase(turned / reference) == pytest.approx(
+            math.remainder(-phase, 2 * math.pi), abs=math.radians(0.5))
 
 
 def test_pole_loses_3_db_at_its_frequency(icarus):

@@ -23,6 +23,7 @@ OUTPUT = "model.txt"
 
 PARAMETERS = (
     "step", "source_to_pin", "source_to_gate", "gm1", "gm3", "gm5", "emitter_loss", "conversion",
+    "conversion_phase",
     "im2_cm", "leakage_switch", "leakage_load",
     "resistance_0", "resistance_1", "resistance_2", "resistance_3",
     "pole_0", "pole_1", "pole_2", "pole_3",
