@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
 
 all: netlists
 
@@ -94,10 +94,26 @@ RECORDS_OUT ?= build/records
 JOBS ?= 3
 SEEDS := 20
 TWOTONE_WINDOW := --start 50n --stop 250n
+TWOTONE_CORNERS := tt fast_hot
+
+# The two-tone bench without mismatch at each corner, one folder and one log a corner. Each log
+# ends with the run's wall time. make -j2 twotone-extracted runs the corners side by side.
+twotone-extracted: $(addprefix twotone-extracted-,$(TWOTONE_CORNERS))
+
+twotone-extracted-%: deps netlists layout extracted
+	@mkdir -p $(RECORDS_OUT)
+	@start=$$(date +%s); \
+	signoff sim $(RECORDS) twotone --corner $* --out $(RECORDS_OUT)/twotone-extracted-$* 2>&1 | \
+	  tee $(RECORDS_OUT)/twotone-extracted-$*.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "twotone at $*: $$(( $$(date +%s) - start )) s wall, signoff exit $$status" | \
+	  tee -a $(RECORDS_OUT)/twotone-extracted-$*.log; \
+	exit $$status
 
 twotone-seeds: deps netlists layout extracted
 	signoff sim $(RECORDS) twotone --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/twotone
-	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) \
+	  $(TWOTONE_WINDOW) --deck run.sp
 
 # The same seeds with the mismatch of some groups removed, e.g. make twotone-seeds-no-quad or
 # twotone-seeds-no-bias+quad. mm_ok=0 reshuffles the draws of the other devices, so these runs
@@ -112,7 +128,8 @@ MISMATCH_cmfb := cmfb_amp X
 twotone-seeds-no-%: deps build/variants/no-%/records.toml
 	signoff sim build/variants/no-$*/records.toml twotone --corner tt --samples $(SEEDS) -j $(JOBS) \
 	  --out $(RECORDS_OUT)/twotone-no-$*
-	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-no-$*/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-no-$*/spec/twotone --samples $(SEEDS) \
+	  $(TWOTONE_WINDOW) --deck run.sp
 
 # The conversion bench on the same variants at one corner, e.g. make conversion-seeds-no-pair or
 # make conversion-seeds-no-loads CORNER=fast_hot

@@ -37,12 +37,21 @@ rfilter ifp ifn 40k
 
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias att1_n att2_n att3_n viomix_top
 
+* QUAD PROBES
+* The quad devices go by their names in our merged extraction: Q1 x418 to x421 and Q2 x406 to
+* x409 on ep, Q3 x410 to x413 and Q4 x414 to x417 on en. viomix.twotone checks each name against
+* the run's own netlist, so a redrawn core that renumbers them fails instead of summing the wrong
+* side. [ie] leaves out only the outer base-emitter overlap charge, about 0.2 fF a device.
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn)
+set quad_ep = ( @q.xdut.xcore.x418.qnpn13g2[ie] @q.xdut.xcore.x419.qnpn13g2[ie] @q.xdut.xcore.x420.qnpn13g2[ie] @q.xdut.xcore.x421.qnpn13g2[ie] @q.xdut.xcore.x406.qnpn13g2[ie] @q.xdut.xcore.x407.qnpn13g2[ie] @q.xdut.xcore.x408.qnpn13g2[ie] @q.xdut.xcore.x409.qnpn13g2[ie] )
+set quad_en = ( @q.xdut.xcore.x410.qnpn13g2[ie] @q.xdut.xcore.x411.qnpn13g2[ie] @q.xdut.xcore.x412.qnpn13g2[ie] @q.xdut.xcore.x413.qnpn13g2[ie] @q.xdut.xcore.x414.qnpn13g2[ie] @q.xdut.xcore.x415.qnpn13g2[ie] @q.xdut.xcore.x416.qnpn13g2[ie] @q.xdut.xcore.x417.qnpn13g2[ie] )
+set waves = ( v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn) v(xdut.lobp) v(xdut.lobn) $quad_ep $quad_en )
+save $waves
 tran 5p 250n 50n
-linearize v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn)
-wrdata twotone.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn)
+linearize $waves
+wrdata twotone.txt $waves
 .endc
 .end

@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,20 +17,44 @@ WINDOW_ARGUMENTS = ["--start", "50n", "--stop", "250n"]
 LO, F1, F2 = 2.14e9, 2.155e9, 2.16e9
 EMF = 25.15e-3  # peak per side, -25.0 dBm per tone from 100 Ohm differential
 
+QUAD_DECK = Path(__file__).parent / "cases" / "twotone_quad.sp"
+QUAD_SHARES = {"ep": {"x418": 0.25, "x419": 0.25, "x406": 0.5},
+               "en": {"x410": 0.5, "x414": 0.125, "x415": 0.375}}
+
 
 def cosine(amplitude, frequency, phase=0.0):
     return amplitude * np.cos(2 * np.pi * frequency * TIME + phase)
 
 
-def write_run(path, first=0.2, second=0.2, a2=0.005, a3=-0.05, common_mode=0.95, emf=EMF):
+def write_run(path, first=0.2, second=0.2, a2=0.005, a3=-0.05, common_mode=0.95, emf=EMF, extra=()):
     """Output y = x + a2 x^2 + a3 x^3 of baseband tones first and second at 15 and 20 MHz."""
     x = cosine(first, F1 - LO, 0.3) + cosine(second, F2 - LO, 1.1)
     y = x + a2 * x ** 2 + a3 * x ** 3
     source = cosine(emf, F1) + cosine(emf, F2)
     chip = 0.98 * source + 0.002 * cosine(1, 10e6)
-    return write_wrdata(path, {"time": TIME, "v(ifp)": common_mode + y / 2,
-                               "v(ifn)": common_mode - y / 2, "v(rfp)": chip, "v(rfn)": -chip,
-                               "v(rfsp)": source, "v(rfsn)": -source})
+    columns = {"time": TIME, "v(ifp)": common_mode + y / 2, "v(ifn)": common_mode - y / 2,
+               "v(rfp)": chip, "v(rfn)": -chip, "v(rfsp)": source, "v(rfsn)": -source}
+    columns.update(extra)
+    return write_wrdata(path, columns)
+
+
+def quad_columns(ep=(1000e-6, 300e-6), en=(1000e-6, 450e-6), lobp=1.3, lobn=1.1, drop=()):
+    """Quad columns of the case deck: a side carries mean - swing cos(2 pi 10 MHz t), shared unequally."""
+    columns = {"v(xdut.lobp)": np.full_like(TIME, lobp), "v(xdut.lobn)": np.full_like(TIME, lobn)}
+    for side, (mean, swing) in (("ep", ep), ("en", en)):
+        current = mean - cosine(swing, 10e6)
+        for device, share in QUAD_SHARES[side].items():
+            columns[f"@q.xdut.xcore.{device}.qnpn13g2[ie]"] = -share * current
+    for name in drop:
+        del columns[name]
+    return columns
+
+
+def write_quad_run(folder, **quad):
+    """A run folder with the two-tone waves, the quad columns and the case deck as run.sp."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(QUAD_DECK, folder / "run.sp")
+    return write_run(folder / "twotone.txt", extra=quad_columns(**quad)), folder / "run.sp"
 
 
 def measured(path, **settings):
@@ -109,6 +135,90 @@ def test_swapped_source_pair_is_refused(tmp_path):
         measured(path, source_pair=("rfsp", "rfsp"))
 
 
+# QUAD
+
+def test_quad_currents_and_vbc_of_known_waves(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run")
+
+    result = measured(path, deck=deck)
+
+    # 1000 uA less 300 uA and 450 uA of swing; the highest base at 1.3 V over the lowest output
+    assert result["quad_ie_ep_min_ua"] == pytest.approx(700.0, rel=1e-6)
+    assert result["quad_ie_en_min_ua"] == pytest.approx(550.0, rel=1e-6)
+    assert result["quad_ie_min_ua"] == pytest.approx(550.0, rel=1e-6)
+    assert result["quad_vbc_max_v"] == pytest.approx(1.3 - result["output_min_v"], abs=1e-9)
+    assert result["iip2_dbm"] == pytest.approx(34.96, abs=0.01)
+
+
+def test_quad_figures_wait_for_the_deck(tmp_path):
+    path, _ = write_quad_run(tmp_path / "run")
+
+    assert not any(name.startswith("quad_") for name in measured(path))
+
+
+@pytest.mark.parametrize("ep, en, lowest", [
+    ((1000e-6, 300e-6), (900e-6, 450e-6), "en"),
+    ((900e-6, 450e-6), (1000e-6, 300e-6), "ep"),
+])
+def test_quad_least_current_is_the_lower_side(tmp_path, ep, en, lowest):
+    path, deck = write_quad_run(tmp_path / "run", ep=ep, en=en)
+
+    result = measured(path, deck=deck)
+
+    assert result[f"quad_ie_{lowest}_min_ua"] == pytest.approx(450.0, rel=1e-6)
+    assert result["quad_ie_min_ua"] == pytest.approx(450.0, rel=1e-6)
+    assert max(result["quad_ie_ep_min_ua"], result["quad_ie_en_min_ua"]) == pytest.approx(700.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("lobp, lobn", [(1.3, 1.1), (1.1, 1.3)])
+def test_quad_vbc_takes_the_higher_base(tmp_path, lobp, lobn):
+    path, deck = write_quad_run(tmp_path / "run", lobp=lobp, lobn=lobn)
+
+    result = measured(path, deck=deck)
+
+    assert result["quad_vbc_max_v"] == pytest.approx(1.3 - result["output_min_v"], abs=1e-9)
+
+
+def test_quad_missing_current_column_is_refused(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run", drop=["@q.xdut.xcore.x414.qnpn13g2[ie]"])
+
+    with pytest.raises(ValueError, match=r"no \[ie\] column for quad device xdut\.xcore\.x414"):
+        measured(path, deck=deck)
+
+
+def test_quad_missing_base_column_is_refused(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run", drop=["v(xdut.lobn)"])
+
+    with pytest.raises(ValueError, match=r"no column 'xdut\.lobn'"):
+        measured(path, deck=deck)
+
+
+def test_quad_stray_current_column_is_refused(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run")
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    columns = dict(zip(names, data.T))
+    columns["@q.xdut.xcore.x999.qnpn13g2[ie]"] = TIME
+    write_wrdata(path, columns)
+
+    with pytest.raises(ValueError, match=r"x999\.qnpn13g2\[ie\] belongs to no quad device"):
+        measured(path, deck=deck)
+
+
+def test_quad_side_without_devices_is_refused(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run")
+
+    with pytest.raises(ValueError, match="no npn13g2 device has its emitter on xdut.xcore.vbp"):
+        measured(path, deck=deck, emitters=("xdut.xcore.ep", "xdut.xcore.vbp"))
+
+
+def test_quad_missing_deck_is_refused(tmp_path):
+    path, _ = write_quad_run(tmp_path / "run")
+
+    with pytest.raises(ValueError, match="no such netlist"):
+        measured(path, deck=tmp_path / "none.sp")
+
+
 # FAILURES
 
 def test_missing_source_column_is_refused(tmp_path):
@@ -157,6 +267,18 @@ def test_cli_prints_figures(tmp_path):
                              "output_min_v"]
     assert printed["iip2_dbm"] == pytest.approx(34.96, abs=0.01)
     assert printed["iip3_dbm"] == pytest.approx(3.22, abs=0.01)
+
+
+def test_cli_prints_quad_figures_with_deck(tmp_path):
+    path, deck = write_quad_run(tmp_path / "run")
+
+    result = run_module("viomix.twotone", path, *WINDOW_ARGUMENTS, "--deck", deck)
+
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed)[-4:] == ["quad_ie_ep_min_ua", "quad_ie_en_min_ua", "quad_ie_min_ua",
+                                  "quad_vbc_max_v"]
+    assert printed["quad_ie_min_ua"] == pytest.approx(550.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("text, reason", [

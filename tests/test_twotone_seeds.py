@@ -1,7 +1,7 @@
 import pytest
 
 from test_gain import run_module
-from test_twotone import write_run
+from test_twotone import write_quad_run, write_run
 from viomix.twotone_seeds import collect, worst
 
 WINDOW = {"start": 50e-9, "stop": 250e-9}
@@ -41,6 +41,42 @@ def test_nominal_folder_is_kept_apart(tmp_path):
     assert dict(worst(rows))["im2_worst_uv"] == pytest.approx(400.0, rel=1e-6)
 
 
+def make_quad_run(folder, quad_runs):
+    """One sample folder a seed with its run.sp, seed k with the quad settings quad_runs[k - 1]."""
+    for seed, quad in enumerate(quad_runs, start=1):
+        write_quad_run(folder / f"tt_sample_{seed}", **quad)
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quad_worst_over_seeds(tmp_path, order):
+    runs = [{"en": (1000e-6, 600e-6), "lobp": 1.2}, {"ep": (900e-6, 200e-6), "lobp": 1.4}][::order]
+    folder = make_quad_run(tmp_path / "twotone", runs)
+
+    rows = collect(folder, "tt", 2, **WINDOW, deck_name="run.sp")
+    figures = dict(worst(rows))
+
+    # 1000 less 600 uA on en of one seed; the other seed's highest base is 1.4 V over the same outputs
+    assert figures["quad_ie_min_ua"] == pytest.approx(400.0, rel=1e-6)
+    assert figures["quad_vbc_max_v"] == pytest.approx(1.4 - rows[1]["output_min_v"], abs=1e-9)
+
+
+def test_quad_figures_wait_for_deck_name(tmp_path):
+    folder = make_quad_run(tmp_path / "twotone", [{}, {}])
+
+    figures = dict(worst(collect(folder, "tt", 2, **WINDOW)))
+
+    assert "quad_ie_min_ua" not in figures
+
+
+def test_missing_run_deck_is_refused(tmp_path):
+    folder = make_quad_run(tmp_path / "twotone", [{}, {}])
+    (folder / "tt_sample_2" / "run.sp").unlink()
+
+    with pytest.raises(ValueError, match=r"tt_sample_2/run\.sp: no such netlist"):
+        collect(folder, "tt", 2, **WINDOW, deck_name="run.sp")
+
+
 def test_missing_seed_is_refused(tmp_path):
     folder = make_run(tmp_path / "twotone", [0.01, 0.01, 0.01])
 
@@ -68,6 +104,21 @@ def test_cli_prints_table_and_worst(tmp_path):
     worst_line = [line for line in lines if line.startswith("iip2_worst_dbm = ")]
     assert len(worst_line) == 1
     assert float(worst_line[0].split(" = ")[1]) == pytest.approx(22.96, abs=0.01)
+
+
+def test_cli_prints_quad_columns_with_deck(tmp_path):
+    folder = make_quad_run(tmp_path / "twotone", [{}, {"ep": (1000e-6, 700e-6)}])
+
+    result = run_module("viomix.twotone_seeds", folder, "--samples", "2", "--start", "50n",
+                        "--stop", "250n", "--deck", "run.sp")
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == ("| Seed | iip2_dbm | iip3_dbm | im2_uv | output_min_v | quad_ie_min_ua "
+                        "| quad_vbc_max_v |")
+    assert lines[2].split(" | ")[5] == "550.0"
+    assert lines[3].split(" | ")[5] == "300.0"
+    assert "quad_ie_min_ua = 300.0000" in lines
 
 
 def test_cli_refuses_absent_folder(tmp_path):

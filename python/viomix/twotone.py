@@ -1,10 +1,12 @@
 import math
+import re
 import sys
 
 import numpy as np
 
 from viomix.gain import (INPUT_PAIR, OUTPUT_PAIR, Parser, differential, report,
                          spice_number)
+from viomix.netlist import instances, owner
 from viomix.waveform import read_wrdata, tone
 
 SOURCE_PAIR = ("rfsp", "rfsn")
@@ -12,6 +14,10 @@ SOURCE_RESISTANCE = 100.0  # differential, as the specification defines power
 
 LO = 2.14e9
 TONES = (2.155e9, 2.16e9)
+
+QUAD_EMITTERS = ("xdut.xcore.ep", "xdut.xcore.en")
+QUAD_MODEL = "npn13g2"
+EMITTER_CURRENT = re.compile(r"@q\.(?P<device>.+)\[ie\]", re.IGNORECASE)
 
 
 def dbm(watts):
@@ -39,16 +45,74 @@ def products(lo, f1, f2):
     return frequencies
 
 
+# QUAD
+
+def quad_devices(deck, emitters=QUAD_EMITTERS, model=QUAD_MODEL):
+    """Leaf devices of a run's netlist, and its quad devices by emitter net as (name, collector, base)."""
+    leaves = instances(deck)
+    sides = {net.lower(): [] for net in emitters}
+    for name, (nets, cell, _) in sorted(leaves.items()):
+        if cell == model and len(nets) >= 3 and nets[2] in sides:
+            sides[nets[2]].append((name, nets[0], nets[1]))
+    for net, devices in sides.items():
+        if not devices:
+            raise ValueError(f"{deck}: no {model} device has its emitter on {net}")
+    return leaves, sides
+
+
+def quad_figures(data, deck, inside, emitters=QUAD_EMITTERS):
+    """Smallest emitter current of each side of the quad and its highest base-collector voltage.
+
+    Every quad device of the netlist needs its [ie] column, and every [ie]
+    column must belong to a quad device. ngspice counts current into the
+    emitter, so a side carries minus the sum of its devices' [ie].
+    """
+    leaves, sides = quad_devices(deck, emitters)
+    side_of = {name: net for net, devices in sides.items() for name, _, _ in devices}
+
+    # emitter current columns by device
+    columns = {}
+    for key in data:
+        match = EMITTER_CURRENT.fullmatch(key)
+        if not match:
+            continue
+        device = owner(match["device"], leaves)
+        if device not in side_of:
+            raise ValueError(f"{data.path}: column {key} belongs to no quad device of {deck}")
+        if device in columns:
+            raise ValueError(f"{data.path}: two [ie] columns for {device}")
+        columns[device] = data[key]
+    missing = sorted(set(side_of) - set(columns))
+    if missing:
+        raise ValueError(f"{data.path}: no [ie] column for quad device {', '.join(missing)} of {deck}")
+
+    # smallest current a side
+    figures, lowest = [], []
+    for net, devices in sides.items():
+        current = -sum(columns[name] for name, _, _ in devices)
+        lowest.append(float(np.min(current[inside])))
+        figures.append((f"quad_ie_{net.rsplit('.', 1)[-1]}_min_ua", 1e6 * lowest[-1]))
+    figures.append(("quad_ie_min_ua", 1e6 * min(lowest)))
+
+    # highest base-collector voltage
+    pairs = sorted({(base, collector) for devices in sides.values() for _, collector, base in devices})
+    highest = max(float(np.max((data.column(base) - data.column(collector))[inside]))
+                  for base, collector in pairs)
+    figures.append(("quad_vbc_max_v", highest))
+    return figures
+
+
 # MEASUREMENT
 
 def intercepts(path, start, stop, lo=LO, tones=TONES, output_pair=OUTPUT_PAIR,
                input_pair=INPUT_PAIR, source_pair=SOURCE_PAIR,
-               resistance=SOURCE_RESISTANCE):
+               resistance=SOURCE_RESISTANCE, deck=None, emitters=QUAD_EMITTERS):
     """Tones, products and intercepts of one two-tone wrdata file, as (name, value) pairs.
 
     Input power is the available power of the differential source EMF. The
     fundamental is the geometric mean of the two output tones, and IIP3 is
-    taken from the larger IM3 product.
+    taken from the larger IM3 product. With the run's netlist (deck), the
+    quad's emitter currents and base-collector voltages follow.
     """
     f1, f2 = tones
     frequencies = products(lo, f1, f2)
@@ -97,7 +161,7 @@ def intercepts(path, start, stop, lo=LO, tones=TONES, output_pair=OUTPUT_PAIR,
     lowest = min(np.min(data.column(output_pair[0])[inside]),
                  np.min(data.column(output_pair[1])[inside]))
 
-    return [
+    figures = [
         ("tone1_v", levels["tone1"]),
         ("tone2_v", levels["tone2"]),
         ("im2_uv", 1e6 * levels["im2"]),
@@ -110,6 +174,9 @@ def intercepts(path, start, stop, lo=LO, tones=TONES, output_pair=OUTPUT_PAIR,
         ("iip3_dbm", iip3),
         ("output_min_v", float(lowest)),
     ]
+    if deck is not None:
+        figures += quad_figures(data, deck, inside, emitters)
+    return figures
 
 
 # COMMAND LINE
@@ -135,13 +202,19 @@ def main(argv=None):
                         help="source EMF nodes behind the source resistors (default: rfsp rfsn)")
     parser.add_argument("--resistance", type=spice_number, default=SOURCE_RESISTANCE, metavar="OHM",
                         help="differential source resistance (default: 100)")
+    parser.add_argument("--deck", metavar="FILE",
+                        help="the run's netlist (run.sp), whose npn13g2 devices on --emitters are the quad")
+    parser.add_argument("--emitters", nargs=2, default=list(QUAD_EMITTERS), metavar=("PLUS", "MINUS"),
+                        help="flattened emitter nets of the quad, with --deck "
+                             "(default: xdut.xcore.ep xdut.xcore.en)")
     arguments = parser.parse_args(argv)
 
     return report(lambda: intercepts(
         arguments.file, arguments.start, arguments.stop, lo=arguments.lo,
         tones=tuple(arguments.tones), output_pair=tuple(arguments.output_pair),
         input_pair=tuple(arguments.input_pair), source_pair=tuple(arguments.source_pair),
-        resistance=arguments.resistance))
+        resistance=arguments.resistance, deck=arguments.deck,
+        emitters=tuple(arguments.emitters)))
 
 
 if __name__ == "__main__":

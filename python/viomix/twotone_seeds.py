@@ -8,6 +8,8 @@ from viomix.twotone import intercepts
 
 SAMPLE_FOLDER = re.compile(r"(?P<corner>[a-z0-9_]+?)_sample_(?P<seed>\d+)")
 COLUMNS = ("iip2_dbm", "iip3_dbm", "im2_uv", "output_min_v")
+QUAD_COLUMNS = ("quad_ie_min_ua", "quad_vbc_max_v")
+DECIMALS = {"output_min_v": 3, "quad_vbc_max_v": 3, "quad_ie_min_ua": 1}
 
 
 def sample_folders(folder, corner, samples):
@@ -29,14 +31,19 @@ def sample_folders(folder, corner, samples):
     return dict(sorted(found.items()))
 
 
-def collect(folder, corner, samples, start, stop, file_name="twotone.txt"):
-    """Figures of every seed, and of the nominal run where its folder exists."""
-    rows = {}
-    for seed, path in sample_folders(folder, corner, samples).items():
-        rows[seed] = dict(intercepts(path / file_name, start, stop))
+def collect(folder, corner, samples, start, stop, file_name="twotone.txt", deck_name=None):
+    """Figures of every seed, and of the nominal run where its folder exists.
+
+    With deck_name, the netlist of that name in each run folder gives the quad figures too.
+    """
+    def measure(path):
+        deck = None if deck_name is None else path / deck_name
+        return dict(intercepts(path / file_name, start, stop, deck=deck))
+
+    rows = {seed: measure(path) for seed, path in sample_folders(folder, corner, samples).items()}
     nominal = Path(folder) / corner
     if nominal.is_dir():
-        rows["nominal"] = dict(intercepts(nominal / file_name, start, stop))
+        rows["nominal"] = measure(nominal)
     return rows
 
 
@@ -49,6 +56,15 @@ def worst(rows):
         ("im2_worst_uv", max(im2)),
         ("im2_rms_uv", math.sqrt(sum(value ** 2 for value in im2) / len(im2))),
         ("output_min_v", min(figures["output_min_v"] for figures in seeds)),
+    ] + quad_worst(seeds)
+
+
+def quad_worst(seeds):
+    if not all("quad_ie_min_ua" in figures for figures in seeds):
+        return []
+    return [
+        ("quad_ie_min_ua", min(figures["quad_ie_min_ua"] for figures in seeds)),
+        ("quad_vbc_max_v", max(figures["quad_vbc_max_v"] for figures in seeds)),
     ]
 
 
@@ -63,20 +79,23 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=20, help="seeds 1 to N (default: 20)")
     parser.add_argument("--start", type=spice_number, required=True, metavar="S", help="window start")
     parser.add_argument("--stop", type=spice_number, required=True, metavar="S", help="window stop")
+    parser.add_argument("--deck", metavar="NAME",
+                        help="netlist file in each run folder (run.sp), for the quad figures")
     arguments = parser.parse_args(argv)
 
     try:
         rows = collect(arguments.folder, arguments.corner, arguments.samples,
-                       arguments.start, arguments.stop)
+                       arguments.start, arguments.stop, deck_name=arguments.deck)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print("| Seed | " + " | ".join(COLUMNS) + " |")
-    print("|---" * (len(COLUMNS) + 1) + "|")
+    columns = COLUMNS + (QUAD_COLUMNS if arguments.deck else ())
+    print("| Seed | " + " | ".join(columns) + " |")
+    print("|---" * (len(columns) + 1) + "|")
     for seed, figures in rows.items():
-        print(f"| {seed} | " + " | ".join(f"{figures[name]:.2f}" if name != "output_min_v"
-                                           else f"{figures[name]:.3f}" for name in COLUMNS) + " |")
+        print(f"| {seed} | " + " | ".join(f"{figures[name]:.{DECIMALS.get(name, 2)}f}"
+                                           for name in columns) + " |")
     for name, value in worst(rows):
         print(f"{name} = {value:.4f}")
     return 0
