@@ -84,7 +84,8 @@ These make targets are run by hand, outside CI, and their results are kept in do
 |---|---|---|---|
 | `make conversion-seeds` | gain sigma 0.189 dB at slow_cold and 0.154 dB at fast_hot over 20 seeds, lowest seed 13.29 dB; misses the 0.15 dB budget | extracted core | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
-| `make twotone-seeds` | worst IIP2 +36.4 dBm over 20 seeds at tt, worst IIP3 -4.1 dBm; misses the +45 dBm goal, holds +35 dBm | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
+| `make twotone-extracted` | without mismatch at tt and fast_hot, IIP3 -2.71 and -3.67 dBm, IIP2 +44.70 and +41.97 dBm, quad VBC up to 0.495 V, quad emitter current down to 129 uA; slow_cold not run | extracted core | "Two-tone on the extracted core" |
+| `make twotone-seeds` | worst IIP2 +35.97 dBm over 20 seeds at tt (seed 5), worst IIP3 -3.22 dBm; misses the +45 dBm goal, holds +35 dBm | extracted core | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
 | `make crossings` | every crossing row met, worst 13.46 dB, 32.2 MHz, 59.0 deg and 67.0 deg (also run by CI) | extracted core | "Crossing corners" |
 | `make layout` and `make extracted` | 140.4 by 144.5 um, no DRC error, LVS match, 1,577 fF of wiring; 390 fingers merged into 13 devices | drawn core | "Viomix datasheet", Layout and area |

@@ -1,29 +1,67 @@
 # Two-tone over the 20 seeds
 
-These are transistor two-tone runs at tt (1.5 V, 27 C) on the schematic with the wire-load estimates, -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
+These are transistor two-tone runs at tt (1.5 V, 27 C), -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
 
-All of these runs came before the core was drawn and before the bias_gen heating fix (Q1 and the PTAT units at Nx=2). `make twotone-seeds` and its split runs now simulate the extracted core, with each group's mismatch removed from the extracted netlist as well, and they have not been repeated on it.
+## Extracted core, after the bias_gen heating fix
 
-Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3`, then `python3 -m viomix.twotone_seeds`). Split runs use `make twotone-seeds-no-GROUP`, which removes the mismatch of one group (mm_ok=0) in a netlist copy under build/variants. mm_ok=0 reshuffles the draws of every other device, so split runs compare with the whole run as distributions only.
+This is the current record. The mixer core is the drawn core from our merged extraction, and rf_input, lo_input, cmfb_amp and bias_gen (Q1 and the PTAT units at Nx=2) are schematics. The command was `make twotone-seeds JOBS=3`, that is `signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3 --out build/records/twotone`, then `python3 -m viomix.twotone_seeds build/records/twotone/spec/twotone --samples 20 --start 50n --stop 250n --deck run.sp`. The 20 runs took 951 s of wall time, three at a time with one ngspice thread each. The seeds draw in netlist order, so seed N of this run is not seed N of the schematic runs below.
 
-## Summary
+| Run | Worst IIP2 | Worst IM2 | IM2 rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
+|---|---|---|---|---|---|---|---|
+| whole, extracted core | +35.97 dBm (seed 5) | 208 uV (seed 13) | 121 uV | -3.22 dBm (seed 15) | 0.681 V (seed 18) | 91.6 uA (seed 12) | 0.544 V (seed 18) |
+| nominal, extracted core (`make twotone-extracted`) | +44.70 dBm | 76 uV | | -2.71 dBm | 0.730 V | 128.6 uA | 0.495 V |
+
+Every seed meets +35 dBm, and 3 of the 20 reach the +45 dBm goal. Taking the 76 uV nominal product out of the IM2 rms leaves about 94 uV rms of mismatch, against 84 uV in the schematic run below. The split runs by mismatch group have not been repeated on the extracted core.
+
+The quad figures are defined as in "Two-tone on the extracted core". The smallest emitter current is the lowest total that the quad devices on one side (xcore.ep or xcore.en) carry at any sample from 50 to 250 ns, and the highest VBC is the largest base-collector voltage of Q1 to Q4 over the same window. The seed with the lowest output (18) also has the highest VBC, and the seed with the highest lowest output (12) has the smallest emitter current and the lowest VBC.
+
+| Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) | Smallest quad emitter current (uA) | Highest quad VBC (V) |
+|---|---|---|---|---|---|---|
+| 1 | 39.77 | -2.24 | 138.53 | 0.699 | 138.0 | 0.520 |
+| 2 | 48.89 | -2.53 | 47.40 | 0.715 | 122.9 | 0.514 |
+| 3 | 41.53 | -3.18 | 112.07 | 0.715 | 142.5 | 0.517 |
+| 4 | 44.79 | -2.58 | 74.58 | 0.740 | 124.1 | 0.487 |
+| 5 | 35.97 | -3.02 | 201.83 | 0.766 | 106.9 | 0.461 |
+| 6 | 43.03 | -2.79 | 93.11 | 0.726 | 135.4 | 0.500 |
+| 7 | 48.32 | -2.60 | 50.57 | 0.718 | 128.2 | 0.508 |
+| 8 | 40.88 | -3.03 | 116.66 | 0.742 | 125.0 | 0.482 |
+| 9 | 44.58 | -2.74 | 76.52 | 0.738 | 121.9 | 0.487 |
+| 10 | 43.12 | -2.69 | 90.32 | 0.739 | 124.1 | 0.482 |
+| 11 | 38.82 | -2.87 | 148.73 | 0.740 | 113.8 | 0.483 |
+| 12 | 43.18 | -2.85 | 86.00 | 0.776 | 91.6 | 0.441 |
+| 13 | 36.07 | -2.57 | 208.11 | 0.712 | 134.1 | 0.513 |
+| 14 | 45.59 | -2.72 | 67.52 | 0.747 | 114.5 | 0.476 |
+| 15 | 40.06 | -3.22 | 129.51 | 0.744 | 127.1 | 0.481 |
+| 16 | 38.73 | -2.48 | 151.95 | 0.730 | 132.4 | 0.494 |
+| 17 | 39.40 | -2.32 | 142.25 | 0.709 | 126.2 | 0.511 |
+| 18 | 41.78 | -1.88 | 110.49 | 0.681 | 138.2 | 0.544 |
+| 19 | 44.86 | -2.60 | 75.33 | 0.725 | 116.7 | 0.497 |
+| 20 | 39.43 | -2.70 | 138.08 | 0.743 | 122.3 | 0.478 |
+
+## Schematic, before the core was drawn
+
+The runs below came before the core was drawn and before the bias_gen heating fix, on the schematic with the wire-load estimates. The first circuit had a load of 340u fixed and 100u controlled, and the second circuit has the load of 320u fixed and 150u controlled that the drawn core keeps. These runs logged neither the quad emitter current nor the VBC.
+
+Command: `make twotone-seeds` (`signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3`, then `python3 -m viomix.twotone_seeds`). Split runs use `make twotone-seeds-no-GROUP`, which removes the mismatch of one group (mm_ok=0) in a netlist copy under build/variants. mm_ok=0 reshuffles the draws of every other device, so split runs compare with the whole run as distributions only. Both targets now simulate the extracted core, with each group's mismatch removed from the extracted netlist as well.
+
+### Summary, schematic
 
 | Circuit | Run | Worst IIP2 | Worst IM2 | IM2 rms | Worst IIP3 | Lowest output |
 |---|---|---|---|---|---|---|
 | First circuit (load 340u fixed, 100u controlled) | whole | +23.7 dBm (seed 7) | 880 uV | 291 uV | -9.2 dBm | 0.40 V |
 | First circuit | without bias_gen mismatch | +37.7 dBm (seed 17) | 167 uV | 96 uV | -1.1 dBm | 0.66 V |
 | First circuit | nominal, no mismatch | +45.4 dBm | 70 uV | | -0.5 dBm | 0.68 V |
-| Current circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
-| Current circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
-| Current circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
-| Current circuit | without active_load mismatch | +41.6 dBm (seed 3) | 107 uV | 89 uV | -3.7 dBm | 0.67 V |
-| Current circuit | without output_caps mismatch | +36.3 dBm (seed 7) | 198 uV | 123 uV | -3.9 dBm | 0.68 V |
+| Second circuit (load 320u fixed, 150u controlled) | whole | +36.4 dBm (seed 10) | 187 uV | 121 uV | -4.1 dBm | 0.65 V |
+| Second circuit | without switch_quad mismatch | +32.8 dBm (seed 17) | 299 uV | 135 uV | -3.3 dBm | 0.63 V |
+| Second circuit | without gm_pair mismatch | +35.0 dBm (seed 8) | 237 uV | 105 uV | -3.5 dBm | 0.68 V |
+| Second circuit | without active_load mismatch | +41.6 dBm (seed 3) | 107 uV | 89 uV | -3.7 dBm | 0.67 V |
+| Second circuit | without output_caps mismatch | +36.3 dBm (seed 7) | 198 uV | 123 uV | -3.9 dBm | 0.68 V |
 
-The whole run of the current circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the current circuit only.
+The whole run of the second circuit meets +35 dBm at every seed and misses the +45 dBm goal. The first circuit's two worst seeds came from bias_gen mismatch, which raised the gm current until the CMFB amplifier ran out of range and the quad saturated (design notes, "CMFB out of range at mismatch seeds"). The split runs were made on the second circuit only.
 
-The split runs point at the active load. Taking the 88 uV nominal product out of the IM2 rms leaves about 84 uV rms of mismatch in the whole run, 15 uV without the load's mismatch, and 57 to 102 uV without that of the gm pair, the quad or the output capacitors. Without the load's mismatch every seed lies between 61 and 107 uV, close to the nominal product, and the worst IIP2 rises from +36.4 to +41.6 dBm. The other three runs keep a worst seed between +32.8 and +36.3 dBm, and their differences from the whole run are within the scatter of 20 seeds. Note that even without the load's mismatch only 4 of 20 seeds reach +45 dBm, because the nominal product alone takes most of the 68 uV allowance. The bias_gen split was not repeated on the current circuit.
+The split runs point at the active load. Taking the 88 uV nominal product out of the IM2 rms leaves about 84 uV rms of mismatch in the whole run, 15 uV without the load's mismatch, and 57 to 102 uV without that of the gm pair, the quad or the output capacitors. Without the load's mismatch every seed lies between 61 and 107 uV, close to the nominal product, and the worst IIP2 rises from +36.4 to +41.6 dBm. The other three runs keep a worst seed between +32.8 and +36.3 dBm, and their differences from the whole run are within the scatter of 20 seeds. Note that even without the load's mismatch only 4 of 20 seeds reach +45 dBm, because the nominal product alone takes most of the 68 uV allowance. The bias_gen split was not repeated on the second circuit.
 
-## Budget at 5 MHz
+### Budget at 5 MHz, schematic
 
 The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 
@@ -33,13 +71,13 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | bias_gen, through the output common mode | up to 880 uV before the load change | whole against without bias_gen, first circuit |
 | Everything but bias_gen, first circuit | 167 uV worst, about 66 uV rms beside the nominal product | without bias_gen |
 | Quad, four units a position | about 13 uV for 2 mV at one position, so about 17 uV rms and 40 uV at the worst of 20 | deterministic offset, scratch, not a seed run |
-| Quad, split run | not resolved: 102 uV rms of mismatch without it against 84 uV whole | without switch_quad, current circuit |
+| Quad, split run | not resolved: 102 uV rms of mismatch without it against 84 uV whole | without switch_quad, second circuit |
 | Output capacitors | below 1 uV estimated: cap_cmim scales its 1% draw by 1/sqrt(area in um2), 0.02% at 50u x 50u | kit model |
-| Output capacitors, split run | not resolved: 86 uV rms of mismatch without them against 84 uV whole | without output_caps, current circuit |
-| Active load | about 83 uV rms, from 84 uV of mismatch whole against 15 uV without it | without active_load, current circuit |
-| gm pair | not resolved: 57 uV rms of mismatch without it against 84 uV whole | without gm_pair, current circuit |
+| Output capacitors, split run | not resolved: 86 uV rms of mismatch without them against 84 uV whole | without output_caps, second circuit |
+| Active load | about 83 uV rms, from 84 uV of mismatch whole against 15 uV without it | without active_load, second circuit |
+| gm pair | not resolved: 57 uV rms of mismatch without it against 84 uV whole | without gm_pair, second circuit |
 
-## Per seed, current circuit, whole
+### Per seed, second circuit, whole
 
 | Seed | IIP2 (dBm) | IIP3 (dBm) | IM2 (uV) | Lowest output (V) |
 |---|---|---|---|---|
@@ -64,7 +102,7 @@ The allowance is 217 uV for +35 dBm and 68 uV for +45 dBm at 0.217 V tones.
 | 19 | 40.40 | -2.81 | 122.99 | 0.739 |
 | 20 | 38.48 | -1.82 | 158.67 | 0.702 |
 
-## Per seed, current circuit, without switch_quad mismatch
+### Per seed, second circuit, without switch_quad mismatch
 
 Command: `make twotone-seeds-no-quad` (mm_ok=0 on the 16 quad transistors, `signoff sim build/variants/no-quad/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-quad`, then `python3 -m viomix.twotone_seeds`). The worst seed is 17 at +32.8 dBm, below the +35 dBm requirement.
 
@@ -91,7 +129,7 @@ Command: `make twotone-seeds-no-quad` (mm_ok=0 on the 16 quad transistors, `sign
 | 19 | 37.60 | -3.11 | 171.50 | 0.754 |
 | 20 | 41.09 | -2.50 | 114.64 | 0.742 |
 
-## Per seed, current circuit, without gm_pair mismatch
+### Per seed, second circuit, without gm_pair mismatch
 
 Command: `make twotone-seeds-no-pair` (mm_ok=0 on the two gm transistors, `signoff sim build/variants/no-pair/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-pair`, then `python3 -m viomix.twotone_seeds`). The worst seed is 8 at +34.97 dBm, just below the +35 dBm requirement.
 
@@ -118,7 +156,7 @@ Command: `make twotone-seeds-no-pair` (mm_ok=0 on the two gm transistors, `signo
 | 19 | 43.89 | -2.18 | 84.39 | 0.722 |
 | 20 | 43.30 | -2.56 | 91.79 | 0.718 |
 
-## Per seed, current circuit, without active_load mismatch
+### Per seed, second circuit, without active_load mismatch
 
 Command: `make twotone-seeds-no-loads` (mm_ok=0 on the four load transistors, `signoff sim build/variants/no-loads/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-loads`, then `python3 -m viomix.twotone_seeds`). The worst seed is 3 at +41.6 dBm, and every seed meets +35 dBm.
 
@@ -145,7 +183,7 @@ Command: `make twotone-seeds-no-loads` (mm_ok=0 on the four load transistors, `s
 | 19 | 45.06 | -2.61 | 73.83 | 0.727 |
 | 20 | 43.22 | -2.75 | 94.09 | 0.708 |
 
-## Per seed, current circuit, without output_caps mismatch
+### Per seed, second circuit, without output_caps mismatch
 
 Command: `make twotone-seeds-no-caps` (mm_ok=0 on the two output capacitors, `signoff sim build/variants/no-caps/records.toml twotone --corner tt --samples 20 --out build/records/twotone-no-caps`, then `python3 -m viomix.twotone_seeds`). The worst seed is 7 at +36.3 dBm.
 
@@ -172,7 +210,7 @@ Command: `make twotone-seeds-no-caps` (mm_ok=0 on the two output capacitors, `si
 | 19 | 39.22 | -3.12 | 140.98 | 0.754 |
 | 20 | 37.13 | -3.19 | 175.79 | 0.780 |
 
-## Per seed, first circuit
+### Per seed, first circuit
 
 | Seed | Whole IIP2 (dBm) | Whole IIP3 (dBm) | Whole lowest (V) | No bias_gen IIP2 (dBm) | No bias_gen IIP3 (dBm) | No bias_gen lowest (V) |
 |---|---|---|---|---|---|---|
@@ -197,4 +235,4 @@ Command: `make twotone-seeds-no-caps` (mm_ok=0 on the two output capacitors, `si
 | 19 | 45.31 | -0.88 | 0.689 | 47.18 | -0.34 | 0.668 |
 | 20 | 43.43 | 1.04 | 0.627 | 40.67 | -0.79 | 0.694 |
 
-IIP3 on the current circuit is about 2 dB lower than on the first, because the output common mode now sits at VCMREF instead of 40 mV below it, closer to the top of the output window at tt.
+IIP3 on the second circuit is about 2 dB lower than on the first, because the output common mode now sits at VCMREF instead of 40 mV below it, closer to the top of the output window at tt.
