@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
 
 all: netlists
 
@@ -114,6 +114,18 @@ twotone-seeds: deps netlists layout extracted
 	signoff sim $(RECORDS) twotone --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/twotone
 	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) \
 	  $(TWOTONE_WINDOW) --deck run.sp
+
+# The model's IIP2 at the same 20 seeds beside the transistors' (run twotone-seeds first), and
+# at one seed the quad's mismatch draws of the two runs, as VBE at a fixed current.
+IDENTITY_SEED := 5
+model-seeds: deps netlists layout extracted
+	signoff sim $(CONFIG) model_mismatch --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/model_mismatch; \
+	  [ $$? -le 1 ]
+	PYTHONPATH=python python3 -m viomix.model_seeds $(RECORDS_OUT)/model_mismatch/spec/model_mismatch \
+	  $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+	PYTHONPATH=python python3 -m viomix.identity \
+	  $(RECORDS_OUT)/twotone/spec/twotone/tt_sample_$(IDENTITY_SEED)/run.log \
+	  $(RECORDS_OUT)/model_mismatch/spec/model_mismatch/tt_sample_$(IDENTITY_SEED)/switch_rest/model_switch.log
 
 # The same seeds with the mismatch of some groups removed, e.g. make twotone-seeds-no-quad or
 # twotone-seeds-no-bias+quad. mm_ok=0 reshuffles the draws of the other devices, so these runs

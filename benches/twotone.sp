@@ -50,6 +50,9 @@ set quad_ep = ( @q.xdut.xcore.x418.qnpn13g2[ie] @q.xdut.xcore.x419.qnpn13g2[ie] 
 set quad_en = ( @q.xdut.xcore.x410.qnpn13g2[ie] @q.xdut.xcore.x411.qnpn13g2[ie] @q.xdut.xcore.x412.qnpn13g2[ie] @q.xdut.xcore.x413.qnpn13g2[ie] @q.xdut.xcore.x414.qnpn13g2[ie] @q.xdut.xcore.x415.qnpn13g2[ie] @q.xdut.xcore.x416.qnpn13g2[ie] @q.xdut.xcore.x417.qnpn13g2[ie] )
 set waves = ( v(ifp) v(ifn) v(rfp) v(rfn) v(rfsp) v(rfsn) v(xdut.lobp) v(xdut.lobn) $quad_ep $quad_en )
 save $waves
+* every bipolar's mismatch draw, to compare a seed with the model's block runs
+op
+show q : area
 tran 5p 250n 50n
 linearize $waves
 wrdata twotone.txt $waves
