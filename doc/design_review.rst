@@ -32,17 +32,20 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - Lowest output at VE + 0.4 V, VCMREF centred per corner at
        (VDD + 0.45 V)/2, gain flattened by fix 1. A capacitive divider in
        lo_input stays in reserve.
-     - not built yet: the extracted two-tone run at slow_cold, logging the
-       lowest load voltage and the highest quad VBC, and the iip3 row on the
-       model
+     - ``make twotone-extracted`` at tt, fast_hot and slow_cold logs the
+       lowest output (0.673 V at slow_cold) and the highest quad VBC
+       (0.60 V at slow_cold); the iip3 row on the model at every corner
+       (-0.81 dBm at slow_cold)
    * - 3
      - The RF current cuts off the quad at the two-tone peak when the boost
        takes 50% of the gm current, and a DC-fitted model cannot see it.
      - high
      - Boost at 30% of the gm current, 0.9 mA left in the quad. The model is
        fitted from a stacked sweep of gm_pair, boost_sources and switch_quad.
-     - not built yet: the two-tone run at tt and slow_cold logs the smallest
-       quad emitter current (at least 0.3 mA)
+     - ``make twotone-extracted`` logs the smallest quad emitter current:
+       129 uA at tt and 78 uA at slow_cold, at the LO crossings, so the
+       0.3 mA floor is missed and stays in signoff/pending; the stacked sweep
+       of the model bench (model_stack.sp)
    * - 4
      - With the LO AC-coupled there is no frozen state, and a .noise at 1 MHz
        reads the RF side through the input high-pass, where the gate bias
@@ -77,14 +80,17 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - medium
      - Output capacitors to VSS, 0.05 V of common mode budgeted, a common-mode
        output term in the model. A VCMREF buffer is the fallback.
-     - not built yet: the two-tone run reports the 5 MHz common mode
+     - ``make twotone-extracted`` reports the 5 MHz common mode (8.4 mV at
+       tt, 10.5 mV at slow_cold, within the 0.05 V budget); the model's
+       common-mode term gives 8.0 mV at tt
    * - 8
      - A model gain built from DC sweeps misses about 1.2 dB of coupling and
        emitter-node loss at 2.14 GHz.
      - high
      - AC block runs at each corner for the input and emitter losses and the
        loaded output network of each setting.
-     - not built yet: row model_gain at every corner
+     - row model_gain at every corner (the model bench, -0.03 dB at tt);
+       the planted fault narrow_boost_replica fails that row
    * - 9
      - With the gain-switch n-well at VDD, body effect leaves about 0.1 V of
        overdrive at slow_cold and step_1 falls to 3.3 dB.
@@ -101,7 +107,11 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - The model's load leakage comes from a DC run of active_load per seed
        that steps VCMFB and takes the difference of the two sides' current
        changes over their mean.
-     - not built yet: the model_mismatch bench; kept on the pending list
+     - the model_mismatch bench takes the load term from a common-mode test
+       current at the outputs with the CMFB loop closed (model_output.sp),
+       which steps VCMFB as the loop does. ``make model-seeds`` shows that
+       the model still misses the transistors seed by seed, which is kept
+       on the pending list
    * - R2
      - The gain pins read as independent 4 dB steps, but parallel pairs only
        give 4 dB steps in one cumulative order.
@@ -145,10 +155,11 @@ plan added cases 17 to 21.
      - Each quad position is four unit npn13G2 instances in parallel, drawn
        as a common-centroid array. The model's IM2 leakage carries a quad
        term checked seed by seed.
-     - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, recorded in
-       doc/twotone_seeds.md), whose split runs show the active load, not
-       the quad, setting the worst seed now; the model_mismatch bench is the
-       next work
+     - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, extracted core,
+       worst +36.0 dBm); ``make model-seeds`` sets the model beside it seed
+       by seed and misses: the model's quad term does not follow the
+       transistors (recorded in "Baseband model", kept on the pending
+       list)
    * - 11
      - The output pole is 29.9 MHz at slow_cold, where rppd and cap_cmim are
        both high, against 30 MHz.
@@ -180,16 +191,20 @@ plan added cases 17 to 21.
      - medium
      - Its cause is found by runs that separate the orders of the products
        and is written down.
-     - a note in doc/design_notes.md with the runs; the model's IM2 bin is
-       the next work
+     - a note in doc/design_notes.md with the runs. The model's IM2 bin
+       carries the product through its output limit, 36 uV at tt against
+       76 uV on the extracted transistors ("Baseband model")
    * - 15
      - IIP3 is lowest at the fast and hot corners, where the gm drains dip
        to 0.23 V at each LO crossing.
      - medium
      - The model's transconductor sweep covers the drain range of the running
        LO.
-     - next work: ``make twotone-extracted`` at tt and fast_hot beside the
-       model's IIP3; the crossings run (``make crossings``)
+     - ``make twotone-extracted`` at tt and fast_hot beside the model's
+       IIP3 (-2.71 and -3.67 dBm on transistors, -3.28 and -3.97 dBm on the
+       model); the model bench weights each transconductor term over the
+       drains' range with the LO running; the crossings run
+       (``make crossings``)
    * - 16
      - bias_gen was written by a Python schematic writer from a list of
        sizes, so it could not be edited in xschem.
@@ -228,15 +243,20 @@ plan added cases 17 to 21.
      - high
      - Every fixed-seed offset of the model comes from the viomix_top
        netlist, with the LO forced by DC and the blocks probed in place.
-     - next work: the model's offset runs, checked at one seed by each quad
-       device's VBE
+     - every model block deck instantiates viomix_top's blocks in its
+       order; ``make model-seeds`` compares the areas of every quad device
+       at seed 5 between the two-tone run and the model's block run
+       (viomix.identity, test_identity.py): equal, 0.000 uV of VBE
    * - 20
      - A switching-pair offset explains about 33 uV of IM2 where the
        transistors give about 200 uV.
      - medium
      - The quad path is found by split runs, and the nominal product gets
        its own model term.
-     - next work: model_mismatch against twotone-seeds seed by seed
+     - ``make model-seeds``, model_mismatch against twotone-seeds seed by
+       seed. The quad term from the switching sweep and a running-LO
+       leakage run both miss the transistors, so the path is still not
+       found, and the miss is on the pending list
    * - 21
      - The bias loops close inside bias_gen and cannot be broken from a deck.
      - medium

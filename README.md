@@ -18,7 +18,7 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows are not built.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -33,13 +33,15 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
 | Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
 | Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
-| IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
-| Model gain less transistor gain | within 0.5 dB | not built | | | model |
+| IIP3 at maximum gain, model | at least -6 dBm | -3.28 dBm | -0.81 dBm | -3.97 dBm | model |
+| IIP2, worst of 20 seeds at tt, model | at least +35 dBm (stretch +50 dBm) | +42.85 dBm, see below | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | -0.03 dB | -0.02 dB | -0.04 dB | model |
 
 signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model. signoff/pending lists them.
+The noise figure misses the 8 dB stretch row at fast_hot. The model's IIP2 meets +35 dBm but does not follow the transistors seed by seed, and its worst seed reads 6.9 dB above the transistors' worst of +35.97 dBm (`make model-seeds`). signoff/pending lists both, with the other misses.
+
+Viomix has no logic: its gain pins are static and drive the switches directly. It therefore has no self-checking logic bench, no reset test and no OpenROAD flow.
 
 ## Ports
 
@@ -68,7 +70,7 @@ The project needs ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Icarus Ver
 Two commands do all the set-up on a fresh machine:
 
 ```
-make conversion   # the conversion bench at tt on the schematic; prints gain_db, idd_ma and the row verdicts
+make conversion   # the conversion bench at tt, core extracted; prints gain_db, idd_ma and the row verdicts
 make test         # netlists, layout and extraction, pytest, signoff run on every configuration, then the pending list
 ```
 
@@ -84,9 +86,11 @@ These make targets are run by hand, outside CI, and their results are kept in do
 |---|---|---|---|
 | `make conversion-seeds` | gain sigma 0.189 dB at slow_cold and 0.154 dB at fast_hot over 20 seeds, lowest seed 13.29 dB; misses the 0.15 dB budget | extracted core | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
-| `make twotone-extracted` | without mismatch at tt and fast_hot, IIP3 -2.71 and -3.67 dBm, IIP2 +44.70 and +41.97 dBm, quad VBC up to 0.495 V, quad emitter current down to 129 uA; slow_cold not run | extracted core | "Two-tone on the extracted core" |
+| `make twotone-extracted` | without mismatch at tt and fast_hot (slow_cold by `make twotone-extracted-slow_cold`), IIP3 -2.71, -3.67 and -1.23 dBm, beside the model's -3.28, -3.97 and -0.81 dBm; quad VBC up to 0.60 V, quad emitter current down to 78 uA, below the planned 0.3 mA | extracted core | "Two-tone on the extracted core" |
 | `make twotone-seeds` | worst IIP2 +35.97 dBm over 20 seeds at tt (seed 5), worst IIP3 -3.22 dBm; misses the +45 dBm goal, holds +35 dBm | extracted core | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
+| `make model-seeds` | the model's IIP2 over the same 20 seeds beside `make twotone-seeds`: every seed more than 1 dB off, model worst +42.85 dBm, 6.9 dB above the transistors' worst; the quad's mismatch draws agree at seed 5 | extracted core, model | "Baseband model" |
+| `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layout, all at tt | extracted core, model | "Viomix datasheet" |
 | `make crossings` | every crossing row met, worst 13.46 dB, 32.2 MHz, 59.0 deg and 67.0 deg (also run by CI) | extracted core | "Crossing corners" |
 | `make layout` and `make extracted` | 140.4 by 144.5 um, no DRC error, LVS match, 1,577 fF of wiring; 390 fingers merged into 13 devices | drawn core | "Viomix datasheet", Layout and area |
 
@@ -98,7 +102,7 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | spice/ | mixer_core and viomix_top, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, one a bench |
 | model/ | SystemVerilog baseband model (viomix_model) and its two-tone testbench, for Icarus Verilog and Verilator |
-| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core, and the model runner |
+| python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core, the model's block runs and fit, and the model runner |
 | layout/ | Magic script of the core, the kit npn copy, the EXTBlock step and the layout plot |
 | tests/ | pytest tests, tests/cases/ for inputs that we write, tests/faults/ for the planted faults |
 | signoff/ | sign-off configurations (viomix, mixer_core, crossings), the locked limits and the pending list |

@@ -1,10 +1,10 @@
 # Viomix datasheet
 
-Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversion cellular receiver. It sits between an AC-coupled LNA and an unbuffered baseband filter, on IHP SG13G2, from 1.43 to 1.57 V and -20 to 85 C. The figures below come from the drawn core, extracted, with the other blocks as schematics, unless a figure says otherwise. The baseband model that carries IIP3 and IIP2 is not built yet.
+Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversion cellular receiver. It sits between an AC-coupled LNA and an unbuffered baseband filter, on IHP SG13G2, from 1.43 to 1.57 V and -20 to 85 C. The figures below come from the drawn core, extracted, with the other blocks as schematics, unless a figure says otherwise. IIP3 and IIP2 are judged on a real-number baseband model in SystemVerilog, fitted at each corner from block runs of that same circuit.
 
 ## Operation
 
-The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole at 40 MHz at tt.
+The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole near 38 MHz at tt.
 
 The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF is (VDD + 0.45 V)/2, the middle of the usable output range at each corner.
 
@@ -18,7 +18,7 @@ The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each h
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows are not built.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -33,19 +33,33 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
 | Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
 | Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | not built | | | model |
-| IIP2, worst of 20 seeds, model | at least +35 dBm (stretch +50 dBm) | not built | | | model_mismatch |
-| Model gain less transistor gain | within 0.5 dB | not built | | | model |
+| IIP3 at maximum gain, model | at least -6 dBm | -3.28 dBm | -0.81 dBm | -3.97 dBm | model |
+| IIP2, worst of 20 seeds at tt, model | at least +35 dBm (stretch +50 dBm) | +42.85 dBm, see below | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | -0.03 dB | -0.02 dB | -0.04 dB | model |
 
 signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
 
-The noise figure misses the 8 dB stretch row at fast_hot. The rows on the model wait for the baseband model. signoff/pending lists them.
+The noise figure misses the 8 dB stretch row at fast_hot. The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad, drops the gain to about 7 dB and is caught by the model_gain row.
+
+The model's IIP2 must be read with care. It meets +35 dBm at every seed, but seed by seed it does not follow the transistors, and its worst seed reads 6.9 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"). The transistors themselves give +35.97 dBm at their worst seed (seed 5) and a nominal +44.70 dBm (`make twotone-extracted`), both on the extracted core. signoff/pending lists this and the other misses.
 
 With the LO running, the output common mode averages 0.988 V at tt, 0.933 V at slow_cold and 1.030 V at fast_hot (conversion bench, output_cm_v), against VCMREF of 0.974, 0.942 and 1.005 V (vcmref_v). At maximum gain the CMFB loop crosses unity at 37, 36 and 33 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 0.78 V at tt (powerup bench, vce_late). All from the same CI run, extracted core.
+
+## Baseband model
+
+The model (model/viomix_model.sv) runs the complex envelope of the source EMF through the input coupling, an odd polynomial of the stacked transconductor, boost and quad, the quad's conversion and LO phase, one output pole a gain code, and an output limit. The pair's common-mode IM2 current is added through two leakage terms, one for pair and quad offsets and one for the loads, and drives a common-mode output. A seeded Gaussian source of the DSB noise figure's density can be added at the input. The same Python code (viomix.twotone, viomix.gain) reads the model's output and the transistor transients.
+
+Each model run fits every parameter at the corner and seed of the run from DC and AC block decks of the whole circuit with the core extracted, with the LO forced at the quad bases where a DC answer is needed. The model bench also runs the conversion transient on transistors and prints the model's gain less the transistors'. At tt one run takes about 110 s. "Baseband model" gives the equations, the fit and the comparison with the transistors.
+
+![Conversion gain against IF, model at tt](gain_vs_if.png)
+
+![Two-tone output spectrum, model and extracted transistors at tt](twotone_spectrum.png)
 
 ## Noise figure estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. The quad is frozen in each LO state by DC at its bases. The RF-side sources (rf_input, gm pair, boost sources) are read at 2.141 GHz and referred to the source EMF, and counted as fully folded by the switching quad. The baseband sources (quad, loads, gain network, output capacitors, CMFB, bias) are read at the outputs at 1 MHz and referred to the source through the conversion gain (2/pi per sideband). The source noise is taken at 290 K in both sidebands at every corner, and the filter input resistor is noiseless. The two states are averaged. Transconductor flicker noise is excluded, since the running quad moves it to the LO.
+
+![Noise figure contributions at tt](noise_contributions.png)
 
 ## Changes from the original design
 
@@ -57,6 +71,21 @@ The design ports the current-boosted mixer of "Design of low-voltage active mixe
 - **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 14.15 dB at slow_cold, 14.04 dB at tt and 13.66 dB at fast_hot (same CI run, extracted core).
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
+- **Drawn core and bias heating.** Drawing the core replaced the wire-load estimates by our own extraction. The crossing runs then showed bias_gen's VBE loop turning over at ss with wcs passives, because Q1 heats itself. Q1 and the PTAT units went to Nx=2 and R1 from 108.5 to 104.8 um, and every crossing row holds (`make crossings`, extracted core).
+- **Baseband model.** The model added no circuit change. Its block decks hold the outputs at a buffered copy of VCMREF, since holding them at bias_gen's own node pulled that node to 0.22 V (design notes).
+
+## Recorded make targets
+
+These runs are too long for CI. Their results are kept in doc/, failures included.
+
+| Target | What it gives | Last result |
+|---|---|---|
+| `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold and fast_hot | sigma 0.189 and 0.154 dB, misses the 0.15 dB budget |
+| `make twotone-extracted` | two-tone on transistors, extracted core, at tt and fast_hot (and slow_cold by name) | IIP3 -2.71, -3.67 and -1.23 dBm; lowest output 0.673 V; highest quad VBC 0.60 V; smallest quad emitter current 78 uA |
+| `make twotone-seeds` | two-tone on transistors at the 20 seeds at tt | worst IIP2 +35.97 dBm (seed 5) |
+| `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: every seed more than 1 dB off, worst 6.9 dB high; identity holds (0.000 uV) |
+| `make crossings` | our own rows at four crossing corners (also in CI) | all met |
+| `make plots` | the plots of this datasheet, from fresh runs at tt | |
 
 ## Layout and area
 

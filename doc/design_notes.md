@@ -110,3 +110,11 @@ The core is drawn by layout/mixer_core.tcl, each block a Magic cell of its own, 
 ## VBE loop heating at slow MOS with fast passives
 
 At slow_cold_fast_passives (ss, 1.43 V, -20 C, bcs passives) the bias bench gave no margin, because the VBE loop read -180 deg at DC with 117 dB of gain, rising to -90 deg by 100 Hz (bias bench, schematic, `make crossings`). The four Q1 units still heat enough to give the IBIAS node a negative conductance, and there it outweighs the Early conductance of Q1, the only positive term of any size. With self-heating turned off in Q1A to Q1D alone the loop reads a normal 93 dB. At tt the heating already cancels 94% of that conductance, which is why the VBE loop has 116 dB of DC gain. Nx=2 on Q1A to Q1D and on the 32 PTAT units halves the heating term, keeps the density ratio at 60 and gives 68.3 deg at slow_cold_fast_passives, with R1 shortened from 108.5u to 104.8u for the lower VBE. It moves the locked-corner figures by at most 0.005 dB of gain and 0.06 deg of CMFB margin, and bias_gen now carries it. The figures are in "Crossing corners", and signoff/crossings.toml keeps this corner as a row of our own.
+
+## Block decks that held the outputs at VCMREF
+
+The model's first stacked sweep held the outputs with a 0 V source to VCMREF. The quad and load currents then flowed into bias_gen's VCMREF node and pulled it to 0.22 V, so the gm drains sat at 0.197 V whatever the base level and the fitted gm1 was 9.5 mS instead of 11.7 mS (model_stack.sp, tt, extracted core, scratch run). The outputs are now held by a buffer that copies VCMREF, and the drains follow the bases from 0.19 to 0.43 V.
+
+## The model's IIP2 misses the transistors' path
+
+The model's IM2 leakage, built from the quad's switching sweep and a common-mode test current at the outputs, reads each seed 1.4 to 21 dB away from the transistors, and its worst seed 6.9 dB above theirs (`make model-seeds` beside `make twotone-seeds`, tt, extracted core). The transistors' mismatch part lies on the same phase as the model's leakage, so it acts as a low-frequency current proportional to the pair's common-mode IM2 current, but it is about twice as large and does not follow the fitted terms. A transient with the LO running and a common-mode step at the gates gave the same leakage as the DC sweep at four seeds. The cause is not found, so the model's iip2 row stays flagged in signoff/pending ("Baseband model" holds the runs).

@@ -1,6 +1,6 @@
 # Two-tone on the extracted core
 
-The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C) and fast_hot (ff, 1.57 V, 85 C). The mixer core is the drawn core from our merged extraction, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient. slow_cold was not run, and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed run).
+The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C) and fast_hot (ff, 1.57 V, 85 C). The mixer core is the drawn core from our merged extraction, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient. slow_cold was run once afterwards with `make twotone-extracted-slow_cold` (127 s), and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed run).
 
 The command was `make -j2 twotone-extracted`, which runs `signoff sim benches/records.toml twotone --corner CORNER --out build/records/twotone-extracted-CORNER` for both corners side by side and logs each corner's figures and wall time in build/records/twotone-extracted-CORNER.log. Each run used one ngspice thread.
 
@@ -8,15 +8,16 @@ The command was `make -j2 twotone-extracted`, which runs `signoff sim benches/re
 
 | Corner | IIP3 | Model IIP3 | IIP2 | Gain | 5 MHz common mode | Lowest output | Highest quad VBC | Smallest quad emitter current | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -2.71 dBm | not yet run | +44.70 dBm | 13.36 dB | 8.37 mV | 0.730 V | 0.495 V | 129 uA (en side, ep 143 uA) | extracted core, `make twotone-extracted` |
-| fast_hot | -3.67 dBm | not yet run | +41.97 dBm | 13.09 dB | 7.23 mV | 0.779 V | 0.381 V | 237 uA (en side, ep 266 uA) | extracted core, `make twotone-extracted` |
+| tt | -2.71 dBm | -3.28 dBm | +44.70 dBm | 13.36 dB | 8.37 mV | 0.730 V | 0.495 V | 129 uA (en side, ep 143 uA) | extracted core, `make twotone-extracted` |
+| fast_hot | -3.67 dBm | -3.97 dBm | +41.97 dBm | 13.09 dB | 7.23 mV | 0.779 V | 0.381 V | 237 uA (en side, ep 266 uA) | extracted core, `make twotone-extracted` |
+| slow_cold | -1.23 dBm | -0.81 dBm | +45.59 dBm | 13.35 dB | 10.46 mV | 0.673 V | 0.601 V | 78 uA (en side, ep 88 uA) | extracted core, `make twotone-extracted-slow_cold` |
 
 | Corner | Wall time |
 |---|---|
 | tt | 118 s |
 | fast_hot | 122 s |
 
-Both runs together took 123 s. The model column waits for the baseband model, which is being built separately.
+Both runs together took 123 s. The model's IIP3 comes from `signoff sim signoff/viomix.toml model --corner CORNER` on the same extracted core (model, fitted at that corner), run once at each corner.
 
 The figures are those that the bench prints:
 
@@ -30,6 +31,8 @@ The figures are those that the bench prints:
 ## Quad emitter current
 
 Each side carries a mean of 1.06 mA at tt and 1.30 mA at fast_hot. Its lowest sample falls where the LO crosses zero, within 55 mV of zero differential LO in all four cases. At fast_hot the lowest current is almost twice that at tt.
+
+The plan keeps at least 0.3 mA in each side of the quad at the two-tone peak. That floor is missed: the lowest samples are 129 uA at tt and 78 uA at slow_cold. They fall at the LO crossings, where the emitter nodes dip and their capacitance takes part of the gm current, and not at the RF envelope peak that the floor was set for. The miss is listed in signoff/pending.
 
 The quad devices are npn13g2 instances of our merged extraction (x406 to x421), each holding the kit's VBIC device qnpn13g2. The bench saves the emitter current of each through its internal name, for example `@q.xdut.xcore.x418.qnpn13g2[ie]`. ngspice counts it into the emitter and builds it from the intrinsic base-emitter currents and the transport current, with their charge currents. It leaves out only the charge of the outer base-emitter overlap, about 0.2 fF a device.
 
