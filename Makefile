@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% crossings clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% crossings plots plots-model plots-noise clean
 
 all: netlists
 
@@ -192,6 +192,30 @@ build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit
 # pairing, judged by signoff like the locked rows
 crossings: deps netlists layout extracted
 	signoff run signoff/crossings.toml
+
+# PLOTS
+# The datasheet's plots in doc/ from fresh runs at tt. matplotlib is installed for the system
+# interpreter only, so the plots are drawn by PLOT_PYTHON. make -j2 plots runs two benches at a time.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTS_OUT ?= build/plots
+PLOT_MODEL := $(PLOTS_OUT)/model/spec/model/tt
+PLOT_NOISE := $(PLOTS_OUT)/noise/spec/noise/tt
+PLOT_TWOTONE := $(RECORDS_OUT)/twotone-extracted-tt/spec/twotone/tt/twotone.txt
+
+plots: layout-png plots-model plots-noise twotone-extracted-tt
+	@start=$$(date +%s); \
+	PYTHONPATH=python $(PLOT_PYTHON) -m viomix.plots --model $(PLOT_MODEL) --noise $(PLOT_NOISE) \
+	  --twotone $(PLOT_TWOTONE) --work $(PLOTS_OUT) --out doc || exit 1; \
+	echo "plots: $$(( $$(date +%s) - start )) s wall"
+
+# the old folder goes first, so that a failed run leaves nothing to plot
+plots-model plots-noise: plots-%: deps netlists layout extracted
+	@rm -rf $(PLOTS_OUT)/$* && mkdir -p $(PLOTS_OUT)
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $* --corner tt --out $(PLOTS_OUT)/$*; \
+	status=$$?; \
+	echo "$* at tt: $$(( $$(date +%s) - start )) s wall, signoff exit $$status"; \
+	exit $$status
 
 clean:
 	rm -rf build
