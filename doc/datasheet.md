@@ -18,7 +18,7 @@ The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each h
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone, at the merge of the drawn core, the crossing rows and the repeated seed records), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone at the merge of the baseband model and its plots, 1,240 s, with SIGNOFF PASS for signoff/viomix.toml, signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 
 signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
 
-The noise figure misses the 8 dB stretch row at fast_hot. The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad, drops the gain to about 7 dB and is caught by the model_gain row.
+The noise figure misses the 8 dB stretch row at fast_hot. The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad and drops the gain to 7.1 dB on transistors and 8.0 dB on the model at tt (model bench on a patched copy), so the model_gain row catches it at 0.90 dB.
 
 The model's IIP2 must be read with care. It meets +35 dBm at every seed, but seed by seed it does not follow the transistors, and its worst seed reads 6.9 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"). The transistors themselves give +35.97 dBm at their worst seed (seed 5) and a nominal +44.70 dBm (`make twotone-extracted`), both on the extracted core. signoff/pending lists this and the other misses.
 
