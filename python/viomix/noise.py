@@ -155,8 +155,12 @@ def rf_side_devices(deck, rf_nets, output_nets):
 
 # ESTIMATE
 
-def state_estimate(folder, state, prefixes, source_noise, rf_devices=None):
-    """Noise factor, conversion gain and the two referred noise powers of one frozen state."""
+def state_runs(folder, state):
+    """The raw files of one frozen state, read and checked against each other.
+
+    Returns the paths by run, the RF transfer to the outputs, the output transimpedances at the
+    RF and at the IF, the noise densities of both runs by generator, and the conversion gain.
+    """
     folder = Path(folder)
     paths = {run: folder / f"{run}_{state}.raw"
              for run in ("rf_gain", "rf_noise", "if_noise", "rf_probe", "if_probe")}
@@ -171,10 +175,17 @@ def state_estimate(folder, state, prefixes, source_noise, rf_devices=None):
     check_frequency(rf_noise_frequency, rf_frequency, paths["rf_noise"], paths["rf_gain"])
     check_frequency(if_noise_frequency, if_frequency, paths["if_noise"], paths["if_probe"])
 
+    conversion = (2 / math.pi) * abs(transfer) * abs(if_impedance) / abs(rf_impedance)
+    return paths, transfer, rf_totals, if_totals, conversion
+
+
+def state_estimate(folder, state, prefixes, source_noise, rf_devices=None):
+    """Noise factor, conversion gain and the two referred noise powers of one frozen state."""
+    paths, transfer, rf_totals, if_totals, conversion = state_runs(folder, state)
+
     rf_side, _ = split_sides(paths["rf_noise"], rf_totals, prefixes, rf_devices)
     _, baseband = split_sides(paths["if_noise"], if_totals, prefixes, rf_devices)
 
-    conversion = (2 / math.pi) * abs(transfer) * abs(if_impedance) / abs(rf_impedance)
     rf_referred = (math.pi / 2) ** 2 * rf_side / abs(transfer) ** 2
     baseband_referred = baseband / conversion ** 2
     factor = 1 + (rf_referred + baseband_referred) / source_noise

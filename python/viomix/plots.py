@@ -11,8 +11,7 @@ from viomix.gain import OUTPUT_PAIR, Parser, report
 from viomix.model_bench import IF_FREQUENCY, SINGLE_TONE_EMF, WINDOW
 from viomix.model_bench import CODES as DECK_CODES
 from viomix.netlist import instances, owner
-from viomix.noise import (BOLTZMANN, STATES, check_frequency, noise_figures, read_noise,
-                          read_transfer, rf_side_devices)
+from viomix.noise import BOLTZMANN, STATES, noise_figures, rf_side_devices, state_runs
 from viomix.waveform import read_wrdata, time_step
 
 FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
@@ -181,18 +180,7 @@ def noise_contributions(folder, deck, rf_nets=RF_NETS, output_nets=OUTPUT_PAIR,
 
     sides = {"rf": dict.fromkeys(GROUPS[1:], 0.0), "baseband": dict.fromkeys(GROUPS[1:], 0.0)}
     for state in STATES:
-        paths = {run: folder / f"{run}_{state}.raw"
-                 for run in ("rf_gain", "rf_noise", "if_noise", "rf_probe", "if_probe")}
-        rf_frequency, transfer = read_transfer(paths["rf_gain"])
-        rf_probe_frequency, rf_impedance = read_transfer(paths["rf_probe"])
-        if_frequency, if_impedance = read_transfer(paths["if_probe"])
-        rf_noise_frequency, rf_totals = read_noise(paths["rf_noise"])
-        if_noise_frequency, if_totals = read_noise(paths["if_noise"])
-        check_frequency(rf_probe_frequency, rf_frequency, paths["rf_probe"], paths["rf_gain"])
-        check_frequency(rf_noise_frequency, rf_frequency, paths["rf_noise"], paths["rf_gain"])
-        check_frequency(if_noise_frequency, if_frequency, paths["if_noise"], paths["if_probe"])
-
-        conversion = (2 / math.pi) * abs(transfer) * abs(if_impedance) / abs(rf_impedance)
+        paths, transfer, rf_totals, if_totals, conversion = state_runs(folder, state)
         referrals = (("rf", "rf_noise", rf_totals, (math.pi / 2) ** 2 / abs(transfer) ** 2, True),
                      ("baseband", "if_noise", if_totals, 1 / conversion ** 2, False))
         for side, run, totals, referral, on_rf_side in referrals:
