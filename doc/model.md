@@ -15,10 +15,12 @@ Per time step of 0.1 ns, with x the gate envelope and p its squared magnitude:
 | IM2 leakage | i_out = i_if + (leakage_switch + leakage_load) i_cm | model_switch (common-mode gate step) and model_output (common-mode test current at 5 MHz) |
 | Output network | one pole, resistance_k and pole_k of each code | model_output, AC at 10 MHz |
 | Output limit | v + limit3 v^3 + limit5 v^5, held beyond limit_max | model_limit, DC of the quad with its loads |
-| Common mode | cm_output + cm_transimpedance i_cm, each output held above cm_low | model_output and model_limit |
+| Common mode | cm_output + cm_transimpedance i_cm, each output held above cm_low, the lowest output that the loaded sweep reaches | model_output and model_limit |
 | Input noise | a seeded Gaussian of noise_density in each quadrature | noise bench, DSB noise figure |
 
 Each block deck instantiates rf_input, lo_input, mixer_core, cmfb_amp and bias_gen in viomix_top's order and forces the nets it needs (the bases, the gates, the outputs held at a copy of VCMREF). A seed therefore draws the same mismatch as in the two-tone bench. `make model-seeds` checks this at seed 5, where the areas of the 16 quad devices and the 43 bias_gen bipolars agree exactly between the two-tone run and the model's block run (VBE at a fixed current differs by 0.000 uV).
+
+The load term keeps only the part of the 5 MHz response in phase with the output network. The quadrature part, about 0.3 Ohm per ampere of common-mode current without mismatch at tt (from the imbalance of the extracted capacitance), is dropped.
 
 The drain range of the running LO enters through the weights. The LO at the bases is built from the source's trapezoid and the AC transfer of lo_input at its odd harmonics, the quad's switching function and drain voltage are read along it from the DC sweep over the LO voltage, and each transconductor term is averaged over one LO period with the weight of the switching function's fundamental. At tt the drains move from 0.30 V at the crossing to 0.41 V at the LO peak.
 
@@ -69,6 +71,6 @@ What the runs show:
 
 - Less the nominal product, the transistors' 5 MHz outputs lie within 10 degrees of the phase of the model's leakage path (a current proportional to i_cm, injected at the outputs). Their spread is equal to a leakage of 3.6e-3 rms, against 1.8e-3 rms for the model's quad term and 1.7e-3 rms for its load term.
 - Seed by seed the transistors' leakage does not follow the model's terms. Its correlation with leakage_switch + leakage_load over the 20 seeds is 0.30, and no other fitted quantity (pair or quad current offset, output offset, the even term of the loaded sweep, gm, output common mode) reaches 0.4.
-- We tried three ways to find the path, each on the seeds above. First, the quasi-static quad term from the DC sweep over the LO voltage and the load term from a common-mode test current at 5 MHz with the quad frozen, which is the model as built. Second, a transient with the LO running and a common-mode step at the gates (a scratch deck at seeds 2, 5, 8 and 13), which gave 2.1e-3, 0.2e-3, -0.7e-3 and 2.2e-3 against 2.6e-3, 1.2e-3, -0.2e-3 and 3.1e-3 quasi-static, and -2.0e-3, 6.7e-3, -5.6e-3 and 7.4e-3 on the transistors. Third, the even term of the loaded DC sweep, an output offset acting on the output limit, which predicts 4 to 140 uV with no relation to the transistors.
+- We tried three ways to find the path, each on the seeds above. First, the quasi-static quad term from the DC sweep over the LO voltage and the load term from a common-mode test current at 5 MHz with the quad frozen, which is the model as built. Second, a transient with the LO running and a common-mode step at the gates (a scratch deck, not kept: the conversion bench's LO source, gates held at VBN and stepped 2.5 mV in common mode, outputs held at a copy of VCMREF, differential and sum output currents averaged over 20 LO periods after 2.8 ns, at seeds 2, 5, 8 and 13), which gave 2.1e-3, 0.2e-3, -0.7e-3 and 2.2e-3 against 2.6e-3, 1.2e-3, -0.2e-3 and 3.1e-3 quasi-static, and -2.0e-3, 6.7e-3, -5.6e-3 and 7.4e-3 on the transistors. Third, the even term of the loaded DC sweep, an output offset acting on the output limit, which predicts 4 to 140 uV with no relation to the transistors.
 
 The path that sets the transistors' IM2 is thus neither the quasi-static nor the running-LO switching offset, nor the frozen loads. Mending the model needs that path first.
