@@ -1,15 +1,21 @@
 # Run by Magic from the build folder, which holds npn13G2.gds (layout/kit_npn.py).
-# Each block is a cell of its own with its ports labelled, placed and wired in mixer_core.
+# Each block is drawn as its left half, a cell placed once as drawn and once flipped about the
+# core's vertical axis, so every P net has its N net as its mirror image.
 
 drc off
 units microns
 snap internal
 
 # SIZES
+set gm_units {5 5 5 5}           ;# fingers of each gm unit a side, 20 in all
+set boost_units {4 4 4 4}        ;# 16 a side
+set load_fixed {4 4 4 4}         ;# each of the two rows, 32 a side
+set load_cmfb {8 7}              ;# top and bottom row, 15 a side
+set gain_steps {22 8.0 34 5.1 54 3.2}  ;# switch fingers a half, resistor length, step 1 to 3
+set centre_length 5.2            ;# R1 and R2
+set cap_unit 22                  ;# two units a column, four a side
 set quad_pitch_x 6.7             ;# kit npn13G2 cell, abutted
 set quad_pitch_y 7.11
-set track_pitch 0.7              ;# quad channel tracks, 0.3 wide
-set cap_unit 22                  ;# four units make one 44 um output capacitor
 
 # DRAWING
 proc rect {layer x1 y1 x2 y2} {
@@ -24,9 +30,17 @@ proc via {layer x y {width 0.4} {height 0.4}} {
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+proc vline {layer x y1 y2 {half 0.2}} {rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+proc hline {layer y x1 x2 {half 0.2}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+
+# metal2 up to metal4 (or down) at one point
+proc stack {x y} {
+    via via2 $x $y
+    via via3 $x $y
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
 }
@@ -41,11 +55,9 @@ proc centre {inst x y} {
     select clear
 }
 
-# substrate tap strip on M1, joined to VSS by the level above
-proc substrate_tap {x1 y1 x2 y2 {name ""}} {
+proc substrate_tap {x1 y1 x2 y2} {
     rect psubdiff [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect psubdiffcont $x1 $y1 $x2 $y2
-    if {$name ne ""} {pin $name metal1 $x1 $y1 $x2 $y2}
 }
 
 proc device {inst type x y args} {
@@ -61,161 +73,85 @@ proc kit_cell {inst cell x y} {
     centre $inst $x $y
 }
 
+# a cell with its origin at x y, flipped about its own x = 0 when asked
+proc place {cell name x y {flip ""}} {
+    box values 0 0 0 0
+    eval getcell $cell $flip child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# the left half as drawn and its mirror image, both on the block's axis x = 0
+proc mirrored {half {y 0}} {
+    place $half ${half}_left 0 $y
+    place $half ${half}_right 0 $y h
+}
+
+# Two nets swap tracks at x: one runs from (x - near, from) to (x + far, to) on metal3, and its
+# mirror image from (x + near, from) to (x - far, to) on metal4, both landing on metal2. The
+# two layers differ slightly, so neighbouring crossings alternate them with flip.
+proc crossing {x from to near far flip} {
+    set layers [expr {$flip ? {metal4 metal3} : {metal3 metal4}}]
+    foreach sign {-1 1} layer $layers {
+        set start [expr {$x + $sign * $near}]
+        set end [expr {$x - $sign * $far}]
+        vline $layer $start [expr {min($from, $to) - 0.2}] [expr {max($from, $to) + 0.2}]
+        hline $layer $to [expr {min($start, $end) - 0.2}] [expr {max($start, $end) + 0.2}]
+        foreach {px py} [list $start $from $end $to] {
+            via via2 $px $py
+            if {$layer eq "metal4"} {via via3 $px $py}
+        }
+    }
+}
+
 # MOS ROWS
-# Units of a row share guard rings, each ring drawn on its neighbour's. Strips alternate from
-# the left, even strips carry vias in the top third of the finger and odd strips in the bottom
-# third. Returns name, fingers and centre of each unit.
-proc mos_row {type width length x0 y units {viagate 100}} {
-    set pitch [expr {$length + 0.38}]
-    set x $x0
+# Units of a row share guard rings, each ring drawn on its neighbour's, and the row ends at
+# x = 0 on the ring that its mirror image shares. Strips alternate from the left, even strips
+# carry vias in the top third of the finger and odd strips in the bottom third. Returns name,
+# fingers and centre of each unit.
+proc finger_pitch {length} {expr {$length + 0.38}}
+proc unit_width {fingers length} {expr {$fingers * [finger_pitch $length] + 1.02}}
+
+proc mos_row {type width length y units {viagate 100}} {
+    set x 0
+    foreach unit $units {set x [expr {$x - [unit_width [lindex $unit 1] $length]}]}
     set placed {}
     foreach unit $units {
         lassign $unit name fingers
-        set half [expr {$fingers * $pitch / 2.0 + 0.51}]
-        set centre [expr {$x + $half}]
+        set centre [expr {$x + [unit_width $fingers $length] / 2.0}]
         device $name $type $centre $y w $width l $length nf $fingers guard 1 conn_gates 1 \
             viagate $viagate viasrc +30 viadrn -30
         lappend placed [list $name $fingers $centre]
-        set x [expr {$centre + $half}]
+        set x [expr {$x + [unit_width $fingers $length]}]
     }
     return $placed
 }
 
 proc strips {centre fingers length parity} {
-    set pitch [expr {$length + 0.38}]
     set xs {}
     for {set i $parity} {$i <= $fingers} {incr i 2} {
-        lappend xs [expr {$centre + ($i - $fingers / 2.0) * $pitch}]
+        lappend xs [expr {$centre + ($i - $fingers / 2.0) * [finger_pitch $length]}]
     }
     return $xs
 }
 
 proc ring_edges {units length} {
-    set pitch [expr {$length + 0.38}]
     set edges {}
     foreach unit $units {
         lassign $unit name fingers centre
-        set half [expr {$fingers * $pitch / 2.0 + 0.51}]
+        set half [expr {[unit_width $fingers $length] / 2.0}]
         lappend edges [format %.4f [expr {$centre - $half}]] [format %.4f [expr {$centre + $half}]]
     }
     return [lsort -unique -real $edges]
 }
 
-# source strap over the even strips, tied to the ring at every ring edge
+# source strap over the even strips, tied to the ring at every ring edge but the axis, whose
+# via the block draws whole
 proc source_strap {units length y1 y2} {
     set edges [ring_edges $units $length]
-    rect metal2 [lindex $edges 0] $y1 [lindex $edges end] $y2
-    foreach x $edges {via via1 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]}
+    rect metal2 [lindex $edges 0] $y1 0 $y2
+    foreach x [lrange $edges 0 end-1] {via via1 $x [expr {($y1 + $y2) / 2.0}] 0.3 [expr {$y2 - $y1}]}
 }
-
-# SWITCH QUAD
-# Common-centroid 4 x 4 array, every group once in each row and column. Each channel between
-# rows holds six M2 tracks, bottom up EP EN OUTP OUTN LOBP LOBN: collectors rise to the OUT
-# tracks on M1, bases drop to the LO tracks on M1, emitters rise on M3 to the EP and EN tracks.
-gds readonly true
-gds read npn13G2.gds
-load switch_quad -silent
-
-set quad_groups {{1 2 3 4} {3 4 1 2} {2 1 4 3} {4 3 2 1}}
-array set collector {1 OUTP 2 OUTN 3 OUTN 4 OUTP}
-array set base {1 LOBP 2 LOBN 3 LOBP 4 LOBN}
-array set emitter {1 EP 2 EP 3 EN 4 EN}
-set quad_tracks {EP EN OUTP OUTN LOBP LOBN}
-
-proc track_y {row net} {
-    global quad_pitch_y track_pitch quad_tracks
-    expr {$row * $quad_pitch_y + 1.7 + [lsearch $quad_tracks $net] * $track_pitch}
-}
-
-set units {}
-for {set row 0} {$row < 4} {incr row} {
-    for {set column 0} {$column < 4} {incr column} {
-        set group [lindex $quad_groups $row $column]
-        set letter [string index ABCD [expr {[llength [lsearch -all $units "$group*"]]}]]
-        lappend units $group$letter
-        set x [expr {$column * $quad_pitch_x}]
-        set y [expr {$row * $quad_pitch_y}]
-        kit_cell Q$group$letter npn13G2 $x [expr {$y + 0.225}]
-
-        # collector up, base down, emitter up on M3
-        set cy [track_y $row $collector($group)]
-        rect metal1 [expr {$x - 0.15}] [expr {$y + 1.1}] [expr {$x + 0.15}] [expr {$cy + 0.2}]
-        via via1 $x $cy
-        set by [track_y [expr {$row - 1}] $base($group)]
-        rect metal1 [expr {$x - 0.15}] [expr {$by - 0.2}] [expr {$x + 0.15}] [expr {$y - 1.1}]
-        via via1 $x $by
-        set ey [track_y $row $emitter($group)]
-        via via2 $x $y
-        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ey
-        via via2 $x $ey
-    }
-}
-
-# tracks and side buses: emitters and LO on the left, outputs on the right
-set quad_left -7.0
-set quad_right [expr {3 * $quad_pitch_x + 5.0}]
-set quad_bottom [expr {[track_y -1 LOBP] - 0.6}]
-set quad_top [expr {[track_y 3 OUTN] + 0.6}]
-array set bus_x [list \
-    EP [expr {$quad_left + 0.3}] EN [expr {$quad_left + 1.1}] \
-    LOBP [expr {$quad_left + 1.9}] LOBN [expr {$quad_left + 2.7}] \
-    OUTP [expr {$quad_right - 1.1}] OUTN [expr {$quad_right - 0.3}]]
-for {set row -1} {$row < 4} {incr row} {
-    foreach net $quad_tracks {
-        if {$row == -1 && [lsearch {LOBP LOBN} $net] < 0} continue
-        if {$row == 3 && [lsearch {LOBP LOBN} $net] >= 0} continue
-        set ty [track_y $row $net]
-        rect metal2 [expr {$bus_x(EP) - 0.2}] [expr {$ty - 0.15}] [expr {$bus_x(OUTN) + 0.2}] [expr {$ty + 0.15}]
-        via via2 $bus_x($net) $ty
-    }
-}
-foreach net [array names bus_x] {
-    pin $net metal3 [expr {$bus_x($net) - 0.2}] $quad_bottom [expr {$bus_x($net) + 0.2}] $quad_top
-}
-substrate_tap -3.2 [expr {$quad_top - 0.1}] [expr {3 * $quad_pitch_x + 3.2}] [expr {$quad_top + 0.2}] VSS
-save switch_quad
-gds write switch_quad.gds
-
-# GM PAIR
-# Interdigitated A B B A A B B A between dummies, five fingers a unit. Drains drop on M3 to the
-# EP and EN tracks below, gates rise on M3 to the GP and GN tracks above, both tracks on M4.
-load gm_pair -silent
-set gm_length 0.13
-set gm_units [mos_row sg13_lv_nmos 2 $gm_length 0 0 {
-    {DL 1} {M1A 5} {M2A 5} {M2B 5} {M1B 5} {M1C 5} {M2C 5} {M2D 5} {M1D 5} {DR 1}}]
-set gm_edges [ring_edges $gm_units $gm_length]
-set gm_left [expr {[lindex $gm_edges 0] - 1.0}]
-set gm_right [expr {[lindex $gm_edges end] + 1.0}]
-array set gm_track {EP -2.5 EN -3.3 GP 2.5 GN 3.3}
-source_strap $gm_units $gm_length 0.4 0.75
-
-foreach unit $gm_units {
-    lassign $unit name fingers centre
-    if {[string index $name 0] eq "D"} {
-        # dummy: gate, source and drain on the source strap
-        rect metal2 [expr {$centre - 0.355}] -1.365 [expr {$centre + 0.355}] 1.365
-        continue
-    }
-    set drain [expr {[string index $name 1] == 1 ? "EP" : "EN"}]
-    set gate [expr {[string index $name 1] == 1 ? "GP" : "GN"}]
-    set odd [strips $centre $fingers $gm_length 1]
-    rect metal2 [expr {[lindex $odd 0] - 0.1}] -0.8 [expr {[lindex $odd end] + 0.1}] -0.35
-    set x [lindex $odd 1]
-    via via2 $x -0.575
-    rect metal3 [expr {$x - 0.2}] $gm_track($drain) [expr {$x + 0.2}] -0.575
-    via via3 $x $gm_track($drain)
-    via via2 $centre 1.22
-    rect metal3 [expr {$centre - 0.2}] 1.22 [expr {$centre + 0.2}] $gm_track($gate)
-    via via3 $centre $gm_track($gate)
-}
-foreach net {EP EN GP GN} {
-    pin $net metal4 $gm_left [expr {$gm_track($net) - 0.25}] $gm_right [expr {$gm_track($net) + 0.25}]
-}
-box values [lindex $gm_edges 0]um 0.4um [lindex $gm_edges end]um 0.75um
-label VSS c metal2
-port make
-save gm_pair
-gds write gm_pair.gds
 
 # gate line on M2 above the top gate bars, which the generator's own M2 bar would crowd
 proc gate_line {units y half x1 x2} {
@@ -233,382 +169,476 @@ proc drain_strap {unit length y1 y2 track_y track_height} {
     foreach x $odd {via via2 $x $track_y 0.4 $track_height}
 }
 
+# SWITCH QUAD
+# Left half: Q1 and Q2 in a 2 x 4 checkerboard on EP, mirrored into Q3 and Q4 on EN. Each
+# channel above a row holds the emitter track and the two output tracks, OUTP below OUTN on the
+# left; the outputs cross at the axis. Each channel below a row holds LOBP and LOBN, whose order
+# alternates from row to row so that both see the same neighbours. Collectors rise on M1, bases
+# drop on M1, emitters rise on M3.
+gds readonly true
+gds read npn13G2.gds
+load quad_half -silent
+
+array set level {E 1.7 OUTP 2.4 OUTN 3.1 LOW -2.91 HIGH -2.21}
+array set bus {EP -15.8 OUTP -14.2}
+set quad_top [expr {4 * $quad_pitch_y + $level(HIGH) + 0.6}]
+set lo_bottom [expr {$level(LOW) - 0.2}]
+
+proc lo_level {row net} {
+    global level quad_pitch_y
+    set low [expr {$row % 2 ? "LOBN" : "LOBP"}]
+    expr {$row * $quad_pitch_y + ($net eq $low ? $level(LOW) : $level(HIGH))}
+}
+
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * $quad_pitch_y}]
+    foreach column {0 1} {
+        set x [expr {($column - 2 + 0.5) * $quad_pitch_x}]
+        set group [expr {($row + $column) % 2 ? 2 : 1}]
+        kit_cell Q$group$row$column npn13G2 $x [expr {$y + 0.225}]
+        set out [expr {$group == 1 ? "OUTP" : "OUTN"}]
+        set lo [expr {$group == 1 ? "LOBP" : "LOBN"}]
+
+        # collector up, base down, emitter up on M3
+        set cy [expr {$y + $level($out)}]
+        vline metal1 $x [expr {$y + 1.1}] [expr {$cy + 0.2}] 0.15
+        via via1 $x $cy
+        set by [lo_level $row $lo]
+        vline metal1 $x [expr {$by - 0.2}] [expr {$y - 1.1}] 0.15
+        via via1 $x $by
+        set ey [expr {$y + $level(E)}]
+        via via2 $x $y
+        vline metal3 $x $y $ey
+        via via2 $x $ey
+    }
+
+    # channel above: emitter and OUTP tracks from their buses, OUTN from the outer column
+    hline metal2 [expr {$y + $level(E)}] [expr {$bus(EP) - 0.2}] -0.6 0.15
+    via via2 $bus(EP) [expr {$y + $level(E)}]
+    hline metal2 [expr {$y + $level(OUTP)}] [expr {$bus(OUTP) - 0.2}] -0.25 0.15
+    via via2 $bus(OUTP) [expr {$y + $level(OUTP)}]
+    hline metal2 [expr {$y + $level(OUTN)}] [expr {-2 * $quad_pitch_x}] -1.05 0.15
+
+}
+
+# LO tracks run on across the axis. The channel above the top row holds a pair without bases,
+# so that each LO net has the output tracks of a row below it in two channels.
+for {set row 0} {$row <= 4} {incr row} {
+    foreach net {LOBP LOBN} {hline metal2 [lo_level $row $net] -16.8 0 0.15}
+}
+vline metal3 $bus(EP) [expr {$level(E) - 0.2}] $quad_top
+vline metal3 $bus(OUTP) [expr {$level(OUTP) - 0.2}] $quad_top
+substrate_tap [expr {-2 * $quad_pitch_x + 0.2}] [expr {$quad_top - 0.1}] -0.3 [expr {$quad_top + 0.2}]
+save quad_half
+
+load switch_quad -silent
+mirrored quad_half
+for {set row 0} {$row < 4} {incr row} {
+    set y [expr {$row * $quad_pitch_y}]
+    crossing 0 [expr {$y + $level(OUTP)}] [expr {$y + $level(OUTN)}] 0.45 1.25 [expr {$row % 2}]
+}
+
+# LO buses: LOBP inner on the left and outer on the right, LOBN the other way round. The
+# emitter bus runs between them, so that the RF on it reaches both LO nets alike.
+array set lo_bus {LOBP {-15.0 16.6} LOBN {15.0 -16.6}}
+set lo_top [expr {4 * $quad_pitch_y + $level(HIGH) + 0.2}]
+foreach net {LOBP LOBN} {
+    foreach x $lo_bus($net) {
+        vline metal3 $x $lo_bottom $lo_top
+        for {set row 0} {$row <= 4} {incr row} {via via2 $x [lo_level $row $net]}
+    }
+}
+save switch_quad
+
+# GM PAIR
+# Left half M1 between a dummy and the axis, mirrored into M2. Drains drop on M3 to the EP
+# track below, gates rise on M3 to the GP track above, both tracks on M4.
+load gm_half -silent
+set gm_length 0.13
+set units {{DL 1}}
+foreach fingers $gm_units {lappend units [list M1[llength $units] $fingers]}
+set gm_placed [mos_row sg13_lv_nmos 2 $gm_length 0 $units]
+set gm_left [lindex [ring_edges $gm_placed $gm_length] 0]
+array set gm_track {EP -2.5 GP 2.5}
+source_strap $gm_placed $gm_length 0.4 0.75
+foreach unit $gm_placed {
+    lassign $unit name fingers centre
+    if {$name eq "DL"} {
+        # dummy: gate, source and drain on the source strap
+        rect metal2 [expr {$centre - 0.355}] -1.365 [expr {$centre + 0.355}] 1.365
+        continue
+    }
+    set odd [strips $centre $fingers $gm_length 1]
+    rect metal2 [expr {[lindex $odd 0] - 0.1}] -0.8 [expr {[lindex $odd end] + 0.1}] -0.35
+    set x [lindex $odd 1]
+    via via2 $x -0.575
+    vline metal3 $x $gm_track(EP) -0.575
+    via via3 $x $gm_track(EP)
+    via via2 $centre 1.22
+    vline metal3 $centre 1.22 $gm_track(GP)
+    via via3 $centre $gm_track(GP)
+}
+foreach net {EP GP} {hline metal4 $gm_track($net) $gm_left -0.5 0.25}
+save gm_half
+
+load gm_pair -silent
+mirrored gm_half
+via via1 0 0.575 0.3 0.35
+save gm_pair
+
 # BOOST SOURCES
-# Interleaved A B B A A B B A, A on EP and B on EN, gates joined along the top bar.
-load boost_sources -silent
+# Left half M1 on EP, mirrored into M2 on EN, gates joined along the top bar.
+load boost_half -silent
 set boost_length 2
-set boost_units [mos_row sg13_hv_pmos 20 $boost_length 0 0 {
-    {M1A 4} {M2A 4} {M2B 4} {M1B 4} {M1C 4} {M2C 4} {M2D 4} {M1D 4}} 0]
-set boost_edges [ring_edges $boost_units $boost_length]
-set boost_left [expr {[lindex $boost_edges 0] - 1.0}]
-set boost_right [expr {[lindex $boost_edges end] + 1.0}]
-array set boost_track {EP -8.5 EN -5.2}
-source_strap $boost_units $boost_length 4 9.75
-foreach unit $boost_units {
-    set net [expr {[string index [lindex $unit 0] 1] == 1 ? "EP" : "EN"}]
-    drain_strap $unit $boost_length -9.75 -4 $boost_track($net) 1.0
-}
-foreach net {EP EN} {
-    pin $net metal3 $boost_left [expr {$boost_track($net) - 0.6}] $boost_right [expr {$boost_track($net) + 0.6}]
-}
-gate_line $boost_units 0 10 $boost_left [lindex $boost_edges end]
-box values ${boost_left}um 10.115um [expr {$boost_left + 1}]um 10.6um
-label VBP c metal2
-port make
-box values [lindex $boost_edges 0]um 4um [lindex $boost_edges end]um 9.75um
-label VDD c metal2
-port make
+set units {}
+foreach fingers $boost_units {lappend units [list M1[llength $units] $fingers]}
+set boost_placed [mos_row sg13_hv_pmos 20 $boost_length 0 $units 0]
+set boost_left [expr {[lindex [ring_edges $boost_placed $boost_length] 0] - 1.0}]
+set boost_track -6.875
+source_strap $boost_placed $boost_length 4 9.75
+foreach unit $boost_placed {drain_strap $unit $boost_length -9.75 -4 $boost_track 1.0}
+hline metal3 $boost_track $boost_left -0.6 0.6
+gate_line $boost_placed 0 10 $boost_left 0
+save boost_half
+
+load boost_sources -silent
+mirrored boost_half
+via via1 0 6.875 0.3 5.75
 save boost_sources
-gds write boost_sources.gds
 
 # ACTIVE LOAD
-# Two rows on shared rings. The fixed part is a 2 x 8 common-centroid array, the CMFB part
-# three units a row, interleaved. A units (M1, M3) drive OUTP, B units (M2, M4) OUTN.
-load active_load -silent
+# Two rows a side, the fixed part outside and the CMFB part beside the axis, with their own
+# rings. Drains run on M3 tracks to an M4 riser at the outer end, VBL joins the rows at the
+# outer end and crosses above the load on M4, VCMFB joins them on the axis.
+load load_half -silent
 set load_length 1
-set load_rows {
-    {5.59 {{M1A 4} {M2A 4} {M2B 4} {M1B 4} {M1C 4} {M2C 4} {M2D 4} {M1D 4} {M3A 5} {M4A 5} {M3B 5}}}
-    {-5.59 {{M2E 4} {M1E 4} {M1F 4} {M2F 4} {M2G 4} {M1G 4} {M1H 4} {M2H 4} {M4B 5} {M3C 5} {M4C 5}}}
+set load_gap 1.3                  ;# between the rows' rings
+set load_row [expr {5.59 + $load_gap / 2.0}]
+set load_left 0
+foreach cmfb $load_cmfb {
+    set width [unit_width $cmfb $load_length]
+    foreach fingers $load_fixed {set width [expr {$width + [unit_width $fingers $load_length]}]}
+    set load_left [expr {min($load_left, -$width - 1.5)}]
 }
-foreach row $load_rows {
-    lassign $row y units
-    set placed [mos_row sg13_hv_pmos 10 $load_length 0 $y $units 0]
+foreach y [list $load_row -$load_row] cmfb $load_cmfb row {A B} {
+    set units {}
+    foreach fingers $load_fixed {lappend units [list M1$row[llength $units] $fingers]}
+    lappend units [list M3$row $cmfb]
+    set placed [mos_row sg13_hv_pmos 10 $load_length $y $units 0]
     set edges [ring_edges $placed $load_length]
-    set split [lindex $edges 8]
-    set load_left [expr {[lindex $edges 0] - 1.5}]
-    set load_right [expr {[lindex $edges end] + 1.5}]
-    set load_track(OUTP) [expr {$y - 4.1}]
-    set load_track(OUTN) [expr {$y - 2.7}]
+    set left [lindex $edges 0]
     source_strap $placed $load_length [expr {$y + 2}] [expr {$y + 4.75}]
     foreach unit $placed {
-        set net [expr {[string index [lindex $unit 0] 1] % 2 ? "OUTP" : "OUTN"}]
-        drain_strap $unit $load_length [expr {$y - 4.75}] [expr {$y - 2}] $load_track($net) 0.8
+        drain_strap $unit $load_length [expr {$y - 4.75}] [expr {$y - 2}] [expr {$y - 3.375}] 0.8
     }
-    foreach net {OUTP OUTN} {
-        rect metal3 [lindex $edges 0] [expr {$load_track($net) - 0.4}] [lindex $edges end] [expr {$load_track($net) + 0.4}]
-        set x [expr {$net eq "OUTP" ? [lindex $edges 0] + 1 : [lindex $edges end] - 1}]
-        via via3 $x $load_track($net) 0.6 0.6
-    }
-
-    # gate lines, fixed part to the left, CMFB part to the right
-    gate_line [lrange $placed 0 7] $y 5 $load_left [expr {$split - 0.51}]
-    gate_line [lrange $placed 8 end] $y 5 [expr {$split + 0.51}] $load_right
-    via via2 [expr {$load_left + 0.3}] [expr {$y + 5.36}]
-    via via2 [expr {$load_right - 0.3}] [expr {$y + 5.36}]
+    hline metal3 [expr {$y - 3.375}] $left -0.6 0.4
+    set split [lindex $edges end-1]
+    gate_line [lrange $placed 0 end-1] $y 5 $load_left [expr {$split - 0.51}]
+    gate_line [lrange $placed end end] $y 5 [expr {$split + 0.51}] 0
+    set load_edge($y) $left
 }
-set load_top [expr {5.59 + 5.6}]
-set load_bottom [expr {-5.59 + 5.115}]
-pin VBL metal3 $load_left $load_bottom [expr {$load_left + 0.6}] $load_top
-pin VCMFB metal3 [expr {$load_right - 0.6}] $load_bottom $load_right $load_top
-pin OUTP metal4 [expr {[lindex $edges 0] + 0.6}] [expr {-5.59 - 4.5}] [expr {[lindex $edges 0] + 1.4}] [expr {5.59 - 2.3}]
-pin OUTN metal4 [expr {[lindex $edges end] - 1.4}] [expr {-5.59 - 4.5}] [expr {[lindex $edges end] - 0.6}] [expr {5.59 - 2.3}]
-box values [lindex $edges 0]um 7.59um [lindex $edges end]um 10.34um
-label VDD c metal2
-port make
+set load_top [expr {$load_row + 5.6}]
+set load_bottom [expr {-$load_row - 3.375 - 0.4}]
+
+# outputs: M4 riser through both tracks, down to the core's output line
+set load_out [expr {$load_edge(-$load_row) + 1.0}]
+set load_out_bottom [expr {$load_bottom - 2.5}]
+vline metal4 $load_out $load_out_bottom [expr {$load_row - 3.375 + 0.4}] 0.4
+foreach y [list $load_row -$load_row] {via via3 $load_out [expr {$y - 3.375}] 0.6 0.6}
+
+# VBL at the outer end, VDD riser beside it
+set vbl_x [expr {$load_left + 0.3}]
+vline metal3 $vbl_x [expr {-$load_row + 5.115}] [expr {$load_top + 1.2}]
+foreach y [list $load_row -$load_row] {via via2 $vbl_x [expr {$y + 5.36}]}
+via via3 $vbl_x [expr {$load_top + 1.0}]
+hline metal4 [expr {$load_top + 1.0}] [expr {$vbl_x - 0.2}] 0 0.3
+set load_vdd [expr {$load_edge(-$load_row) + 2.5}]
+vline metal4 $load_vdd [expr {-$load_row + 3.375}] [expr {$load_row + 3.375}] 0.3
+foreach y [list $load_row -$load_row] {stack $load_vdd [expr {$y + 3.375}]}
+save load_half
+
+load active_load -silent
+mirrored load_half
+foreach y [list $load_row -$load_row] {
+    via via1 0 [expr {$y + 3.375}] 0.3 2.75
+    via via2 0 [expr {$y + 5.36}]
+}
+vline metal3 0 [expr {-$load_row + 5.115}] [expr {$load_row + 5.6}]
 save active_load
-gds write active_load.gds
 
 # GAIN NETWORK
-# Each switch is two stacked halves on a shared VWELL ring, with its resistors on either side:
-# OUTP, resistor, STEPkP strap (top of the halves), switch, STEPkN strap, resistor, OUTN.
-load gain_network -silent
+# One row a step, step 3 at the bottom. Each half holds OUTP, its resistor, the STEPkP strap on
+# top of the switch half and the STEPkN strap below it; the straps cross at the axis into the
+# mirror half. Wells and resistor rings drop on M3 to the VWELL and VSS lines at the bottom.
+load gain_half -silent
 set gain_length 0.45
-set gain_pitch [expr {$gain_length + 0.38}]
-array set gain_line {OUTP 12.6 OUTN 13.6 VSS -12.6 VWELL -13.6}
+set gain_gap 2.5                  ;# between the rows' rings
+set gain_rows {}
+array set gain_line {VWELL -7.2 VSS -8.4}
 
-proc resistor {inst length x} {
-    device $inst rppd $x 0 w 2 l $length bar 0
+proc resistor {inst length x y} {
+    device $inst rppd $x $y w 2 l $length bar 0
     return [expr {$length / 2.0 + 0.24}]
 }
 
 # stacked vias from a resistor's guard ring down to the VSS line
-proc ring_to_vss {x length} {
+proc ring_to_vss {x y length} {
     global gain_line
-    set y [expr {-$length / 2.0 - 1.15}]
-    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.1}]
-    via via1 $x [expr {$y - 0.05}]
-    via via2 $x [expr {$y - 0.05}]
-    rect metal3 [expr {$x - 0.2}] $gain_line(VSS) [expr {$x + 0.2}] [expr {$y - 0.05}]
+    set ring [expr {$y - $length / 2.0 - 1.15}]
+    rect metal1 [expr {$x - 0.3}] [expr {$ring - 0.25}] [expr {$x + 0.3}] [expr {$ring + 0.1}]
+    via via1 $x [expr {$ring - 0.05}]
+    via via2 $x [expr {$ring - 0.05}]
+    vline metal3 $x $gain_line(VSS) [expr {$ring - 0.05}]
     via via3 $x $gain_line(VSS)
 }
 
-proc pad_to_line_caps {x y line_y} {
-    via via2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {min($y, $line_y)}] [expr {$x + 0.2}] [expr {max($y, $line_y)}]
-    via via3 $x $line_y
-}
+set y 0
+set gain_left 0
+foreach number {3 2 1} {
+    lassign [lrange $gain_steps [expr {2 * $number - 2}] end] fingers length
+    set unit [lindex [mos_row sg13_hv_pmos 10 $gain_length $y [list [list M$number $fingers]] 0] 0]
+    set edge [expr {-[unit_width $fingers $gain_length]}]
+    set even [strips [lindex $unit 2] $fingers $gain_length 0]
+    set odd [strips [lindex $unit 2] $fingers $gain_length 1]
+    set x_p [expr {$edge - 1.0}]
+    set x_well [expr {$edge - 2.4}]
+    set x_resistor [expr {$edge - 3.66}]
+    set gain_left [expr {min($gain_left, $x_resistor - 1.5)}]
 
-proc pad_to_line {x y net} {
-    global gain_line
-    via via2 $x $y
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $gain_line($net)
-    via via3 $x $gain_line($net)
-}
+    # straps: STEPkP on top from the resistor's riser, STEPkN below, both to the crossing
+    rect metal2 [expr {$x_p - 0.2}] [expr {$y + 2}] -0.35 [expr {$y + 4.75}]
+    rect metal2 [expr {[lindex $odd 0] - 0.1}] [expr {$y - 4.75}] -1.15 [expr {$y - 2}]
+    gate_line [list $unit] $y 5 [expr {$edge + 0.3}] 0
 
-set x 0
-set number 0
-set gain_gates {}
-foreach {fingers length} {22 8.5 34 5.4 54 3.3} {
-    incr number
-    set left_resistor [expr {$x + 1.74}]
-    set pad [resistor R[expr {2 * $number + 1}] $length $left_resistor]
-    set x_well [expr {$x + 3.0}]
-    set x_gate [expr {$x + 3.7}]
-    set x_p [expr {$x + 4.4}]
-    set edge [expr {$x + 5.4}]
-    set halves {}
-    foreach y {5.59 -5.59} half {A B} {
-        set unit [lindex [mos_row sg13_hv_pmos 10 $gain_length $edge $y [list [list M$number$half $fingers]] 0] 0]
-        set even [strips [lindex $unit 2] $fingers $gain_length 0]
-        set odd [strips [lindex $unit 2] $fingers $gain_length 1]
-        set right [expr {$edge + $fingers * $gain_pitch + 1.02}]
-        set x_n [expr {$right + 1.2}]
-        rect metal2 [expr {$x_p - 0.2}] [expr {$y + 2}] [expr {[lindex $even end] + 0.1}] [expr {$y + 4.75}]
-        via via2 $x_p [expr {$y + 3.375}]
-        rect metal2 [expr {[lindex $odd 0] - 0.1}] [expr {$y - 4.75}] [expr {$x_n + 0.2}] [expr {$y - 2}]
-        via via2 $x_n [expr {$y - 3.375}]
-        gate_line [list $unit] $y 5 [expr {$x_gate - 0.2}] [expr {[lindex $even end] + 0.1}]
-        via via2 $x_gate [expr {$y + 5.36}]
-    }
+    # resistor: outer end to the output line, inner end up to the STEPkP strap
+    set pad [resistor R[expr {2 * $number + 1}] $length $x_resistor $y]
+    stack $x_resistor [expr {$y + $pad}]
+    rect metal2 $x_resistor [expr {$y - $pad - 0.2}] [expr {$x_p + 0.2}] [expr {$y - $pad + 0.2}]
+    via via2 $x_p [expr {$y - $pad}]
+    vline metal3 $x_p [expr {$y - $pad - 0.2}] [expr {$y + 3.375}]
+    via via2 $x_p [expr {$y + 3.375}]
+    ring_to_vss $x_resistor $y $length
 
-    # verticals: gate, STEPkP and STEPkN, and the well tapped from the shared ring
-    rect metal3 [expr {$x_gate - 0.2}] [expr {$gain_line(VWELL) - 0.8}] [expr {$x_gate + 0.2}] [expr {5.59 + 5.6}]
-    box values [expr {$x_gate - 0.2}]um [expr {$gain_line(VWELL) - 0.8}]um [expr {$x_gate + 0.2}]um [expr {$gain_line(VWELL) - 0.4}]um
-    label ATT${number}_N c metal3
-    port make
-    lappend gain_gates $x_gate
-    rect metal3 [expr {$x_p - 0.2}] [expr {-$pad - 0.2}] [expr {$x_p + 0.2}] [expr {5.59 + 4.75}]
-    rect metal3 [expr {$x_n - 0.2}] [expr {-5.59 - 4.75}] [expr {$x_n + 0.2}] [expr {5.59 - 2}]
-    via via1 $edge -5.59 0.3 0.4
-    rect metal2 [expr {$x_well - 0.2}] -5.79 $edge -5.39
-    via via2 $x_well -5.59
-    rect metal3 [expr {$x_well - 0.2}] $gain_line(VWELL) [expr {$x_well + 0.2}] -5.59
+    # well from the ring's outer edge
+    via via1 $edge $y 0.3 0.4
+    rect metal2 [expr {$x_well - 0.2}] [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+    via via2 $x_well $y
+    vline metal3 $x_well $gain_line(VWELL) $y
     via via3 $x_well $gain_line(VWELL)
 
-    # resistors: outer ends on the output lines, inner ends on the switch verticals
-    set right_resistor [expr {$right + 3.51}]
-    resistor R[expr {2 * $number + 2}] $length $right_resistor
-    rect metal2 $left_resistor [expr {-$pad - 0.2}] [expr {$x_p + 0.2}] [expr {-$pad + 0.2}]
-    via via2 $x_p [expr {-$pad}]
-    rect metal2 [expr {$x_n - 0.2}] [expr {-$pad - 0.2}] $right_resistor [expr {-$pad + 0.2}]
-    via via2 $x_n [expr {-$pad}]
-    pad_to_line $left_resistor $pad OUTP
-    pad_to_line $right_resistor $pad OUTN
-    ring_to_vss $left_resistor $length
-    ring_to_vss $right_resistor $length
-    set x [expr {$right_resistor + 1.74 + 1.0}]
+    lappend gain_rows [list $number $y [expr {$y + $pad}] $x_resistor]
+    set y [expr {$y + 11.18 + $gain_gap}]
 }
+set gain_top [expr {$y - 11.18 - $gain_gap + 5.6}]
+foreach net {VWELL VSS} {hline metal4 $gain_line($net) $gain_left 0 0.3}
+save gain_half
 
-# centre tap pair R1 and R2, joined at MID
-set pad [resistor R1 6 [expr {$x + 1.74}]]
-resistor R2 6 [expr {$x + 5.74}]
-rect metal2 [expr {$x + 1.74}] [expr {-$pad - 0.2}] [expr {$x + 5.74}] [expr {-$pad + 0.2}]
-pad_to_line [expr {$x + 1.74}] $pad OUTP
-pad_to_line [expr {$x + 5.74}] $pad OUTN
-ring_to_vss [expr {$x + 1.74}] 6
-ring_to_vss [expr {$x + 5.74}] 6
-set gain_width [expr {$x + 7.48}]
-foreach net {OUTP OUTN VSS VWELL} {
-    pin $net metal4 0 [expr {$gain_line($net) - 0.3}] $gain_width [expr {$gain_line($net) + 0.3}]
+load gain_network -silent
+mirrored gain_half
+foreach row $gain_rows {
+    set y [lindex $row 1]
+    crossing 0 [expr {$y + 3.375}] [expr {$y - 3.375}] 0.6 1.4 [expr {[lindex $row 0] % 2}]
 }
 save gain_network
-gds write gain_network.gds
 
 # OUTPUT CAPACITORS
-# Four MIM units a side in columns P N N P, two rows, so both sides share one centroid.
-# Bottom plates (M5) are joined by M5 strips into one VSS net, top plates (TopMetal1) run up each column
-# and drop to the output lines. The long bleeders sit above, beside each other.
-load output_caps -silent
+# Two columns of two MIM units a side. Bottom plates (M5) are joined into VSS, top plates
+# (TopMetal1) run up each column and drop to the output line on M4.
+load caps_half -silent
 set cap_pitch [expr {$cap_unit + 2.6}]
 set cap_half [expr {$cap_unit / 2.0 + 0.6}]
-array set cap_line {OUTP 41.5 OUTN 43.0 VSS 51.0 VDD 52.5}
-set cap_left -14.0
-set cap_right [expr {3 * $cap_pitch + 14.0}]
-set column_nets {OUTP OUTN OUTN OUTP}
-for {set column 0} {$column < 4} {incr column} {
-    set x [expr {$column * $cap_pitch}]
+set cap_inner [expr {-18.3 - $cap_half}]
+array set cap_line [list OUTP [expr {$cap_pitch + $cap_half + 4.0}] VSS [expr {$cap_pitch + $cap_half + 5.4}]]
+set cap_columns [list $cap_inner [expr {$cap_inner - $cap_pitch}]]
+foreach x $cap_columns column {0 1} {
     foreach row {0 1} {
         device C$column$row cap_cmim $x [expr {$row * $cap_pitch}] w $cap_unit l $cap_unit
     }
-    set net [lindex $column_nets $column]
     rect metal6 [expr {$x - 5}] 0 [expr {$x + 5}] [expr {$cap_pitch + $cap_half + 3.6}]
     set y [expr {$cap_pitch + $cap_half + 2.4}]
     via via5 $x $y 2.0 2.0
     via via4 $x $y 1.0 1.0
     via via3 $x $y
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $cap_line($net)
-    via via3 $x $cap_line($net)
+    vline metal3 $x $y $cap_line(OUTP)
+    via via3 $x $cap_line(OUTP)
 }
-for {set column 0} {$column < 3} {incr column} {
-    set x [expr {$column * $cap_pitch + $cap_half}]
-    foreach row {0 1} {
-        set y [expr {$row * $cap_pitch}]
-        rect metal5 [expr {$x - 0.1}] [expr {$y - 3}] [expr {$x + $cap_pitch - 2 * $cap_half + 0.1}] [expr {$y + 3}]
-    }
+set outer [lindex $cap_columns 1]
+foreach row {0 1} {
+    set y [expr {$row * $cap_pitch}]
+    rect metal5 [expr {$outer + $cap_half - 0.1}] [expr {$y - 3}] [expr {$cap_inner - $cap_half + 0.1}] [expr {$y + 3}]
 }
-for {set column 0} {$column < 4} {incr column} {
-    set x [expr {$column * $cap_pitch}]
+foreach x $cap_columns {
     rect metal5 [expr {$x - 8}] [expr {$cap_half - 0.1}] [expr {$x - 3}] [expr {$cap_pitch - $cap_half + 0.1}]
 }
 
-# plate to the VSS line on M3 beside the array
-set x [expr {-$cap_half - 1.2}]
-rect metal5 [expr {$x - 0.6}] -3 [expr {-$cap_half + 0.1}] 3
+# plate to the VSS line on M3 beside the outer column
+set x [expr {$outer - $cap_half - 1.2}]
+rect metal5 [expr {$x - 0.6}] -3 [expr {$outer - $cap_half + 0.1}] 3
 via via4 $x 0 1.0 1.0
 via via3 $x 0
-rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $cap_line(VSS)
+vline metal3 $x 0 $cap_line(VSS)
 via via3 $x $cap_line(VSS)
+set cap_left [expr {$x - 0.6}]
+foreach net {OUTP VSS} {hline metal4 $cap_line($net) -69.4 [expr {$cap_inner + $cap_half}] 0.4}
 
-# bleeders: drain on the output, gate on VDD, source and body on VSS
-set bleeder_y 46.0
-foreach net {OUTP OUTN} x [list 18.0 [expr {3 * $cap_pitch - 18.0}]] {
-    device ML$net sg13_hv_nmos $x $bleeder_y w 0.3 l 25 nf 1 guard 0 conn_gates 1 viagate 0
-    set drain [expr {$x - 12.69}]
-    set source [expr {$x + 12.69}]
-    rect metal1 [expr {$drain - 0.6}] [expr {$bleeder_y - 0.105}] $drain [expr {$bleeder_y + 0.105}]
-    pad_to_line_caps $drain $bleeder_y $cap_line($net)
-    rect metal1 $source [expr {$bleeder_y - 0.105}] [expr {$source + 0.6}] [expr {$bleeder_y + 0.105}]
-    pad_to_line_caps $source $bleeder_y $cap_line(VSS)
-    rect metal1 [expr {$x - 0.3}] [expr {$bleeder_y + 0.29}] [expr {$x + 0.3}] [expr {$bleeder_y + 0.9}]
-    via via1 $x [expr {$bleeder_y + 0.7}]
-    pad_to_line_caps $x [expr {$bleeder_y + 0.7}] $cap_line(VDD)
-    substrate_tap [expr {$source - 1.5}] [expr {$bleeder_y + 1.3}] [expr {$source + 0.15}] [expr {$bleeder_y + 1.6}]
-    via via1 $source [expr {$bleeder_y + 1.45}] 0.3 0.3
-    via via2 $source [expr {$bleeder_y + 1.45}]
-}
-# the supply lines stop short of the right end, where the core's OUTN riser passes
-array set cap_line_end [list OUTP $cap_right OUTN $cap_right VSS 69.5 VDD 57.0]
-foreach net {OUTP OUTN VSS VDD} {
-    pin $net metal4 $cap_left [expr {$cap_line($net) - 0.4}] $cap_line_end($net) [expr {$cap_line($net) + 0.4}]
-}
+# tab for the gm pair's VSS on the inner plate
+set cap_tab_y 34.9
+rect metal5 [expr {$cap_inner + $cap_half - 0.1}] [expr {$cap_tab_y - 0.6}] -17.0 [expr {$cap_tab_y + 0.6}]
+via via4 -17.4 $cap_tab_y 0.6 0.6
+save caps_half
+
+load output_caps -silent
+mirrored caps_half
 save output_caps
-gds write output_caps.gds
+
+# BLEEDERS
+# drain on the output at the outer end, gate on VDD, source and body on VSS
+load bleeder_half -silent
+set bleeder_x -54.0
+device MLP sg13_hv_nmos $bleeder_x 0 w 0.3 l 25 nf 1 guard 0 conn_gates 1 viagate 0
+set drain [expr {$bleeder_x - 12.69}]
+set source [expr {$bleeder_x + 12.69}]
+rect metal1 [expr {$drain - 0.6}] -0.105 $drain 0.105
+stack $drain 0
+rect metal1 $source -0.105 [expr {$source + 0.6}] 0.105
+rect metal1 [expr {$bleeder_x - 0.3}] 0.29 [expr {$bleeder_x + 0.3}] 0.9
+via via1 $bleeder_x 0.7
+substrate_tap [expr {$source - 1.5}] 1.3 [expr {$source + 0.15}] 1.6
+via via1 $source 1.45 0.3 0.3
+rect metal2 [expr {$source - 0.2}] -0.2 [expr {$source + 0.2}] 1.6
+save bleeder_half
 
 # CORE
-# Bottom up: gain network, output capacitors with the quad and gm pair beside them, boost
-# sources, active load. RF nets (EP, EN, LO) stay on the right, within the quad's column;
-# the outputs rise on a trunk at each side.
+# Bottom up: gain network, output capacitors beside the quad and gm pair, boost sources,
+# active load, every block centred on the axis. The outputs and VSS rise on trunks at the
+# core's edges.
 load mixer_core -silent
-# getcell puts the cell's lower left corner at the box, so shift by the cell's own corner
-proc place {cell x y} {
-    load $cell
-    select top cell
-    lassign [box values] left bottom
-    load mixer_core
-    set x [expr {$x + $left}]
-    set y [expr {$y + $bottom}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell
-    identify x$cell
-    select clear
-}
+set axis 70.0
 array set origin {
-    gain_network {2 14.9} output_caps {16 42.1} switch_quad {113.4 37.0}
-    gm_pair {106 67.0} boost_sources {53 107.86} active_load {3.5 132.65}
+    gain_network 8.7 switch_quad 55.0 gm_pair 85.5 output_caps 50.6 boost_sources 104.4
+    active_load 127.6 bleeder_half 118.0
 }
-foreach cell [array names origin] {place $cell {*}$origin($cell)}
-proc at {cell x y} {
+foreach cell {gain_network switch_quad gm_pair output_caps boost_sources active_load} {
+    place $cell x$cell $axis $origin($cell)
+}
+place bleeder_half xbleeder_left $axis $origin(bleeder_half)
+place bleeder_half xbleeder_right $axis $origin(bleeder_half) h
+proc at {cell y} {
     global origin
-    lassign $origin($cell) x0 y0
-    list [expr {$x0 + $x}] [expr {$y0 + $y}]
-}
-proc vline {layer x y1 y2} {rect $layer [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
-proc hline {layer y x1 x2 {half 0.2}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
-
-# block pins in core coordinates
-foreach net {EP EN LOBP LOBN OUTP OUTN} {set quad($net) [lindex [at switch_quad $bus_x($net) 0] 0]}
-set quad_top_y [lindex [at switch_quad 0 $quad_top] 1]
-set quad_bottom_y [lindex [at switch_quad 0 $quad_bottom] 1]
-foreach net {EP EN GP GN} {set gm($net) [lindex [at gm_pair 0 $gm_track($net)] 1]}
-foreach net {EP EN} {set boost($net) [lindex [at boost_sources 0 $boost_track($net)] 1]}
-foreach net {OUTP OUTN VSS VWELL} {set gain($net) [lindex [at gain_network 0 $gain_line($net)] 1]}
-foreach net {OUTP OUTN VSS VDD} {set caps($net) [lindex [at output_caps 0 $cap_line($net)] 1]}
-set core_right 140.6
-set gain_right [lindex [at gain_network $gain_width 0] 0]
-
-# EP and EN: quad buses up through the gm tracks to the boost tracks
-vline metal3 $quad(EP) $quad_top_y [expr {$boost(EP) + 0.2}]
-via via3 $quad(EP) $gm(EP)
-vline metal3 $quad(EN) $quad_top_y 98.4
-via via3 $quad(EN) $gm(EN)
-via via3 $quad(EN) 98.2
-vline metal4 $quad(EN) 98.0 [expr {$boost(EN) + 0.2}]
-via via3 $quad(EN) $boost(EN)
-
-# OUTP: left trunk to the gain, capacitor and load lines, quad bus up to the capacitor line
-vline metal3 0.8 [expr {$gain(OUTP) - 0.3}] 124.7
-hline metal4 $gain(OUTP) 0.6 2.2 0.3
-via via3 0.8 $gain(OUTP)
-hline metal4 $caps(OUTP) 0.6 [expr {$quad(OUTP) + 0.4}] 0.4
-via via3 0.8 $caps(OUTP)
-hline metal4 124.5 0.6 [lindex [at active_load [expr {[lindex $edges 0] + 1.4}] 0] 0]
-via via3 0.8 124.5
-vline metal3 $quad(OUTP) $quad_top_y [expr {$caps(OUTP) + 0.2}]
-via via3 $quad(OUTP) $caps(OUTP)
-
-# OUTN: quad bus down to the gain line and up to the capacitor line, riser to the load
-vline metal3 $quad(OUTN) [expr {$gain(OUTN) - 0.2}] [expr {$caps(OUTN) + 0.2}]
-via via3 $quad(OUTN) $gain(OUTN)
-via via3 $quad(OUTN) $caps(OUTN)
-hline metal4 $caps(OUTN) 100 [expr {$quad(OUTN) + 0.4}] 0.4
-set load_outn [lindex [at active_load [expr {[lindex $edges end] - 1.4}] 0] 0]
-vline metal4 88 [expr {$caps(OUTN) - 0.2}] 123.2
-hline metal4 123.0 $load_outn 88.2
-
-# VSS: left trunk from the gain line to the capacitor line, right riser to the gm pair
-vline metal3 1.6 [expr {$gain(VSS) - 0.2}] [expr {$caps(VSS) + 0.2}]
-hline metal4 $gain(VSS) 1.4 2.2 0.3
-via via3 1.6 $gain(VSS)
-hline metal4 $caps(VSS) 1.4 2.2 0.4
-via via3 1.6 $caps(VSS)
-hline metal4 $gain(VSS) $gain_right $core_right 0.3
-vline metal4 140.1 [expr {$gain(VSS) - 0.3}] 67.775
-set gm_vss [lindex [at gm_pair 0 0.575] 1]
-via via2 120 $gm_vss
-via via3 120 $gm_vss
-hline metal4 $gm_vss 120 140.3
-
-# quad substrate tap on M1 up to the gm pair's guard ring, which the gm source strap holds at VSS
-set gm_ring [lindex [at gm_pair 0 -1.59] 1]
-foreach x {112.0 134.0} {
-    rect metal1 [expr {$x - 0.25}] [expr {$quad_top_y - 0.1}] [expr {$x + 0.25}] [expr {$gm_ring + 0.05}]
+    expr {$origin($cell) + $y}
 }
 
-# VDD: one riser from the capacitor line through the boost strap to the load strap
-set boost_vdd [lindex [at boost_sources 0 6.875] 1]
-set load_vdd [lindex [at active_load 0 -2.215] 1]
-vline metal4 60 [expr {$caps(VDD) - 0.4}] 145.0
-foreach y [list $boost_vdd $load_vdd] {
-    via via2 60 $y
-    via via3 60 $y
+# everything below is drawn on the left and mirrored with P and N swapped
+proc both {layer x1 y1 x2 y2} {
+    global axis
+    rect $layer [expr {$axis + $x1}] $y1 [expr {$axis + $x2}] $y2
+    rect $layer [expr {$axis - $x2}] $y1 [expr {$axis - $x1}] $y2
 }
+proc both_via {layer x y {width 0.4} {height 0.4}} {
+    global axis
+    via $layer [expr {$axis + $x}] $y $width $height
+    via $layer [expr {$axis - $x}] $y $width $height
+}
+proc both_vline {layer x y1 y2 {half 0.2}} {both $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+proc both_hline {layer y x1 x2 {half 0.2}} {both $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+
+set trunk -69.2
+set vss_trunk -68.4
+set gain_vss [at gain_network $gain_line(VSS)]
+set caps_vss [at output_caps $cap_line(VSS)]
+set caps_out [at output_caps $cap_line(OUTP)]
+set load_line [at active_load $load_out_bottom]
+set centre_y [expr {[at switch_quad $lo_bottom] - 4.4}]
+set centre_top [expr {$centre_y + $centre_length / 2.0 + 0.24}]
+
+# OUTP trunk: gain rows, capacitor line, bleeder drain and load riser
+both_vline metal3 $trunk [expr {[at gain_network [lindex $gain_rows 0 2]] - 0.3}] [expr {$load_line + 0.4}]
+foreach row $gain_rows {
+    set y [at gain_network [lindex $row 2]]
+    both_hline metal4 $y [expr {$trunk - 0.2}] [lindex $row 3] 0.3
+    both_via via3 $trunk $y
+}
+both_via via3 $trunk $caps_out
+both_hline metal4 $load_line [expr {$trunk - 0.2}] [expr {$load_out + 0.4}] 0.4
+both_via via3 $trunk $load_line
+set y [at bleeder_half 0]
+both_vline metal4 [expr {$bleeder_x - 12.69}] $y $load_line
+
+# quad OUTP bus up to the capacitor line, EP bus up through the gm track to the boost track
+both_vline metal3 $bus(OUTP) [expr {$centre_top - 0.2}] [expr {$caps_out + 0.4}]
+both_via via3 $bus(OUTP) $caps_out
+both_hline metal4 $caps_out [expr {$cap_inner + $cap_half - 0.2}] [expr {$bus(OUTP) + 0.2}] 0.4
+both_vline metal3 $bus(EP) [at switch_quad $quad_top] [expr {[at boost_sources $boost_track] + 0.6}]
+both_via via3 $bus(EP) [at gm_pair $gm_track(EP)]
+
+# centre pair below the quad, joined at MID across the axis, outer ends on the quad's buses
+set y $centre_y
+set x -2.6
+device R1 rppd [expr {$axis + $x}] $y w 2 l $centre_length bar 0
+device R2 rppd [expr {$axis - $x}] $y w 2 l $centre_length bar 0
+set pad [expr {$centre_length / 2.0 + 0.24}]
+rect metal2 [expr {$axis + $x}] [expr {$y - $pad - 0.2}] [expr {$axis - $x}] [expr {$y - $pad + 0.2}]
+both_via via2 $x [expr {$y + $pad}]
+both_via via3 $x [expr {$y + $pad}]
+both_hline metal4 [expr {$y + $pad}] [expr {$bus(OUTP) - 0.2}] $x 0.3
+both_via via3 $bus(OUTP) [expr {$y + $pad}]
+set ring [expr {$y - $centre_length / 2.0 - 1.2}]
+both metal1 [expr {$x - 0.3}] [expr {$ring - 0.2}] [expr {$x + 0.3}] [expr {$ring + 0.15}]
+both_via via1 $x $ring
+both_via via2 $x $ring
+both_vline metal3 $x $gain_vss $ring
+both_via via3 $x $gain_vss
+
+# VSS trunk: gain line, capacitor line, bleeder source; gm pair to the inner plate
+both_vline metal3 $vss_trunk [expr {$gain_vss - 0.3}] [expr {[at bleeder_half 1.45] + 0.2}]
+foreach y [list $gain_vss $caps_vss] {both_via via3 $vss_trunk $y}
+both_hline metal4 $gain_vss [expr {$vss_trunk - 0.2}] -50 0.3
+set y [at bleeder_half 1.45]
+both_hline metal2 $y $vss_trunk [expr {$bleeder_x + 12.69}]
+both_via via2 $vss_trunk $y
+set y [at gm_pair 0.575]
+both metal2 -17.3 [at gm_pair 0.4] $gm_left [at gm_pair 0.75]
+both_via via2 -17.0 $y
+both_via via3 -17.0 $y
+both_hline metal4 $y -17.8 -16.8 0.3
+
+# quad substrate tap on M1 up to the gm pair's guard ring, which the source strap holds at VSS
+both_vline metal1 -12.0 [at switch_quad [expr {$quad_top - 0.4}]] [at gm_pair -1.54] 0.25
+
+# VDD: bleeder gates and the load's riser, boost strap to the load strap on the axis
+set y [at bleeder_half 0.7]
+both_vline metal3 $bleeder_x $y [at active_load [expr {-$load_row + 3.375}]]
+both_via via2 $bleeder_x $y
+set y [at active_load [expr {-$load_row + 3.375}]]
+both_via via2 $bleeder_x $y
+both_hline metal2 $y $bleeder_x [expr {$load_vdd}]
+vline metal4 $axis [at boost_sources 6.875] $y
+stack $axis [at boost_sources 6.875]
+stack $axis $y
 
 # PORTS
-pin outp metal3 0.6 60 1.0 61
-pin outn metal4 139 84.7 139.6 85.5
-rect metal4 $quad(OUTN) 84.7 139.6 85.5
-pin vss metal4 139.9 20 140.3 21
-pin vdd metal4 59.8 144.0 60.2 145.0
-pin vwell metal4 0.2 [expr {$gain(VWELL) - 0.3}] 2.2 [expr {$gain(VWELL) + 0.3}]
-foreach net {gp gn} {
-    set y $gm([string toupper $net])
-    pin $net metal4 [lindex [at gm_pair $gm_right 0] 0] [expr {$y - 0.25}] $core_right [expr {$y + 0.25}]
-}
-foreach net {lobp lobn} {
-    set y [lindex [at switch_quad 0 [track_y -1 [string toupper $net]]] 1]
-    pin $net metal2 [expr {$quad(OUTN) + 0.2}] [expr {$y - 0.15}] $core_right [expr {$y + 0.15}]
-}
-set y [lindex [at boost_sources 0 10.115] 1]
-pin vbp metal2 0.2 $y [lindex [at boost_sources $boost_left 0] 0] [expr {$y + 0.485}]
-set top [lindex [at active_load 0 $load_top] 1]
-set x [lindex [at active_load $load_left 0] 0]
-pin vbl metal3 $x [expr {$top - 0.5}] [expr {$x + 0.6}] 145.0
-set x [lindex [at active_load $load_right 0] 0]
-pin vcmfb metal3 [expr {$x - 0.6}] [expr {$top - 0.5}] $x 145.0
-foreach number {1 2 3} x $gain_gates {
-    set x [lindex [at gain_network $x 0] 0]
-    set y [lindex [at gain_network 0 [expr {$gain_line(VWELL) - 0.8}]] 1]
-    pin att${number}_n metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
+set y [at switch_quad $lo_bottom]
+pin lobp metal3 [expr {$axis - 15.2}] $y [expr {$axis - 14.8}] [expr {$y + 0.4}]
+pin lobn metal3 [expr {$axis + 14.8}] $y [expr {$axis + 15.2}] [expr {$y + 0.4}]
+set y [at gm_pair $gm_track(GP)]
+pin gp metal4 [expr {$axis + $gm_left}] [expr {$y - 0.25}] [expr {$axis + $gm_left + 1}] [expr {$y + 0.25}]
+pin gn metal4 [expr {$axis - $gm_left - 1}] [expr {$y - 0.25}] [expr {$axis - $gm_left}] [expr {$y + 0.25}]
+set y [at switch_quad $quad_top]
+pin outp metal3 [expr {$axis + $trunk - 0.2}] 60 [expr {$axis + $trunk + 0.2}] 61
+pin outn metal3 [expr {$axis - $trunk - 0.2}] 60 [expr {$axis - $trunk + 0.2}] 61
+pin vss metal3 [expr {$axis + $vss_trunk - 0.2}] 60 [expr {$axis + $vss_trunk + 0.2}] 61
+set y [at active_load 0]
+pin vdd metal4 [expr {$axis - 0.2}] [expr {$y - 6}] [expr {$axis + 0.2}] [expr {$y - 5}]
+pin vcmfb metal3 [expr {$axis - 0.2}] [expr {$y - 0.5}] [expr {$axis + 0.2}] [expr {$y + 0.5}]
+set y [at active_load [expr {$load_top + 1.0}]]
+pin vbl metal4 [expr {$axis - 0.5}] [expr {$y - 0.3}] [expr {$axis + 0.5}] [expr {$y + 0.3}]
+set y [at boost_sources 10.115]
+pin vbp metal2 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$y + 0.485}]
+set y [at gain_network $gain_line(VWELL)]
+pin vwell metal4 [expr {$axis - 0.5}] [expr {$y - 0.3}] [expr {$axis + 0.5}] [expr {$y + 0.3}]
+foreach row $gain_rows {
+    set y [at gain_network [expr {[lindex $row 1] + 5.115}]]
+    pin att[lindex $row 0]_n metal2 [expr {$axis - 0.3}] $y [expr {$axis + 0.3}] [expr {$y + 0.485}]
 }
 save mixer_core
 gds write mixer_core.gds
