@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/no-%/records.toml
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% crossings plots plots-model plots-noise clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% symmetry-sensitivity iip2-paths crossings plots plots-model plots-noise clean
 
 all: netlists
 
@@ -68,13 +68,15 @@ test: deps netlists layout extracted pytest signoff
 conversion: deps netlists layout extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-# conversion over the 20 fixed seeds at the two extreme corners, one folder a sample.
+# conversion over the 20 fixed seeds at the two extreme corners and fast_hot_low, one folder a sample.
 # signoff sim exits 1 at fast_hot, where it judges the supply current row that the lock holds at
 # tt only, so exit 1 passes here and viomix.seeds fails on any sample that gave no figure.
-SEED_CORNERS := slow_cold fast_hot
+# fast_hot_low is a crossing corner, so its run takes the crossing configuration.
+SEED_CORNERS := slow_cold fast_hot fast_hot_low
 conversion-seeds: deps netlists layout extracted
 	@for corner in $(SEED_CORNERS); do \
-	  signoff sim $(CONFIG) conversion --corner $$corner --samples 20 -j 2 --out build/records/conversion_$$corner; \
+	  config=$(CONFIG); [ $$corner = fast_hot_low ] && config=signoff/crossings.toml; \
+	  signoff sim $$config conversion --corner $$corner --samples 20 -j $(JOBS) --out build/records/conversion_$$corner; \
 	  [ $$? -le 1 ] || exit 1; \
 	done
 	@for corner in $(SEED_CORNERS); do \
@@ -94,37 +96,75 @@ RECORDS_OUT ?= build/records
 JOBS ?= 3
 SEEDS := 20
 TWOTONE_WINDOW := --start 50n --stop 250n
-TWOTONE_CORNERS := tt fast_hot
+TWOTONE_CORNERS := tt slow_cold fast_hot fast_hot_low slow_cold_high
+CROSSING_RECORDS := benches/crossing_records.toml
+records_config = $(if $(filter fast_hot_low slow_cold_high,$(1)),$(CROSSING_RECORDS),$(RECORDS))
 
-# The two-tone bench without mismatch at each corner, one folder and one log a corner. Each log
-# ends with the run's wall time. make -j2 twotone-extracted runs the corners side by side.
+# The two-tone bench without mismatch at each corner, at the bench's RF polarity and with both
+# tones inverted, then the even and odd 5 MHz parts. Each log ends with the run's wall time.
+# make -j5 twotone-extracted runs the corners side by side.
 twotone-extracted: $(addprefix twotone-extracted-,$(TWOTONE_CORNERS))
 
 twotone-extracted-%: deps netlists layout extracted
 	@mkdir -p $(RECORDS_OUT)
-	@start=$$(date +%s); \
-	signoff sim $(RECORDS) twotone --corner $* --out $(RECORDS_OUT)/twotone-extracted-$* 2>&1 | \
-	  tee $(RECORDS_OUT)/twotone-extracted-$*.log; \
-	status=$${PIPESTATUS[0]}; \
-	echo "twotone at $*: $$(( $$(date +%s) - start )) s wall, signoff exit $$status" | \
-	  tee -a $(RECORDS_OUT)/twotone-extracted-$*.log; \
-	exit $$status
+	@for polarity in plus minus; do \
+	  start=$$(date +%s); \
+	  if [ $$polarity = plus ]; then folder=twotone-extracted-$*; at=""; \
+	  else folder=twotone-extracted-$*-minus; at="--at rfsign=-1"; fi; \
+	  signoff sim $(call records_config,$*) twotone --corner $* $$at --out $(RECORDS_OUT)/$$folder 2>&1 | \
+	    tee $(RECORDS_OUT)/$$folder.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  echo "twotone at $* $$polarity: $$(( $$(date +%s) - start )) s wall, signoff exit $$status" | \
+	    tee -a $(RECORDS_OUT)/$$folder.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+	@echo "5 MHz parts at $*:"
+	@PYTHONPATH=python python3 -m viomix.polarity $(RECORDS_OUT)/twotone-extracted-$*/spec/twotone/*/twotone.txt \
+	  $(RECORDS_OUT)/twotone-extracted-$*-minus/spec/twotone/*/twotone.txt $(TWOTONE_WINDOW) | \
+	  tee $(RECORDS_OUT)/twotone-extracted-$*-parts.log; exit $${PIPESTATUS[0]}
 
-twotone-seeds: deps netlists layout extracted
-	signoff sim $(RECORDS) twotone --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/twotone
-	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) \
+# The 20 seeds at one gain code (111, 011, 001 or 000, ATT1_N first) and RF polarity (plus, or
+# minus with both tones inverted), e.g. make twotone-seeds-011-minus
+twotone-seeds-%: deps netlists layout extracted
+	@code=$(word 1,$(subst -, ,$*)); polarity=$(word 2,$(subst -, ,$*)); \
+	case "$$code" in 111|011|001|000) ;; *) echo "error: no gain code '$$code'"; exit 1;; esac; \
+	case "$$polarity" in plus) sign=1;; minus) sign=-1;; *) echo "error: no RF polarity '$$polarity'"; exit 1;; esac; \
+	signoff sim $(RECORDS) twotone --corner tt --samples $(SEEDS) -j $(JOBS) --at rfsign=$$sign \
+	  --at att1=$${code:0:1} --at att2=$${code:1:1} --at att3=$${code:2:1} --out $(RECORDS_OUT)/twotone-$* || exit 1
+	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-$*/spec/twotone --samples $(SEEDS) \
 	  $(TWOTONE_WINDOW) --deck run.sp
 
-# The model's IIP2 at the same 20 seeds beside the transistors' (run twotone-seeds first), and
-# at one seed the quad's mismatch draws of the two runs, as VBE at a fixed current.
+# both polarities at maximum gain, judged at the worse polarity of each seed
+twotone-seeds: twotone-seeds-111-plus twotone-seeds-111-minus
+	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-111-plus/spec/twotone \
+	  --minus $(RECORDS_OUT)/twotone-111-minus/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+
+# the same at the lower codes, e.g. make twotone-seeds-code-011
+twotone-seeds-code-%: twotone-seeds-%-plus twotone-seeds-%-minus
+	PYTHONPATH=python python3 -m viomix.twotone_seeds $(RECORDS_OUT)/twotone-$*-plus/spec/twotone \
+	  --minus $(RECORDS_OUT)/twotone-$*-minus/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+
+# Both RF polarities at maximum gain, one folder each. Each folder holds the samples of one run,
+# whatever --at settings signoff writes into their names.
+TWOTONE_PLUS := $(RECORDS_OUT)/twotone-111-plus/spec/twotone
+TWOTONE_MINUS := $(RECORDS_OUT)/twotone-111-minus/spec/twotone
+MINUS_LABEL := tt
+
+# The model's IIP2 at the same 20 seeds beside the transistors', both at the worse RF polarity
+# (run twotone-seeds first), and at one seed the quad's mismatch draws of the two runs, as VBE
+# at a fixed current. A coefficient calibrated on transistor runs may use the fit seeds only,
+# and the check seeds are held to 1 dB. The present model calibrates none.
 IDENTITY_SEED := 5
+FIT_SEEDS := 1-10
+CHECK_SEEDS := 11-20
 model-seeds: deps netlists layout extracted
 	signoff sim $(CONFIG) model_mismatch --corner tt --samples $(SEEDS) -j $(JOBS) --out $(RECORDS_OUT)/model_mismatch; \
 	  [ $$? -le 1 ]
 	PYTHONPATH=python python3 -m viomix.model_seeds $(RECORDS_OUT)/model_mismatch/spec/model_mismatch \
-	  $(RECORDS_OUT)/twotone/spec/twotone --samples $(SEEDS) $(TWOTONE_WINDOW)
+	  $(TWOTONE_PLUS) $(TWOTONE_MINUS) --minus-label $(MINUS_LABEL) --samples $(SEEDS) \
+	  --fit $(FIT_SEEDS) --check $(CHECK_SEEDS) $(TWOTONE_WINDOW)
 	PYTHONPATH=python python3 -m viomix.identity \
-	  $(RECORDS_OUT)/twotone/spec/twotone/tt_sample_$(IDENTITY_SEED)/run.log \
+	  $(TWOTONE_PLUS)/tt*_sample_$(IDENTITY_SEED)/run.log \
 	  $(RECORDS_OUT)/model_mismatch/spec/model_mismatch/tt_sample_$(IDENTITY_SEED)/switch_rest/model_switch.log
 
 # The same seeds with the mismatch of some groups removed, e.g. make twotone-seeds-no-quad or
@@ -186,6 +226,83 @@ build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit
 	    benches/circuit.toml; \
 	  sed -e '/^include = /d' -e '/^name = "viomix"/d' -e 's|"benches/|"$(@D)/benches/|' $(RECORDS); } > $@
 	signoff validate $@
+
+# SYMMETRY SENSITIVITY
+# 1 fF added to one side of a pair, or to one coupling, in a copy of the merged extraction, with
+# the two-tone at both RF polarities, JOBS runs at a time. The table gives the change of the even
+# and odd 5 MHz parts per fF against the unchanged copy.
+SENSITIVITY_CASES := lobp ep outp gp xgain_step1p xgain_step3p lobp-outn en-outp lobp-ep outp-vcmfb
+SENSITIVITY_OUT := $(RECORDS_OUT)/sensitivity
+
+symmetry-sensitivity: deps netlists layout extracted
+	@rm -rf $(SENSITIVITY_OUT) && mkdir -p $(SENSITIVITY_OUT)
+	cp $(EXTRACTED) $(SENSITIVITY_OUT)/base.spice
+	@for case in $(SENSITIVITY_CASES); do \
+	  PYTHONPATH=python python3 -m viomix.sensitivity add $(EXTRACTED) $$case $(SENSITIVITY_OUT)/$$case.spice || exit 1; \
+	done
+	@for case in base $(SENSITIVITY_CASES); do echo "$$case plus"; echo "$$case minus"; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'sign=1; [ "$$1" = minus ] && sign=-1; \
+	    signoff sim $(RECORDS) twotone --corner tt --at rfsign=$$sign -D merged=$(SENSITIVITY_OUT)/$$0.spice \
+	      --out $(SENSITIVITY_OUT)/$$0/$$1 > $(SENSITIVITY_OUT)/$$0-$$1.log 2>&1 || \
+	    { echo "error: $$0 at $$1 failed, see $(SENSITIVITY_OUT)/$$0-$$1.log"; exit 255; }'
+	PYTHONPATH=python python3 -m viomix.sensitivity table $(SENSITIVITY_OUT)/base \
+	  $(foreach case,$(SENSITIVITY_CASES),$(case)=$(SENSITIVITY_OUT)/$(case)) $(TWOTONE_WINDOW)
+
+# IIP2 PATHS
+# Runs without mismatch that separate the paths of the 5 MHz output: both RF polarities at each
+# gain code (even against odd, input side against output network), the LO drive 3 dB up and
+# down, a 0.5% step of w on one MOS of each pair and a 0.5 K step of dtemp on one quad group,
+# in a copy of the merged extraction. signoff refuses an extraction with a source in it, so the
+# steps stand in for the groups' mismatch; a step of le would not reach the kit's VBIC card. A
+# step run is taken at one polarity, since so small a step leaves the odd part in place.
+PATH_OUT := $(RECORDS_OUT)/paths
+PATH_STEPS := pair:xgm_xm1 load:xload_xm1 cmfb:xload_xm3 boost:xboost_xm1
+PATH_LOAD_CODES := 001 000
+QUAD_GROUP := outp,lobp,ep
+QUAD_STEP_K := 0.5
+
+iip2-paths: deps netlists layout extracted
+	@rm -rf $(PATH_OUT) && mkdir -p $(PATH_OUT)
+	cp $(EXTRACTED) $(PATH_OUT)/nominal.spice
+	@for step in $(PATH_STEPS); do \
+	  PYTHONPATH=python python3 -m viomix.sensitivity scale $(EXTRACTED) $${step#*:} w 1.005 \
+	    $(PATH_OUT)/$${step%%:*}.spice || exit 1; \
+	done
+	PYTHONPATH=python python3 -m viomix.sensitivity scale $(EXTRACTED) $(QUAD_GROUP) dtemp 1 \
+	  $(PATH_OUT)/quad.spice --default $(QUAD_STEP_K)
+	@{ for code in 111 011 001 000; do echo "code_$$code plus nominal $$code 1"; echo "code_$$code minus nominal $$code 1"; done; \
+	  for polarity in plus minus; do echo "lo_up $$polarity nominal 111 1.413"; echo "lo_down $$polarity nominal 111 0.708"; done; \
+	  for name in $(foreach step,$(PATH_STEPS),$(firstword $(subst :, ,$(step)))) quad; do \
+	    echo "$${name}_111 plus $$name 111 1"; echo "$${name}_011 plus $$name 011 1"; done; \
+	  for code in $(PATH_LOAD_CODES); do echo "load_$$code plus load $$code 1"; echo "cmfb_$$code plus cmfb $$code 1"; done; \
+	  echo "quad_lo_down plus quad 111 0.708"; } | \
+	  xargs -P $(JOBS) -n 5 bash -c 'sign=1; [ "$$1" = minus ] && sign=-1; code=$$3; \
+	    signoff sim $(RECORDS) twotone --corner tt --at rfsign=$$sign --at lo_scale=$$4 --at att1=$${code:0:1} \
+	      --at att2=$${code:1:1} --at att3=$${code:2:1} -D merged=$(PATH_OUT)/$$2.spice \
+	      --out $(PATH_OUT)/$$0/$$1 > $(PATH_OUT)/$$0-$$1.log 2>&1 || \
+	    { echo "error: $$0 at $$1 failed, see $(PATH_OUT)/$$0-$$1.log"; exit 255; }'
+	@for case in code_111 code_011 code_001 code_000 lo_up lo_down; do \
+	  echo "5 MHz parts, $$case:"; \
+	  PYTHONPATH=python python3 -m viomix.polarity $(PATH_OUT)/$$case/plus/spec/twotone/*/twotone.txt \
+	    $(PATH_OUT)/$$case/minus/spec/twotone/*/twotone.txt $(TWOTONE_WINDOW) || exit 1; \
+	done
+	@for code in 111 011; do \
+	  echo "w steps at code $$code:"; \
+	  PYTHONPATH=python python3 -m viomix.sensitivity changes $(PATH_OUT)/code_$$code \
+	    $(foreach step,$(PATH_STEPS),$(firstword $(subst :, ,$(step)))=$(PATH_OUT)/$(firstword $(subst :, ,$(step)))_$$code) \
+	    --per 0.5 --unit % $(TWOTONE_WINDOW) || exit 1; \
+	  echo "quad step at code $$code:"; \
+	  PYTHONPATH=python python3 -m viomix.sensitivity changes $(PATH_OUT)/code_$$code quad=$(PATH_OUT)/quad_$$code \
+	    --per $(QUAD_STEP_K) --unit K $(TWOTONE_WINDOW) || exit 1; \
+	done
+	@for code in $(PATH_LOAD_CODES); do \
+	  echo "load w steps at code $$code:"; \
+	  PYTHONPATH=python python3 -m viomix.sensitivity changes $(PATH_OUT)/code_$$code load=$(PATH_OUT)/load_$$code \
+	    cmfb=$(PATH_OUT)/cmfb_$$code --per 0.5 --unit % $(TWOTONE_WINDOW) || exit 1; \
+	done
+	@echo "quad step with the LO 3 dB down:"
+	@PYTHONPATH=python python3 -m viomix.sensitivity changes $(PATH_OUT)/lo_down quad=$(PATH_OUT)/quad_lo_down \
+	  --per $(QUAD_STEP_K) --unit K $(TWOTONE_WINDOW)
 
 # CROSSINGS
 # Rows of our own at the four corners where supply, temperature and process cross the locked

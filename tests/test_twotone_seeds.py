@@ -1,8 +1,11 @@
+import math
+
 import pytest
 
 from test_gain import run_module
+from test_polarity import write_polarity
 from test_twotone import write_quad_run, write_run
-from viomix.twotone_seeds import collect, worst
+from viomix.twotone_seeds import collect, collect_polarities, sample_folders, worst
 
 WINDOW = {"start": 50e-9, "stop": 250e-9}
 
@@ -127,3 +130,63 @@ def test_cli_refuses_absent_folder(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "no such run folder" in result.stderr
+
+
+# BOTH POLARITIES
+
+def make_polarity_runs(folder, label, sign, terms):
+    """Seed k at one polarity with the even and odd 5 MHz terms terms[k - 1], in signoff's --at naming."""
+    for seed, (even, odd) in enumerate(terms, start=1):
+        run = folder / f"{label}_sample_{seed}"
+        run.mkdir(parents=True)
+        write_polarity(run / "twotone.txt", sign, even=(even, 0.4), odd=(odd, 0.4))
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_polarity_seeds_take_the_worse_polarity(tmp_path, order):
+    # seed 1 adds its parts at the plus polarity, seed 2 cancels there and adds at minus
+    terms = [(60e-6, 20e-6), (30e-6, -50e-6)][::order]
+    plus = make_polarity_runs(tmp_path / "plus", "tt", 1, terms)
+    minus = make_polarity_runs(tmp_path / "minus", "tt_rfsign_-1.0", -1, terms)
+
+    rows = collect_polarities(plus, minus, "tt", 2, **WINDOW)
+    figures = dict(worst(rows))
+
+    by_even = {round(row["even_uv"]): row for row in rows.values()}
+    assert by_even[60]["iip2_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 80e-6), abs=0.01)
+    assert by_even[30]["iip2_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 80e-6), abs=0.01)
+    assert by_even[30]["iip2_plus_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 20e-6), abs=0.01)
+    assert figures["even_worst_uv"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["odd_worst_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["iip2_worst_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 80e-6), abs=0.01)
+    assert figures["iip2_plus_worst_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 80e-6), abs=0.01)
+    assert figures["iip2_minus_worst_dbm"] == pytest.approx(-25 + 20 * math.log10(0.2 / 80e-6), abs=0.01)
+
+
+def test_polarity_seed_missing_at_minus_is_refused(tmp_path):
+    plus = make_polarity_runs(tmp_path / "plus", "tt", 1, [(60e-6, 20e-6)] * 3)
+    minus = make_polarity_runs(tmp_path / "minus", "tt_rfsign_-1.0", -1, [(60e-6, 20e-6)] * 2)
+
+    with pytest.raises(ValueError, match="no tt sample for seed 3"):
+        collect_polarities(plus, minus, "tt", 3, **WINDOW)
+
+
+def test_samples_of_two_runs_are_refused(tmp_path):
+    folder = make_polarity_runs(tmp_path / "plus", "tt", 1, [(60e-6, 20e-6)])
+    make_polarity_runs(folder, "tt_att1_0.0", 1, [(60e-6, 20e-6)])
+
+    with pytest.raises(ValueError, match="samples of several runs at tt"):
+        sample_folders(folder, "tt", 1)
+
+
+def test_cli_prints_polarity_columns(tmp_path):
+    plus = make_polarity_runs(tmp_path / "plus", "tt", 1, [(60e-6, 20e-6)])
+    minus = make_polarity_runs(tmp_path / "minus", "tt_rfsign_-1.0", -1, [(60e-6, 20e-6)])
+
+    result = run_module("viomix.twotone_seeds", plus, "--minus", minus, "--samples", "1",
+                        "--start", "50n", "--stop", "250n")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0].startswith("| Seed | iip2_plus_dbm | iip2_minus_dbm | iip2_dbm |")
+    assert "odd_worst_uv = 20.0000" in result.stdout
