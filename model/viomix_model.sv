@@ -22,10 +22,14 @@ module viomix_model (
   real emitter_loss;
   real conversion, conversion_phase;
   real im2_cm;
-  real leakage_switch, leakage_load;
+  real leakage_input, delay_input;
+  real leakage_output_0, leakage_output_1, leakage_output_2, leakage_output_3;
+  real delay_output_0, delay_output_1, delay_output_2, delay_output_3;
   real resistance_0, resistance_1, resistance_2, resistance_3;
   real pole_0, pole_1, pole_2, pole_3;
   real limit3, limit5, limit_max;
+  real window_i_0, window_i_1, window_i_2, window_i_3;
+  real window_q_0, window_q_1, window_q_2, window_q_3;
   real cm_output, cm_transimpedance, cm_low;
   real noise_density;
   logic [31:0] noise_seed;
@@ -47,8 +51,16 @@ module viomix_model (
     conversion = plusarg("conversion");
     conversion_phase = plusarg("conversion_phase");
     im2_cm = plusarg("im2_cm");
-    leakage_switch = plusarg("leakage_switch");
-    leakage_load = plusarg("leakage_load");
+    leakage_input = plusarg("leakage_input");
+    delay_input = plusarg("delay_input");
+    leakage_output_0 = plusarg("leakage_output_0");
+    leakage_output_1 = plusarg("leakage_output_1");
+    leakage_output_2 = plusarg("leakage_output_2");
+    leakage_output_3 = plusarg("leakage_output_3");
+    delay_output_0 = plusarg("delay_output_0");
+    delay_output_1 = plusarg("delay_output_1");
+    delay_output_2 = plusarg("delay_output_2");
+    delay_output_3 = plusarg("delay_output_3");
     resistance_0 = plusarg("resistance_0");
     resistance_1 = plusarg("resistance_1");
     resistance_2 = plusarg("resistance_2");
@@ -60,6 +72,14 @@ module viomix_model (
     limit3 = plusarg("limit3");
     limit5 = plusarg("limit5");
     limit_max = plusarg("limit_max");
+    window_i_0 = plusarg("window_i_0");
+    window_i_1 = plusarg("window_i_1");
+    window_i_2 = plusarg("window_i_2");
+    window_i_3 = plusarg("window_i_3");
+    window_q_0 = plusarg("window_q_0");
+    window_q_1 = plusarg("window_q_1");
+    window_q_2 = plusarg("window_q_2");
+    window_q_3 = plusarg("window_q_3");
     cm_output = plusarg("cm_output");
     cm_transimpedance = plusarg("cm_transimpedance");
     cm_low = plusarg("cm_low");
@@ -71,19 +91,39 @@ module viomix_model (
   // GAIN CODE
   // att_n[0] is ATT1_N, att_n[1] ATT2_N and att_n[2] ATT3_N. The pairs switch in cumulatively,
   // so any other code has no defined gain and the outputs are driven to 0.
-  real resistance, pole;
+  real resistance, pole, leakage_output, delay_output, window_i, window_q;
 
   always @* begin
     code_legal = 1'b1;
     case (att_n)
-      3'b111: begin resistance = resistance_0; pole = pole_0; end
-      3'b110: begin resistance = resistance_1; pole = pole_1; end
-      3'b100: begin resistance = resistance_2; pole = pole_2; end
-      3'b000: begin resistance = resistance_3; pole = pole_3; end
+      3'b111: begin
+        resistance = resistance_0; pole = pole_0;
+        leakage_output = leakage_output_0; delay_output = delay_output_0;
+        window_i = window_i_0; window_q = window_q_0;
+      end
+      3'b110: begin
+        resistance = resistance_1; pole = pole_1;
+        leakage_output = leakage_output_1; delay_output = delay_output_1;
+        window_i = window_i_1; window_q = window_q_1;
+      end
+      3'b100: begin
+        resistance = resistance_2; pole = pole_2;
+        leakage_output = leakage_output_2; delay_output = delay_output_2;
+        window_i = window_i_2; window_q = window_q_2;
+      end
+      3'b000: begin
+        resistance = resistance_3; pole = pole_3;
+        leakage_output = leakage_output_3; delay_output = delay_output_3;
+        window_i = window_i_3; window_q = window_q_3;
+      end
       default: begin
         code_legal = 1'b0;
         resistance = 0.0;
         pole = 0.0;
+        leakage_output = 0.0;
+        delay_output = 0.0;
+        window_i = 0.0;
+        window_q = 0.0;
       end
     endcase
   end
@@ -133,31 +173,42 @@ module viomix_model (
   // Constants go last in a product, because Verilator moves a constant factor to the front
   // and a product regrouped that way rounds unlike Icarus. The IF takes the part of the
   // quad current in phase with the fundamental of the quad's switching.
-  real compression, i_rf_i, i_rf_q, i_if;
+  real compression, i_rf_i, i_rf_q, i_if, i_if_q;
 
   assign compression = gm1 + gm3 * p * 0.75 + gm5 * p ** 2 * 0.625;
   assign i_rf_i = emitter_loss * compression * x_i;
   assign i_rf_q = emitter_loss * compression * x_q;
   assign i_if = conversion * ($cos(conversion_phase) * i_rf_i + $sin(conversion_phase) * i_rf_q);
+  assign i_if_q = conversion * ($cos(conversion_phase) * i_rf_q - $sin(conversion_phase) * i_rf_i);
 
   // PAIR IM2 AND LEAKAGE
-  real i_cm, i_out;
+  // The input side is the pair and quad with the LO running, the output side the loaded output
+  // network at the code. The part of each in quadrature is held as a delay on the slope of i_cm.
+  real i_cm, i_cm_previous, i_cm_slope, i_out;
 
   assign i_cm = im2_cm * p / 2.0;
-  assign i_out = i_if + (leakage_switch + leakage_load) * i_cm;
+  assign i_cm_slope = (i_cm - i_cm_previous) / step;
+  assign i_out = i_if + (leakage_input + leakage_output) * i_cm
+                 + (delay_input + delay_output) * i_cm_slope;
 
   // OUTPUT POLE
   // pole * step is grouped for the same reason.
-  real alpha, v_lin, v_lin_previous;
+  // The quadrature output is the Hilbert pair of the IF, which the envelope gives for free.
+  real alpha, v_lin, v_lin_previous, v_quad, v_quad_previous;
 
   assign alpha = 1.0 - $exp(-2.0 * PI * (pole * step));
   assign v_lin = v_lin_previous + alpha * (resistance * i_out - v_lin_previous);
+  assign v_quad = v_quad_previous + alpha * (resistance * i_if_q - v_quad_previous);
 
   // OUTPUT LIMIT
-  real v_held, v_diff;
+  // window_i and window_q add the part of the fifth-order window product that a static
+  // polynomial misses, as Re(window z |z|^4) of the analytic output z = v_held + j v_quad.
+  real v_held, envelope4, v_diff;
 
   assign v_held = (v_lin > limit_max) ? limit_max : (v_lin < -limit_max) ? -limit_max : v_lin;
-  assign v_diff = v_held + limit3 * v_held ** 3 + limit5 * v_held ** 5;
+  assign envelope4 = (v_held ** 2 + v_quad ** 2) ** 2;
+  assign v_diff = v_held + limit3 * v_held ** 3 + limit5 * v_held ** 5
+                  + envelope4 * (window_i * v_held - window_q * v_quad);
 
   // COMMON MODE AND OUTPUTS
   real v_cm, v_plus, v_minus;
@@ -173,9 +224,13 @@ module viomix_model (
     if (reset) begin
       noise_state <= scramble(noise_seed);
       v_lin_previous <= 0.0;
+      v_quad_previous <= 0.0;
+      i_cm_previous <= 0.0;
     end else begin
       noise_state <= draw_angle;
       v_lin_previous <= v_lin;
+      v_quad_previous <= v_quad;
+      i_cm_previous <= i_cm;
     end
   end
 

@@ -145,3 +145,45 @@ def test_noise_density_of_a_noiseless_circuit():
     source = math.sqrt(4 * fit.BOLTZMANN * 290 * 100)
     assert fit.noise_density(0.0) == pytest.approx(math.sqrt(2) * source)
     assert fit.noise_density(10 * math.log10(2)) == pytest.approx(2 * source)
+
+
+# IM2 LEAKAGE AND WINDOW
+
+def test_polarity_parts_split_even_and_odd():
+    even, odd = 3e-6 + 1e-6j, -2e-6j
+    assert fit.polarity_parts(even + odd, even - odd) == (pytest.approx(even), pytest.approx(odd))
+    assert fit.polarity_parts(even - odd, even + odd)[1] == pytest.approx(-odd)
+
+
+def test_leakage_terms_put_quadrature_in_the_delay():
+    frequency = 5e6
+    leakage, delay = fit.leakage_terms(-0.004 + 0.002j, frequency)
+    assert leakage == -0.004
+    assert delay == pytest.approx(0.002 / (2 * math.pi * frequency))
+    assert fit.leakage_terms(-0.002j, frequency)[1] < 0
+
+
+@pytest.mark.parametrize("ratio, frequency", [(complex("nan"), 5e6), (0.001, 0.0), (0.001, -5e6)])
+def test_leakage_terms_refuse_bad_input(ratio, frequency):
+    with pytest.raises(ValueError):
+        fit.leakage_terms(ratio, frequency)
+
+
+def test_current_leakage_is_difference_over_total():
+    assert fit.current_leakage(2e-9 - 1e-9j, -1e-6) == pytest.approx(-2e-3 + 1e-3j)
+    for total in (0, 1e-9, -0.5e-9):
+        with pytest.raises(ValueError, match="common-mode"):
+            fit.current_leakage(1e-9, total)
+
+
+def test_window_fifth_holds_what_the_static_term_misses():
+    tone1, tone2 = 0.2 * np.exp(-1.2j), 0.19 * np.exp(-1.4j)
+    reference = tone1 ** 3 * np.conj(tone2) ** 2
+    window = 0.3 - 0.7j
+    odd = (0.625 * 0.4 + window) * reference
+    assert fit.window_fifth(odd, tone1, tone2, 0.4) == (pytest.approx(0.3), pytest.approx(-0.7))
+
+    # the tones enter unequally, so swapping them changes the answer
+    assert fit.window_fifth(odd, tone2, tone1, 0.4) != pytest.approx((0.3, -0.7))
+    with pytest.raises(ValueError):
+        fit.window_fifth(odd, 0.0, tone2, 0.4)

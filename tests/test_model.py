@@ -24,17 +24,24 @@ LINEAR = {
     "step": 1e-10, "source_to_pin": 0.95, "source_to_gate": 0.45,
     "gm1": 0.011, "gm3": 0.0, "gm5": 0.0, "emitter_loss": 0.9, "conversion": 0.6,
     "conversion_phase": 0.0,
-    "im2_cm": 0.0, "leakage_switch": 0.0, "leakage_load": 0.0,
+    "im2_cm": 0.0, "leakage_input": 0.0, "delay_input": 0.0,
+    "leakage_output_0": 0.0, "leakage_output_1": 0.0, "leakage_output_2": 0.0,
+    "leakage_output_3": 0.0,
+    "delay_output_0": 0.0, "delay_output_1": 0.0, "delay_output_2": 0.0, "delay_output_3": 0.0,
     "resistance_0": 1500.0, "resistance_1": 950.0, "resistance_2": 600.0, "resistance_3": 380.0,
     "pole_0": FAR, "pole_1": FAR, "pole_2": FAR, "pole_3": FAR,
     "limit3": 0.0, "limit5": 0.0, "limit_max": 10.0,
+    "window_i_0": 0.0, "window_i_1": 0.0, "window_i_2": 0.0, "window_i_3": 0.0,
+    "window_q_0": 0.0, "window_q_1": 0.0, "window_q_2": 0.0, "window_q_3": 0.0,
     "cm_output": 0.95, "cm_transimpedance": 200.0, "cm_low": 0.0,
     "noise_density": 0.0, "noise_seed": 1,
 }
 
 # The -25 dBm two-tone with every term on. The code 1 to 3 poles follow the resistance at
 # the same output capacitance.
-REALISTIC = dict(LINEAR, gm3=-0.01, im2_cm=0.02, leakage_switch=0.002, leakage_load=0.003,
+REALISTIC = dict(LINEAR, gm3=-0.01, im2_cm=0.02, leakage_input=0.002, delay_input=1e-11,
+                 leakage_output_0=0.003, leakage_output_1=-0.001, delay_output_0=-2e-11,
+                 window_i_0=0.5, window_q_0=-0.8,
                  pole_0=37.5e6, pole_1=59.2e6, pole_2=93.8e6, pole_3=148.0e6,
                  limit3=-0.05, limit_max=0.6, cm_low=0.3)
 TWO_TONE = Stimulus(f1=15e6, f2=20e6, emf1=50.3e-3, emf2=50.3e-3)
@@ -141,14 +148,16 @@ def test_im3_from_gm3(icarus):
 
 
 def test_im2_from_pair_and_leakage(icarus):
-    parameters = dict(LINEAR, im2_cm=0.02, leakage_switch=0.002, leakage_load=0.003, pole_0=40e6)
+    parameters = dict(LINEAR, im2_cm=0.02, leakage_input=0.002, leakage_output_0=0.003,
+                      delay_input=1e-11, delay_output_0=2e-11, pole_0=40e6)
     gate = parameters["source_to_gate"] * TWO_TONE.emf1
     pole = 1 / (1 + 1j * 5e6 / parameters["pole_0"])
 
     # p holds 2 A^2 cos(2 pi 5 MHz t) for two tones of gate amplitude A, so i_cm = im2_cm p / 2
-    # carries im2_cm A^2 at 5 MHz
+    # carries im2_cm A^2 at 5 MHz, and each delay adds j 2 pi 5 MHz delay to the leakage
     cm_current = parameters["im2_cm"] * gate ** 2
-    leakage = parameters["leakage_switch"] + parameters["leakage_load"]
+    leakage = (parameters["leakage_input"] + parameters["leakage_output_0"]
+               + 2j * math.pi * 5e6 * (parameters["delay_input"] + parameters["delay_output_0"]))
     hand = parameters["resistance_0"] * leakage * cm_current * pole
 
     path = run(icarus, parameters, TWO_TONE, "im2.txt")
@@ -157,9 +166,43 @@ def test_im2_from_pair_and_leakage(icarus):
     assert result["im2_cm_uv"] == pytest.approx(1e6 * parameters["cm_transimpedance"] * cm_current,
                                                 rel=1e-3)
 
-    flipped = dict(parameters, leakage_switch=-0.002, leakage_load=-0.003)
+    flipped = dict(parameters, leakage_input=-0.002, leakage_output_0=-0.003,
+                   delay_input=-1e-11, delay_output_0=-2e-11)
     path = run(icarus, flipped, TWO_TONE, "im2_flipped.txt")
     assert abs(output_tone(path, 5e6) + hand) < 0.01 * abs(hand)
+
+
+def test_output_leakage_follows_the_code(icarus):
+    parameters = dict(LINEAR, im2_cm=0.02, leakage_output_0=0.004, leakage_output_1=-0.002)
+    cm_current = parameters["im2_cm"] * (parameters["source_to_gate"] * TWO_TONE.emf1) ** 2
+
+    top = output_tone(run(icarus, parameters, TWO_TONE, "leak_0.txt"), 5e6)
+    lower = output_tone(run(icarus, parameters, replace(TWO_TONE, att_n="110"), "leak_1.txt"), 5e6)
+    assert top == pytest.approx(1500.0 * 0.004 * cm_current, rel=0.01)
+    assert lower == pytest.approx(950.0 * -0.002 * cm_current, rel=0.01)
+
+
+def linear_reference(icarus):
+    """tone1^3 conj(tone2)^2 of the linear output tones of the two-tone."""
+    path = run(icarus, LINEAR, TWO_TONE, "reference.txt")
+    return output_tone(path, 15e6) ** 3 * output_tone(path, 20e6).conjugate() ** 2
+
+
+def test_window_term_sets_the_fifth_order_product(icarus):
+    # The 3 f1 - 2 f2 product of Re(window z |z|^4) is window a1^3 conj(a2)^2 of the linear
+    # output tones, so turning the window by 90 degrees turns the product by 90 degrees.
+    reference = linear_reference(icarus)
+    for name, window, expected in (("in_phase", (0.8, 0.0), 0.8), ("quadrature", (0.0, 0.8), 0.8j),
+                                   ("negative", (0.0, -0.8), -0.8j)):
+        parameters = dict(LINEAR, window_i_0=window[0], window_q_0=window[1])
+        path = run(icarus, parameters, TWO_TONE, f"window_{name}.txt")
+        assert output_tone(path, 5e6) / reference == pytest.approx(expected, abs=0.01), name
+
+
+def test_static_fifth_order_product(icarus):
+    reference = linear_reference(icarus)
+    path = run(icarus, dict(LINEAR, limit5=0.8), TWO_TONE, "limit5.txt")
+    assert output_tone(path, 5e6) / reference == pytest.approx(0.625 * 0.8, abs=0.01)
 
 
 def test_output_limit_compresses_a_large_tone(icarus):

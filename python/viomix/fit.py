@@ -162,6 +162,51 @@ def interpolator(drains, values):
     return lambda drain: np.interp(drain, drains, values)
 
 
+# IM2 LEAKAGE AND WINDOW
+
+def polarity_parts(plus, minus):
+    """Even and odd parts of one phasor from runs at both polarities of the drive."""
+    return (plus + minus) / 2, (plus - minus) / 2
+
+
+def leakage_terms(ratio, frequency):
+    """In-phase leakage and delay of a complex leakage ratio measured at one frequency.
+
+    The model adds leakage i_cm + delay d(i_cm)/dt, so the delay holds the part in quadrature.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency {frequency} Hz is not a positive number")
+    ratio = complex(ratio)
+    if not (math.isfinite(ratio.real) and math.isfinite(ratio.imag)):
+        raise ValueError(f"leakage ratio {ratio} is not finite")
+    return ratio.real, ratio.imag / (2 * math.pi * frequency)
+
+
+def current_leakage(difference, total):
+    """Differential over common-mode current, both as phasors at one frequency.
+
+    A ratio of one or more is no leakage, and means that the common-mode current is missing.
+    """
+    if abs(total) == 0 or abs(difference) >= abs(total):
+        raise ValueError(f"the common-mode current ({abs(total):.3g} A) is not larger than the "
+                         f"differential one ({abs(difference):.3g} A) at the IM2 frequency")
+    return complex(difference) / complex(total)
+
+
+def window_fifth(odd, tone1, tone2, limit5):
+    """window = window_i + j window_q of the model's fifth-order term Re(window z |z|^4).
+
+    odd is the 3 f1 - 2 f2 phasor of the output and tone1, tone2 the linear output phasors that
+    made it. A static limit5 v^5 gives 0.625 limit5 tone1^3 conj(tone2)^2, and the model's term
+    window tone1^3 conj(tone2)^2, so the window term holds the rest.
+    """
+    reference = complex(tone1) ** 3 * complex(tone2).conjugate() ** 2
+    if reference == 0:
+        raise ValueError("the output tones are zero")
+    window = complex(odd) / reference - 0.625 * limit5
+    return window.real, window.imag
+
+
 # NOISE
 
 def noise_density(noise_figure_db):

@@ -24,10 +24,15 @@ OUTPUT = "model.txt"
 PARAMETERS = (
     "step", "source_to_pin", "source_to_gate", "gm1", "gm3", "gm5", "emitter_loss", "conversion",
     "conversion_phase",
-    "im2_cm", "leakage_switch", "leakage_load",
+    "im2_cm", "leakage_input", "delay_input",
+    "leakage_output_0", "leakage_output_1", "leakage_output_2", "leakage_output_3",
+    "delay_output_0", "delay_output_1", "delay_output_2", "delay_output_3",
     "resistance_0", "resistance_1", "resistance_2", "resistance_3",
     "pole_0", "pole_1", "pole_2", "pole_3",
-    "limit3", "limit5", "limit_max", "cm_output", "cm_transimpedance", "cm_low",
+    "limit3", "limit5", "limit_max",
+    "window_i_0", "window_i_1", "window_i_2", "window_i_3",
+    "window_q_0", "window_q_1", "window_q_2", "window_q_3",
+    "cm_output", "cm_transimpedance", "cm_low",
     "noise_density", "noise_seed",
 )
 SEED_RANGE = 2 ** 32

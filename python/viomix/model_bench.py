@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,11 @@ from viomix import fit, model
 from viomix.blockrun import ROOT, SimulationError, simulate
 from viomix.gain import Parser, gain_db, report
 from viomix.noise import noise_figures, rf_side_devices
+from viomix.polarity import parts
+from viomix.waveform import tone
 
 BENCHES = ROOT / "benches"
+MISMATCH_SECTION = re.compile(r"(\S)_mismatch(\s*)$", re.IGNORECASE)
 
 # Bench conditions, as in the transistor benches
 LO = 2.14e9
@@ -26,6 +30,9 @@ CODES = ("111", "011", "001", "000")  # deck pin order att1_n att2_n att3_n, cod
 LIMIT_SPAN = 1.0  # V of linear differential output, about twice the two-tone peak
 IF_FREQUENCY = 10e6
 IM2_FREQUENCY = 5e6
+TONES = (15e6, 20e6)
+QUAD_TONES = (20e6, 25e6)  # model_quad, from the LO
+QUAD_WINDOW = (30e-9, 230e-9)
 
 MODEL_STEP = 0.1e-9
 WINDOW = (50e-9, 250e-9)
@@ -146,6 +153,94 @@ def output_limit(runs, stacked, resistance):
     return parameters
 
 
+def without_mismatch(header, folder):
+    """A copy of the run's header that loads each library section without its _mismatch suffix."""
+    text = Path(header).read_text()
+    lines = [MISMATCH_SECTION.sub(r"\1", line) if line.lower().startswith(".lib") else line
+             for line in text.splitlines()]
+    path = Path(folder) / "header_nominal.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def input_side(runs):
+    """Leakage of the pair's common-mode IM2 current with the LO running and the outputs held at
+    baseband, and the fifth-order coefficient of the held output currents.
+
+    The drawn core is simulated without mismatch, because over the seeds the mismatch part of
+    this run does not follow the transistors, while that of the output side does (see "Baseband
+    model" in the documents).
+    """
+    nominal = Runs(runs.folder, without_mismatch(runs.header, runs.folder), runs.netlist)
+    table = nominal.run("model_quad", "quad", "quad.txt")
+    time, plus, minus = table["time"], table["i(vholdp)"], table["i(vholdn)"]
+    low, high = QUAD_TONES
+
+    def phasor(signal, frequency):
+        return tone(time, signal, frequency, *QUAD_WINDOW)
+
+    difference = phasor(plus - minus, high - low)
+    total = phasor(plus + minus, high - low)
+    leakage, delay = fit.leakage_terms(fit.current_leakage(difference, total), high - low)
+
+    # 2 f2 - 2 f1 shares the 3 f1 - 2 f2 bin, a fourth-order term taken as small beside it
+    tone1, tone2 = phasor(plus - minus, low), phasor(plus - minus, high)
+    odd_frequency = 3 * low - 2 * high
+    odd = phasor(plus - minus, abs(odd_frequency))
+    if odd_frequency < 0:
+        odd = odd.conjugate()
+    fifth = complex(odd) / (tone1 ** 3 * tone2.conjugate() ** 2)
+    return {"leakage_input": leakage, "delay_input": delay}, fifth
+
+
+def two_tone_currents(parameters, emf=TWO_TONE_EMF):
+    """Peak IF current of each tone and the common-mode current at f2 - f1, as the model has them."""
+    gate = parameters["source_to_gate"] * emf
+    gm = parameters["gm1"] + 2.25 * parameters["gm3"] * gate ** 2
+    tone_current = parameters["conversion"] * parameters["emitter_loss"] * abs(gm) * gate
+    return tone_current, parameters["im2_cm"] * gate ** 2
+
+
+def output_window(runs, parameters, input_fifth):
+    """Output-side leakage and fifth-order window term of each code from the IF currents.
+
+    input_fifth, the fifth-order coefficient of the input side, joins the window term through
+    each code's output impedance.
+    """
+    tone_current, common = two_tone_currents(parameters)
+    result = {}
+    for index, code in enumerate(CODES):
+        # Both frozen states are averaged, as the running LO averages them. In one state alone
+        # the pair's DC mismatch reaches the outputs as an offset, which the window would turn
+        # into an even product that the running LO chops away.
+        phasors = {"plus": 0, "minus": 0}
+        for polarity in (1, -1):
+            label = "plus" if polarity > 0 else "minus"
+            for state in (FROZEN, -FROZEN):
+                name = f"window_{code}_{label}_{'a' if state > 0 else 'b'}"
+                table = runs.run("model_window", name, "window.txt", code=code, state=state,
+                                 tone=tone_current, common=common, common_dc=common,
+                                 polarity=polarity)
+                phasors[label] += tone(table["time"], table["v(ifp)"] - table["v(ifn)"],
+                                       IM2_FREQUENCY, *WINDOW) / 2
+        even, odd = fit.polarity_parts(phasors["plus"], phasors["minus"])
+
+        def impedance(frequency):
+            return parameters[f"resistance_{index}"] / (1 + 1j * frequency / parameters[f"pole_{index}"])
+
+        ratio = even / (impedance(IM2_FREQUENCY) * common)
+        leakage, delay = fit.leakage_terms(ratio, IM2_FREQUENCY)
+        # sine tones, so each current phasor is -j times its peak
+        tone1, tone2 = (impedance(frequency) * -1j * tone_current for frequency in TONES)
+        odd += impedance(IM2_FREQUENCY) * input_fifth * (-1j * tone_current) ** 3 \
+            * (1j * tone_current) ** 2
+        window_i, window_q = fit.window_fifth(odd, tone1, tone2, parameters["limit5"])
+        result.update({f"leakage_output_{index}": leakage, f"delay_output_{index}": delay,
+                       f"window_i_{index}": window_i, f"window_q_{index}": window_q})
+    return result
+
+
 def block_parameters(runs):
     """Every model parameter but the noise, from the block runs at this corner and seed."""
     stacked = stacked_transconductor(runs)
@@ -168,13 +263,18 @@ def block_parameters(runs):
         parameters[name] = fit.weighted(values, drain, weights)
     im2 = fit.interpolator(drains, [level["im2_cm"] for level in stacked])
     parameters["im2_cm"] = float(np.mean(im2(drain)))
-    parameters["leakage_switch"] = float(np.mean(np.interp(base, vlo, switch["leakage"][order])))
+    switch_leakage = float(np.mean(np.interp(base, vlo, switch["leakage"][order])))
 
     frozen = next(level for level in stacked if level["base"] == FROZEN)
     parameters.update(rf_path(runs, frozen["gm1"]))
     parameters.update(output_network(runs))
     parameters.update(output_limit(runs, stacked, parameters["resistance_0"]))
-    return parameters
+    input_terms, input_fifth = input_side(runs)
+    parameters.update(input_terms)
+    parameters.update(output_window(runs, parameters, input_fifth))
+    diagnostics = {"leakage_switch": switch_leakage,
+                   "leakage_load": parameters.pop("leakage_load")}
+    return parameters, diagnostics
 
 
 # TRANSISTOR RUNS
@@ -194,14 +294,22 @@ def noise_figure(folder, header, netlist):
 
 # MODEL RUNS
 
-def model_figures(folder, parameters):
+def model_figures(folder, parameters, codes=("111",)):
+    """Gain and two-tone figures of the model; IIP2 and the 5 MHz parts at the worse polarity."""
     build = model.build("icarus", Path(folder) / "icarus")
     single = model.run(build, parameters, model.Stimulus(f1=IF_FREQUENCY, f2=0, emf1=SINGLE_TONE_EMF,
                                                          emf2=0), output="single.txt")
-    two = model.run(build, parameters, model.Stimulus(emf1=TWO_TONE_EMF, emf2=TWO_TONE_EMF),
-                    output="twotone.txt")
-    figures = dict(model.figures(two, *WINDOW))
-    figures["gain_db"] = model.gain(single, IF_FREQUENCY, *WINDOW)
+    figures = {"gain_db": model.gain(single, IF_FREQUENCY, *WINDOW)}
+    for code in codes:
+        att_n = code[::-1]
+        paths = {}
+        for label, emf in (("plus", TWO_TONE_EMF), ("minus", -TWO_TONE_EMF)):
+            # the bench polarity at maximum gain keeps the name that the datasheet plot reads
+            name = "twotone.txt" if (code, label) == ("111", "plus") else f"twotone_{code}_{label}.txt"
+            paths[label] = model.run(build, parameters,
+                                     model.Stimulus(emf1=emf, emf2=emf, att_n=att_n), output=name)
+        split = dict(parts(paths["plus"], paths["minus"], *WINDOW, lo=0.0, tones=TONES))
+        figures[code] = dict(model.figures(paths["plus"], *WINDOW), **split)
     return figures
 
 
@@ -218,35 +326,44 @@ def environment():
 def nominal():
     folder, header, netlist, seed = environment()
     runs = Runs(folder, header, netlist)
-    parameters = block_parameters(runs)
+    parameters, diagnostics = block_parameters(runs)
     parameters["noise_density"] = fit.noise_density(noise_figure(folder, header, netlist))
     parameters["noise_seed"] = 1
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # intercepts and gain without the model's noise, which would fill the 5 MHz bin
     quiet = dict(parameters, noise_density=0.0)
-    figures = model_figures(folder, quiet)
+    figures = model_figures(folder, quiet, CODES)
     transistors = transistor_gain(folder, header, netlist)
-    return [("iip3_dbm", figures["iip3_dbm"]),
-            ("gain_error_db", figures["gain_db"] - transistors),
-            ("model_gain_db", figures["gain_db"]),
-            ("transistor_gain_db", transistors),
-            ("model_iip2_dbm", figures["iip2_dbm"]),
-            ("model_im2_uv", figures["im2_uv"])]
+    top = figures["111"]
+    result = [("iip3_dbm", top["iip3_dbm"]),
+              ("gain_error_db", figures["gain_db"] - transistors),
+              ("model_gain_db", figures["gain_db"]),
+              ("transistor_gain_db", transistors)]
+    for code in CODES:
+        result.append((f"model_iip2_{code}_dbm", figures[code]["iip2_dbm"]))
+    return result + im2_parts(top)
+
+
+def im2_parts(figures):
+    return [("even_uv", figures["even_uv"]), ("odd_uv", figures["odd_uv"]),
+            ("even_phase_deg", figures["even_phase_deg"]),
+            ("odd_phase_deg", figures["odd_phase_deg"]),
+            ("worse_polarity", figures["worse_polarity"])]
 
 
 def mismatch():
     folder, header, netlist, seed = environment()
     runs = Runs(folder, header, netlist)
-    parameters = block_parameters(runs)
+    parameters, diagnostics = block_parameters(runs)
     parameters["noise_density"] = 0.0
     parameters["noise_seed"] = 1
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    figures = model_figures(folder, parameters)
-    return [("iip2_dbm", figures["iip2_dbm"]),
-            ("model_im2_uv", figures["im2_uv"]),
-            ("leakage_switch", parameters["leakage_switch"]),
-            ("leakage_load", parameters["leakage_load"])]
+    figures = model_figures(folder, parameters)["111"]
+    return ([("iip2_dbm", figures["iip2_dbm"])] + im2_parts(figures)
+            + [(name, parameters[name]) for name in
+               ("leakage_input", "delay_input", "leakage_output_0", "delay_output_0")]
+            + sorted(diagnostics.items()))
 
 
 def main(argv=None):
