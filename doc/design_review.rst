@@ -262,3 +262,130 @@ plan added cases 17 to 21.
      - medium
      - Each loop passes through a pair of ports that viomix_top joins.
      - bias bench at every corner
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the first model were reviewed against their recorded
+runs (findings 22 to 27), and a fresh reviewer then recomputed the revised
+plan's budgets (28 to 32). Every figure below is from transistors on the
+extracted core unless it names the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The drawn core makes its own IM2: 91 uV of even 5 MHz output at tt
+       without mismatch, against at most 3 uV on the schematic. LOBP and LOBN
+       differed by 36%, EP and EN by 12%, and LOBP to OUTN (11.2 fF) and EN to
+       OUTP (15.8 fF) had no mirror.
+     - high
+     - mixer_core is drawn as mirrored halves, crossings included, with the
+       emitter bus between the two LO buses. A symmetry bench holds every
+       pair within 1%, every full-exchange mirror within 0.2 fF and each
+       input net's coupling to LOBP against LOBN within 0.25 fF, as rows of
+       our own in signoff/mixer_core.toml, with the planted fault
+       unmirrored_wire.
+     - rows symmetry_pairs, symmetry_couplings and symmetry_input_lo with the
+       fault unmirrored_wire (CI); test_symmetry.py; even part 3.4 uV at tt (1.7 uV before the window change) at
+       tt (``make twotone-extracted``)
+   * - 23
+     - IIP3 is set by the output window: -2.6, -1.1, -3.6 and -5.0 dBm at
+       tt, slow_cold, fast_hot and fast_hot_low.
+     - medium
+     - The window is written per corner and crossing (design notes, "Output
+       window"). VCMREF and VWELL take a CTAT-only offset that centres them,
+       VBQ is lower at cold, and the centre pair falls from 6 to 5.2 um for
+       about 13 dB at tt. The capacitive LO divider was tried and removed,
+       because the emitters follow the base peak down.
+     - ``make twotone-extracted`` at five corners: +0.98, +1.38, +0.18 and -1.18 dBm at tt, slow_cold, fast_hot and fast_hot_low. The 0 dBm
+       goal is missed at fast_hot_low, listed in signoff/pending
+   * - 24
+     - The 5 MHz bin holds an even part, an odd 3f1 - 2f2 product that flips
+       with the RF polarity, and the mismatch part. At the inverted polarity
+       the worst of 20 seeds falls to +32.4 dBm.
+     - medium
+     - Every two-tone record is taken at both polarities and split into its
+       even and odd parts (viomix.polarity), and every IIP2 figure,
+       model_mismatch's included, is the worse polarity's.
+     - test_polarity.py; ``make twotone-extracted``, ``make twotone-seeds``
+       and model_mismatch at the worse polarity. Odd part at tt 34.8 uV (88 uV before the window change),
+       against the 10 uV aim
+   * - 25
+     - IIP2 fails at the 4 dB code (+33.1 dBm at seed 13), and the mismatch
+       part changes with the code.
+     - high
+     - ``make iip2-paths`` separates the paths with a size step on one device
+       of each group at the top codes. The fixed loads' mismatch acts through
+       the window and falls by 19 dB from 111 to 011. The CMFB-controlled
+       loads' mismatch gives about 66 uV/% at both codes and still 27.5 uV/%
+       at 000 in size-step runs before the window change. Larger controlled
+       loads cost 14 to 23 degrees of CMFB margin and were not taken. After
+       the window change the seed runs scale with the transimpedance below
+       maximum gain.
+     - ``make iip2-paths`` (design notes, "IIP2 paths"); ``make
+       twotone-seeds`` and ``make twotone-seeds-CODE-minus``: +37.46, +38.14, +38.23 and +38.19 dBm at the worse polarity at codes 111, 011, 001 and 000, so +35 dBm holds at every code and the +45 dBm goal is missed
+   * - 26
+     - The iip2 row passes on a model without the main path: its worst seed
+       read +42.8 dBm against the transistors' +36.0 dBm.
+     - high
+     - The model's IM2 bin carries the even part, the odd window product and
+       the mismatch leakage, from an input-side deck with the LO running and
+       an output-side deck at each code, both fitted at the run's seed.
+       Nothing is calibrated, so seeds 1 to 10 are fit seeds in name only and
+       11 to 20 are checked.
+     - ``make model-seeds``: 3 of the 10 check seeds within 1 dB and the model's worst +42.28 dBm against the transistors' +37.46 dBm, both listed in signoff/pending
+   * - 27
+     - The quad nearly cuts off at the LO crossings, 129 uA at tt and 78 uA
+       at slow_cold against the planned 0.3 mA.
+     - medium
+     - The boost share was kept at 30%: 13% less raised the noise figure and
+       13% more lowered the current further.
+     - ``make twotone-extracted`` logs it at every corner: 126 uA at tt, 67 uA at slow_cold, 256 uA at fast_hot and 259 uA at fast_hot_low, listed
+       in signoff/pending
+   * - 28
+     - 12.5 dB at tt leaves about 11.5 dB at the worst seed at fast_hot_low.
+     - medium
+     - About 13 dB at tt, at least 12 dB at every corner, crossing and seed.
+     - ``make conversion-seeds`` at slow_cold, fast_hot and fast_hot_low:
+       lowest seed 12.65, 12.62 and 12.52 dB, sigma 0.178, 0.126 and 0.136 dB
+   * - 29
+     - The window does not fit at 1.43 V with today's loads, and widening the
+       loads costs noise, CMFB margin and area.
+     - high
+     - The window table came first. The loads were left as they were, and
+       the room came from centring VCMREF, a lower VBQ at cold and 1 dB less
+       gain. The 8 dB noise figure came before IIP3.
+     - design notes, "Output window"; noise bench at every corner (8.11 dB
+       at fast_hot, the stretch row still missed by 0.11 dB)
+   * - 30
+     - The IIP2 allowance does not add up as a linear sum at the worse
+       polarity and the lower codes.
+     - medium
+     - 5, 10 and 40 uV at maximum gain and 45 uV at 000 for the parts that
+       do not scale, judged at the worse polarity.
+     - ``make twotone-seeds`` at both polarities and every code (doc
+       "Two-tone over the 20 seeds")
+   * - 31
+     - A 2% symmetry limit is not shown to reach the even-part budget.
+     - medium
+     - ``make symmetry-sensitivity`` adds 1 fF to each side and coupling in a
+       copy of the extraction. The limits are set from it for a sum below
+       5 uV, with the input nets' LO couplings added after the mirrored core
+       showed 24.9 uV from an emitter bus beside one LO bus.
+     - design notes, "Symmetry sensitivity of the even part"; the symmetry
+       rows of signoff/mixer_core.toml
+   * - 32
+     - The whole IP extracted by signoff's flat netlist would take about 13
+       minutes of CI for one gain row at three corners.
+     - medium
+     - Every drawn leaf and viomix_top will simulate from a merged netlist,
+       each new configuration timed at one corner. This is the next work,
+       the whole IP drawn.
+     - the next work; the whole CI run (2,250 s, over the 30-minute aim, listed in signoff/pending)

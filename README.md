@@ -14,32 +14,32 @@ LOP/LON -> lo_input --------------------+           | output_caps
 IBIAS -> bias_gen -> VBN VBP VBL VBQ VCMREF VWELL VBCM
 ```
 
-mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps. It is drawn by layout/mixer_core.tcl in 140.4 by 144.5 um (`make layout`), and every bench simulates it extracted. The rest of the IP is simulated from its schematics.
+mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps. It is drawn by layout/mixer_core.tcl in 138.8 by 140.7 um as mirror images about its vertical axis (`make layout`), and every bench simulates it extracted. The rest of the IP is simulated from its schematics.
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone at the merge of the baseband model and its plots, 1,240 s, with SIGNOFF PASS for signoff/viomix.toml, signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone after the mirrored core, the window change and the three-part model, 2,250 s, with SIGNOFF PASS for signoff/viomix.toml (15 of 15 spec items, both faults caught), signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the mirrored core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.04 dB | 14.15 dB | 13.66 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 14.05 dB | 14.09 dB | 13.69 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.08 dB | 3.99 dB | 4.10 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.01 dB | 3.98 dB | 4.01 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.02 dB | 4.03 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.62 dB | 7.26 dB | 8.11 dB | noise |
-| Output pole at maximum gain | at least 30 MHz | 37.5 MHz | 32.4 MHz | 44.1 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 62.4 deg | 62.8 deg | 69.1 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | -3.28 dBm | -0.81 dBm | -3.97 dBm | model |
-| IIP2, worst of 20 seeds at tt, model | at least +35 dBm (stretch +50 dBm) | +42.85 dBm, see below | | | model_mismatch |
-| Model gain less transistor gain | within 0.5 dB | -0.03 dB | -0.02 dB | -0.04 dB | model |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.13 dB | 13.11 dB | 12.92 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 13.12 dB | 12.90 dB | 12.93 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 3.91 dB | 3.82 dB | 3.95 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 3.89 dB | 3.85 dB | 3.90 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 3.87 dB | 3.85 dB | 3.87 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.60 dB | 7.30 dB | 8.05 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 43.1 MHz | 37.3 MHz | 50.4 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 60.6 deg | 63.2 deg | 60.1 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 74.6 deg | 75.9 deg | 72.9 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.30 V | 1.23 V | 1.10 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.62 mA | | | conversion |
+| IIP3 at maximum gain, model | at least -6 dBm | +1.51 dBm | +3.92 dBm | +1.86 dBm | model |
+| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.28 dBm (seed 11), see below | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | -0.05 dB | -0.04 dB | -0.08 dB | model |
 
-signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
+signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.15 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
 
-The noise figure misses the 8 dB stretch row at fast_hot. The model's IIP2 meets +35 dBm but does not follow the transistors seed by seed, and its worst seed reads 6.9 dB above the transistors' worst of +35.97 dBm (`make model-seeds`). signoff/pending lists both, with the other misses.
+The noise figure misses the 8 dB stretch row at fast_hot (8.05 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.28 dBm, and the transistors' worst seed +37.46 dBm (seed 11 in both, `make twotone-seeds`), so +35 dBm holds on transistors too, at every gain code (+38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes). The model is optimistic at most seeds and reads 4.82 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 
 Viomix has no logic: its gain pins are static and drive the switches directly. It therefore has no self-checking logic bench, no reset test and no OpenROAD flow.
 
@@ -76,7 +76,7 @@ make test         # netlists, layout and extraction, pytest, signoff run on ever
 
 `make layout` draws the core with Magic into build/layout/mixer_core.gds, `make extracted` writes the merged extracted netlist that the benches simulate, and `make layout-png` redraws doc/layout.png. Only sources are committed: GDS and netlists are built.
 
-`make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold and fast_hot (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
+`make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold, fast_hot and fast_hot_low (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
 
 ## Records
 
@@ -84,15 +84,17 @@ These make targets are run by hand, outside CI, and their results are kept in do
 
 | Target | Last result | Netlist | Record |
 |---|---|---|---|
-| `make conversion-seeds` | gain sigma 0.189 dB at slow_cold and 0.154 dB at fast_hot over 20 seeds, lowest seed 13.29 dB; misses the 0.15 dB budget | extracted core | "Conversion gain over fixed seeds" |
+| `make conversion-seeds` | lowest seed 12.65, 12.62 and 12.52 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.178, 0.126 and 0.136 dB, missing the 0.15 dB budget at slow_cold | mirrored core | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
-| `make twotone-extracted` | without mismatch at tt and fast_hot (slow_cold by `make twotone-extracted-slow_cold`), IIP3 -2.71, -3.67 and -1.23 dBm, beside the model's -3.28, -3.97 and -0.81 dBm; quad VBC up to 0.60 V, quad emitter current down to 78 uA, below the planned 0.3 mA | extracted core | "Two-tone on the extracted core" |
-| `make twotone-seeds` | worst IIP2 +35.97 dBm over 20 seeds at tt (seed 5), worst IIP3 -3.22 dBm; misses the +45 dBm goal, holds +35 dBm | extracted core | "Two-tone over the 20 seeds" |
-| `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
-| `make model-seeds` | the model's IIP2 over the same 20 seeds beside `make twotone-seeds`: every seed more than 1 dB off, model worst +42.85 dBm, 6.9 dB above the transistors' worst; the quad's mismatch draws agree at seed 5 | extracted core, model | "Baseband model" |
+| `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +0.98 dBm, even part 3.4 uV and odd part 34.8 uV; IIP3 +1.38, +0.18 and -1.18 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 42.5 uV; smallest quad emitter current 67 uA at slow_cold | mirrored core | "Two-tone on the extracted core" |
+| `make twotone-seeds` and `make twotone-seeds-CODE-minus` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.46 dBm at maximum gain (seed 11), +38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes; +35 dBm holds at every code, the +45 dBm goal is missed | mirrored core | "Two-tone over the 20 seeds" |
+| `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps, at the bench polarity | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
+| `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.28 dBm, 4.82 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | mirrored core, model | "Baseband model" |
+| `make symmetry-sensitivity` | the change of the even 5 MHz part per fF added to one side of each pair or coupling, 0.2 to 4.7 uV/fF | first drawn core | "Symmetry sensitivity of the even part" |
+| `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of one device of each group: fixed loads 129 uV/% at 111 and 14 uV/% at 011, CMFB-controlled loads 66 uV/% at both, quad and gm pair under 8 uV rms | mirrored core, before the window change | "IIP2 paths" |
 | `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layout, all at tt | extracted core, model | "Viomix datasheet" |
-| `make crossings` | every crossing row met, worst 13.46 dB, 32.2 MHz, 59.0 deg and 67.0 deg (also run by CI) | extracted core | "Crossing corners" |
-| `make layout` and `make extracted` | 140.4 by 144.5 um, no DRC error, LVS match, 1,577 fF of wiring; 390 fingers merged into 13 devices | drawn core | "Viomix datasheet", Layout and area |
+| `make crossings` | every crossing row met, worst 12.47 dB, 37.2 MHz, 59.8 deg and 73.0 deg (also run by CI) | mirrored core | "Crossing corners" |
+| `make layout` and `make extracted` | 138.8 by 140.7 um, 19,535 um2, no DRC error, LVS match, 1,497 fF of wiring; 390 fingers merged into 13 devices | mirrored core | "Viomix datasheet", Layout and area |
 
 ## Layout of the repository
 

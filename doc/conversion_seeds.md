@@ -1,6 +1,107 @@
 # Conversion gain over fixed seeds
 
-The conversion bench was run over the 20 fixed mismatch seeds at slow_cold and fast_hot on the present circuit: the drawn core from our merged extraction, the resized active load (fixed part 320u, controlled part 150u) and bias_gen with Q1 and its PTAT units at Nx=2. The command was `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`, here with four runs at a time for each corner (about 8 minutes a corner). Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
+The conversion bench was run over the 20 fixed mismatch seeds at slow_cold, fast_hot and fast_hot_low on the present circuit: the mirrored core from our merged extraction with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen as schematics. The command was `make conversion-seeds JOBS=3`, which takes fast_hot_low from signoff/crossings.toml. Each table gives the gain in dB, the supply current in mA and the output common mode less VCMREF in mV, per seed, with the mean, sigma and worst.
+
+| Corner | Mean gain | Sigma | Lowest seed |
+|---|---|---|---|
+| slow_cold | 13.10 dB | 0.178 dB | 12.65 dB |
+| fast_hot | 12.92 dB | 0.126 dB | 12.62 dB |
+| fast_hot_low | 12.84 dB | 0.136 dB | 12.52 dB |
+
+Every seed keeps at least 12 dB at every corner run, the budget for the 11 dB row. The sigma misses its 0.15 dB budget at slow_cold, where bias_gen's gm replica sets it, and the miss stays in signoff/pending.
+
+### slow_cold (ss, 1.43 V, -20 C)
+
+```
+seed   gain_db   idd_ma  cm_offset_mv
+     1    13.348    3.011         -35.6
+     2    13.225    2.971         -14.9
+     3    13.318    3.027         -12.0
+     4    12.999    2.849          10.9
+     5    12.868    2.803          34.6
+     6    13.153    2.942          -4.9
+     7    13.174    2.946         -12.3
+     8    13.023    2.890          13.4
+     9    13.022    2.884           7.8
+    10    13.020    2.869           9.8
+    11    13.030    2.861          10.3
+    12    12.652    2.710          43.5
+    13    13.272    2.958         -23.8
+    14    12.923    2.826          25.1
+    15    13.076    2.899          14.1
+    16    13.128    2.900          -0.9
+    17    13.210    2.974         -25.7
+    18    13.380    3.022         -46.8
+    19    13.143    2.897          -0.6
+    20    12.944    2.851           8.6
+  mean    13.095    2.904           0.0
+ sigma     0.178    0.079          22.7
+ worst    12.652    3.027         -46.8
+```
+
+### fast_hot (ff, 1.57 V, 85 C)
+
+```
+seed   gain_db   idd_ma  cm_offset_mv
+     1    13.114    4.639         -19.1
+     2    12.975    4.577          -3.0
+     3    13.043    4.657           5.7
+     4    12.901    4.438          19.0
+     5    12.770    4.384          47.9
+     6    13.005    4.586           4.5
+     7    12.957    4.555           2.8
+     8    12.819    4.481          29.9
+     9    12.824    4.476          18.4
+    10    12.881    4.473          18.9
+    11    12.966    4.494          17.3
+    12    12.617    4.254          50.1
+    13    13.041    4.566          -7.0
+    14    12.784    4.398          31.7
+    15    12.861    4.475          27.9
+    16    12.953    4.490           6.7
+    17    12.925    4.576          -2.7
+    18    13.101    4.622         -26.7
+    19    13.037    4.516           7.9
+    20    12.804    4.441          17.9
+  mean    12.919    4.505          12.4
+ sigma     0.126    0.097          19.7
+ worst    12.617    4.657          50.1
+```
+
+### fast_hot_low (ff, 1.43 V, 85 C)
+
+```
+seed   gain_db   idd_ma  cm_offset_mv
+     1    13.054    4.611         -51.1
+     2    12.902    4.551         -29.4
+     3    12.965    4.628         -22.6
+     4    12.820    4.414          -4.5
+     5    12.666    4.360          27.2
+     6    12.928    4.559         -21.7
+     7    12.882    4.528         -23.6
+     8    12.727    4.455           7.1
+     9    12.740    4.451          -5.0
+    10    12.796    4.449          -4.5
+    11    12.884    4.468          -7.0
+    12    12.515    4.232          30.7
+    13    12.969    4.539         -35.3
+    14    12.695    4.374          10.9
+    15    12.770    4.450           4.8
+    16    12.878    4.466         -18.1
+    17    12.856    4.549         -31.2
+    18    13.042    4.594         -59.4
+    19    12.961    4.490         -17.8
+    20    12.721    4.416          -5.6
+  mean    12.839    4.479         -12.8
+ sigma     0.136    0.095          23.1
+ worst    12.515    4.628         -59.4
+```
+
+## First drawn core
+
+These runs are of the first drawn core, before the mirrored drawing and the window change.
+
+The conversion bench was run over the 20 fixed mismatch seeds at slow_cold and fast_hot on the circuit of that time: the drawn core from our merged extraction, the resized active load (fixed part 320u, controlled part 150u) and bias_gen with Q1 and its PTAT units at Nx=2. The command was `make conversion-seeds`, that is `signoff sim signoff/viomix.toml conversion --corner CORNER --samples 20 --out build/records/conversion_CORNER` and `python3 -m viomix.seeds build/records/conversion_CORNER/spec/conversion`, here with four runs at a time for each corner (about 8 minutes a corner). Gain is in dB, supply current in mA and the common-mode offset is the output common mode less VCMREF in mV, each a transient average from 50 to 150 ns. The budget is a gain sigma below 0.15 dB with at least 11 dB at every seed.
 
 The seeds draw in netlist order, so seed N of this run is not seed N of the schematic runs below.
 

@@ -6,50 +6,50 @@ Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversio
 
 The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole near 38 MHz at tt.
 
-The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF is (VDD + 0.45 V)/2, the middle of the usable output range at each corner.
+The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF sits above VDD/2 by an offset that falls with temperature, 0.20 V at -20 C and 0.16 V at 85 C, which centres the outputs in the window that the quad's base-collector junction and the loads' saturation leave at each corner.
 
-bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over rppd) and adds a PTAT share from the VBE difference of two npn13G2 densities across rppd. The gm current is mostly PTAT, which holds gm R within about +0.2 and -0.5 dB of tt at the other two corners (bias_gen block sweep outside CI, gm of one device at VDS = 0.25 V times a load rppd, schematic). VBN comes from a scaled replica of the gm device with its drain held at the gm drain voltage.
+bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over rppd) and adds a PTAT share from the VBE difference of two npn13G2 densities across rppd. The gm current is mostly PTAT, which held gm R within about +0.2 and -0.5 dB of tt at the other two corners with the first replica mix (bias_gen block sweep outside CI, gm of one device at VDS = 0.25 V times a load rppd, schematic). The present mix of 2 CTAT and 153 PTAT fingers was not swept that way; its conversion gain is 13.11, 13.13 and 12.92 dB at slow_cold, tt and fast_hot (CI). VBN comes from a scaled replica of the gm device with its drain held at the gm drain voltage.
 
 Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI).
 
 ## Attenuation codes
 
-The three switched rppd pairs (rppd w=2u, l=8.5u, 5.4u and 3.3u per half) each have an sg13_hv PMOS switch at their midpoint, the differential virtual ground. The switch gates are driven between VSS and VDD, and their n-wells sit at VWELL, a copy of VCMREF, to avoid body effect. Each switch is sized for an on-resistance under 5% of its branch at slow_cold. The steps are cumulative, so only the codes 111, 011, 001 and 000 on ATT1_N ATT2_N ATT3_N are legal, for 0, 4, 8 and 12 dB of attenuation.
+The fixed pair (rppd w=2u, l=5.2u per half) sets the maximum gain, and the three switched rppd pairs (w=2u, l=8.0u, 5.1u and 3.2u per half) each have an sg13_hv PMOS switch at their midpoint, the differential virtual ground. The switch gates are driven between VSS and VDD, and their n-wells sit at VWELL, a copy of VCMREF, to avoid body effect. Each switch is sized for an on-resistance under 5% of its branch at slow_cold. The steps are cumulative, so only the codes 111, 011, 001 and 000 on ATT1_N ATT2_N ATT3_N are legal, for 0, 4, 8 and 12 dB of attenuation.
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone at the merge of the baseband model and its plots, 1,240 s, with SIGNOFF PASS for signoff/viomix.toml, signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the extracted core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone after the mirrored core, the window change and the three-part model, 2,250 s, with SIGNOFF PASS for signoff/viomix.toml (15 of 15 spec items, both faults caught), signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the mirrored core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 14.04 dB | 14.15 dB | 13.66 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 14.05 dB | 14.09 dB | 13.69 dB | powerup |
-| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 4.08 dB | 3.99 dB | 4.10 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 4.01 dB | 3.98 dB | 4.01 dB | steps |
-| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 4.03 dB | 4.02 dB | 4.03 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.62 dB | 7.26 dB | 8.11 dB | noise |
-| Output pole at maximum gain | at least 30 MHz | 37.5 MHz | 32.4 MHz | 44.1 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 62.4 deg | 62.8 deg | 69.1 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 69.4 deg | 71.7 deg | 67.0 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.78 V | 0.75 V | 0.80 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.65 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | -3.28 dBm | -0.81 dBm | -3.97 dBm | model |
-| IIP2, worst of 20 seeds at tt, model | at least +35 dBm (stretch +50 dBm) | +42.85 dBm, see below | | | model_mismatch |
-| Model gain less transistor gain | within 0.5 dB | -0.03 dB | -0.02 dB | -0.04 dB | model |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.13 dB | 13.11 dB | 12.92 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 13.12 dB | 12.90 dB | 12.93 dB | powerup |
+| Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 3.91 dB | 3.82 dB | 3.95 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 3.89 dB | 3.85 dB | 3.90 dB | steps |
+| Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 3.87 dB | 3.85 dB | 3.87 dB | steps |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.60 dB | 7.30 dB | 8.05 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 43.1 MHz | 37.3 MHz | 50.4 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 60.6 deg | 63.2 deg | 60.1 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 74.6 deg | 75.9 deg | 72.9 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.30 V | 1.23 V | 1.10 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.62 mA | | | conversion |
+| IIP3 at maximum gain, model | at least -6 dBm | +1.51 dBm | +3.92 dBm | +1.86 dBm | model |
+| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.28 dBm (seed 11), see below | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | -0.05 dB | -0.04 dB | -0.08 dB | model |
 
-signoff/mixer_core.toml (kind analog) judges gain_max on the drawn core with its layout checks, and signs off: 14.04, 14.15 and 13.66 dB, zero DRC errors, an LVS match, and the planted crossed_quad fault caught by lvs. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures are 13.46 dB of gain (fast_hot_low), a 32.2 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 67.0 deg of bias margin (fast_hot_low), recorded in "Crossing corners".
+signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.15 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
 
-The noise figure misses the 8 dB stretch row at fast_hot. The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad and drops the gain to 7.1 dB on transistors and 8.0 dB on the model at tt (model bench on a patched copy), so the model_gain row catches it at 0.90 dB.
+The noise figure misses the 8 dB stretch row at fast_hot (8.05 dB). The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad and drops the gain to 7.1 dB on transistors and 8.0 dB on the model at tt on the first drawn core (model bench on a patched copy), so the model_gain row catches it at 0.90 dB. CI catches it on the present circuit too.
 
-The model's IIP2 must be read with care. It meets +35 dBm at every seed, but seed by seed it does not follow the transistors, and its worst seed reads 6.9 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"). The transistors themselves give +35.97 dBm at their worst seed (seed 5) and a nominal +44.70 dBm (`make twotone-extracted`), both on the extracted core. signoff/pending lists this and the other misses.
+The model's IIP2 must be read with care. Every IIP2 figure is taken at the worse RF polarity. There the model's worst seed reads +42.28 dBm and the transistors' +37.46 dBm (seed 11 in both), so both meet +35 dBm, but the model reads 4.82 dB above the transistors' worst and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"). The transistors meet +35 dBm at every gain code (`make twotone-seeds-CODE-minus`, "Two-tone over the 20 seeds"). Without mismatch they give +50.42 dBm at tt at the worse polarity, with an even part of 3.4 uV and an odd part of 34.8 uV (mirrored core, `make twotone-extracted`). signoff/pending lists the misses.
 
-With the LO running, the output common mode averages 0.988 V at tt, 0.933 V at slow_cold and 1.030 V at fast_hot (conversion bench, output_cm_v), against VCMREF of 0.974, 0.942 and 1.005 V (vcmref_v). At maximum gain the CMFB loop crosses unity at 37, 36 and 33 MHz (cmfb bench). Without IBIAS until 5 us after VDD, the largest quad VCE is 0.78 V at tt (powerup bench, vce_late). All from the same CI run, extracted core.
+Without IBIAS until 5 us after VDD, the largest quad VCE is 1.30 V at tt (powerup bench, the same CI run), against 0.78 V before the window change, which meets the 1.5 V row and sits at the 1.3 V budget ("Output window" in the design notes).
 
 ## Baseband model
 
-The model (model/viomix_model.sv) runs the complex envelope of the source EMF through the input coupling, an odd polynomial of the stacked transconductor, boost and quad, the quad's conversion and LO phase, one output pole a gain code, and an output limit. The pair's common-mode IM2 current is added through two leakage terms, one for pair and quad offsets and one for the loads, and drives a common-mode output. A seeded Gaussian source of the DSB noise figure's density can be added at the input. The same Python code (viomix.twotone, viomix.gain) reads the model's output and the transistor transients.
+The model (model/viomix_model.sv) carries the three parts of the 5 MHz output (the drawn core's even part, the window's odd product and the mismatch leakage, fitted from an input-side deck with the LO running and an output-side deck at each code) and runs the complex envelope of the source EMF through the input coupling, an odd polynomial of the stacked transconductor, boost and quad, the quad's conversion and LO phase, one output pole a gain code, and an output limit. The pair's common-mode IM2 current is added through two leakage terms, one for pair and quad offsets and one for the loads, and drives a common-mode output. A seeded Gaussian source of the DSB noise figure's density can be added at the input. The same Python code (viomix.twotone, viomix.gain) reads the model's output and the transistor transients.
 
-Each model run fits every parameter at the corner and seed of the run from DC and AC block decks of the whole circuit with the core extracted, with the LO forced at the quad bases where a DC answer is needed. The model bench also runs the conversion transient on transistors and prints the model's gain less the transistors'. At tt one run takes about 110 s. "Baseband model" gives the equations, the fit and the comparison with the transistors.
+Each model run fits every parameter at the corner and seed of the run from DC and AC block decks of the whole circuit with the core extracted, with the LO forced at the quad bases where a DC answer is needed. The model bench also runs the conversion transient on transistors and prints the model's gain less the transistors'. Transient block runs with the LO running (input side) and with IF test currents at the outputs (output window) carry the 5 MHz bin. At tt one run takes about 270 s. "Baseband model" gives the equations, the fit and the comparison with the transistors.
 
 ![Conversion gain against IF, model at tt](gain_vs_if.png)
 
@@ -68,10 +68,12 @@ The design ports the current-boosted mixer of "Design of low-voltage active mixe
 - **Supply.** The low-voltage original runs from 1.2 V. Viomix needs 1.43 to 1.57 V, because at slow_cold the quad VBE is 0.89 V (kit model, bias_gen block runs), which with 0.25 V on the gm drains and about 0.3 V across the loads does not fit in 1.2 V.
 - **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: 3.1% at slow_cold, under 5% (same CI run, extracted core).
 - **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
-- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 14.15 dB at slow_cold, 14.04 dB at tt and 13.66 dB at fast_hot (same CI run, extracted core).
+- **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 13.11 dB at slow_cold, 13.13 dB at tt and 12.92 dB at fast_hot (same CI run, mirrored core).
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
 - **LO bias.** The quad bases are AC-coupled and biased from VBQ through rppd, with no inductors, so that a later on-chip LO divider can drive them.
 - **Drawn core and bias heating.** Drawing the core replaced the wire-load estimates by our own extraction. The crossing runs then showed bias_gen's VBE loop turning over at ss with wcs passives, because Q1 heats itself. Q1 and the PTAT units went to Nx=2 and R1 from 108.5 to 104.8 um, and every crossing row holds (`make crossings`, extracted core).
+- **Mirrored core.** The first drawn core made 91 uV of even 5 MHz output at tt without mismatch, from wiring that was not symmetric. The core is now drawn as mirror images about its vertical axis, with the emitter bus between the LO buses, and the even part is 3.4 uV at tt (`make twotone-extracted`, both RF polarities). The symmetry rows of signoff/mixer_core.toml hold it.
+- **Output window and gain.** IIP3 on transistors was -2.7 dBm at tt and -5.1 dBm at fast_hot_low, set by the output window. VCMREF and VWELL now take an offset that falls with temperature, VBQ sits lower at cold, and the fixed pair is 5.2 um long instead of 6 um, with the switched pairs refitted to 8.0, 5.1 and 3.2 um. This spends about 1 dB of gain (13.1 dB at tt on the conversion bench) for IIP3 of +0.98 dBm at tt and -1.18 dBm at fast_hot_low (`make twotone-extracted`). A capacitive LO divider in lo_input was tried and removed, because it cost gain and noise and bought 21 mV at the bottom of the window ("Output window" in the design notes).
 - **Baseband model.** The model added no circuit change. Its block decks hold the outputs at a buffered copy of VCMREF, since holding them at bias_gen's own node pulled that node to 0.22 V (design notes).
 
 ## Recorded make targets
@@ -80,19 +82,21 @@ These runs are too long for CI. Their results are kept in doc/, failures include
 
 | Target | What it gives | Last result |
 |---|---|---|
-| `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold and fast_hot | sigma 0.189 and 0.154 dB, misses the 0.15 dB budget |
-| `make twotone-extracted` | two-tone on transistors, extracted core, at tt and fast_hot (and slow_cold by name) | IIP3 -2.71, -3.67 and -1.23 dBm; lowest output 0.673 V; highest quad VBC 0.60 V; smallest quad emitter current 78 uA |
-| `make twotone-seeds` | two-tone on transistors at the 20 seeds at tt | worst IIP2 +35.97 dBm (seed 5) |
-| `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: every seed more than 1 dB off, worst 6.9 dB high; identity holds (0.000 uV) |
+| `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold, fast_hot and fast_hot_low | lowest seed 12.52 dB; sigma 0.178, 0.126 and 0.136 dB, misses the 0.15 dB budget at slow_cold |
+| `make twotone-extracted` | two-tone on transistors without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts | IIP3 +0.98, +1.38, +0.18, -1.18 and +2.26 dBm; even part at most 3.5 uV, odd part 27 to 43 uV; smallest quad emitter current 66 uA |
+| `make twotone-seeds`, `make twotone-seeds-CODE-minus` | two-tone on transistors at the 20 seeds at tt, worse RF polarity | worst IIP2 +37.46, +38.14, +38.23 and +38.19 dBm at the four codes |
+| `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: 3 of 10 check seeds within 1 dB, worst 4.82 dB high; identity holds (0.000 uV) |
+| `make symmetry-sensitivity` | the even part's change per fF on each pair and coupling | 0.2 to 4.7 uV/fF on the first core |
+| `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of each group | fixed and CMFB-controlled loads carry the mismatch part |
 | `make crossings` | our own rows at four crossing corners (also in CI) | all met |
 | `make plots` | the plots of this datasheet, from fresh runs at tt | |
 
 ## Layout and area
 
-mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 140.4 by 144.5 um, 20,288 um2 (signoff's lvs figure mixer_core.area_um2, from `make layout`). The kit's KLayout deck finds no error, lvs matches the schematic, and Magic extracts 1,577 fF of wiring capacitance (pex figure mixer_core.wiring_fF). The rest of the IP (rf_input, lo_input, cmfb_amp, bias_gen) is not drawn.
+mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 138.8 by 140.7 um, 19,535 um2 (signoff's lvs figure mixer_core.area_um2, from `make layout`, in the CI run). The kit's KLayout deck finds no error, lvs matches the schematic, and Magic extracts 1,497 fF of wiring capacitance (pex figure mixer_core.wiring_fF). The rest of the IP (rf_input, lo_input, cmfb_amp, bias_gen) is not drawn.
 
 ![Drawn core](layout.png)
 
-The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). From the bottom up it holds the gain network (each switch as two stacked halves between its resistors), the output capacitors in P N N P columns with the bleeders above them, the quad as a 4 by 4 common-centroid array of npn13G2 units with the gm pair above it, the boost sources in A B B A A B B A order, and the active load as a 2 by 8 common-centroid fixed part with three CMFB units a row. RF nodes (EP, EN, LOBP, LOBN) stay within the quad's column on the right. Each block is a cell of its own and passed drc and lvs alone before the blocks were placed.
+The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side. The symmetry bench reads every differential pair within 0.37% and every mirrored coupling within 0.16 fF on the merged extraction ("Mirrored core" in the design notes).
 
 Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers here). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.

@@ -107,6 +107,42 @@ The core is drawn by layout/mixer_core.tcl, each block a Magic cell of its own, 
 - **Units on top of each other.** A second unit with the same sizes, generated at the spot where the first unit had been moved to, was refused as an exact copy, and the active load lost one unit a row. New devices are now generated far from the drawing before they are moved.
 - **Ring edges counted twice.** The ring edges of a row were sorted as floating-point sums, so equal edges did not merge and the split between the fixed and the CMFB gate lines fell one unit early (one 40u unit on VCMFB in each row). The edges are now rounded to 0.1 nm before they are merged.
 
+## Mirrored core
+
+The first drawn core made its own IM2, because its wiring was not symmetric. The core is now drawn as mirror images about its vertical axis. Each block is drawn as its left half, a cell placed once as drawn and once flipped, so every P net on the left has its N net as an exact image on the right, and self-mirrored nets (VDD, VSS, VBP, VBL, VCMFB, VWELL, the ATT gates) run across the axis. Where a pair must change sides, the two nets cross at the axis in a Z and its image, one on M3 and one on M4, with the layers alternating from one crossing to the next. The outputs cross once in each quad channel, and each gain step's STEPkP and STEPkN straps cross between the two halves of its switch.
+
+- The quad half holds Q1 and Q2 in a 2 x 4 checkerboard on EP, mirrored into Q3 and Q4 on EN, so the mirror exchanges the emitters and the outputs and leaves each LO net on both sides. LOBP and LOBN run full width in every channel, in an order that alternates from row to row. A fifth LO channel above the top row carries no bases, so that each LO net has output tracks below it in two channels. The emitter bus runs between the two LO buses.
+- The gm pair, boost sources and loads keep one device of each pair on each side. Interleaving them across the axis would need a crossing in every block.
+- The load's two rows and the gain steps have rings of their own, because rings shared between rows of different unit widths would put their contacts out of line.
+
+The symmetry bench (python/viomix/symmetry.py) reads the capacitors of the extracted core. It gives each pair's difference in total capacitance in percent of the pair's mean, and each coupling that touches a paired net against its mirror, with P and N exchanged on every paired net. Floating pieces, such as the rppd heads, are first eliminated into the nets around them, which leaves the capacitance between the other nets exact. Its rows in signoff/mixer_core.toml first held every pair within 2% and every coupling within 0.5 fF, the plan's provisional limits. The sensitivity runs then set 1%, 0.2 fF and a third row for the input nets' LO couplings ("Symmetry sensitivity of the even part").
+
+| Merged extraction, `signoff sim signoff/mixer_core.toml symmetry --corner tt` | First drawn core | Mirrored core |
+|---|---|---|
+| GP/GN | 0.80% | 0.003% |
+| EP/EN | 12.25% | 0.005% |
+| LOBP/LOBN | 30.75% | 0.22% |
+| OUTP/OUTN | 6.43% | 0.009% |
+| STEP1P/STEP1N | 19.08% | 0.094% |
+| STEP2P/STEP2N | 14.48% | 0.065% |
+| STEP3P/STEP3N | 11.38% | 0.056% |
+| Worst coupling against its mirror | 13.99 fF (EN-OUTP against EP-OUTN) | 0.153 fF (GP-LOBN against GN-LOBP) |
+
+Both columns come from the same bench, the first core rebuilt from its own script. The mirrored core is 138.8 by 140.7 um.
+
+The two-tone without mismatch at tt on the extracted core (`signoff sim benches/records.toml twotone --corner tt`, and again with `--at rfsign=-1`) now gives 89.6 uV at 5 MHz at the specified RF polarity and 86.7 uV with both tones inverted (IIP2 +43.4 and +43.7 dBm). Half the sum and half the difference of the two 5 MHz phasors give an even part of 1.7 uV and an odd part of 88.2 uV, against about 91 uV and 84 uV on the first core. The even part is within its 5 uV budget. The odd part is the output window's, and the layout does not change it.
+
+These failures came up on the way.
+
+- **The bottom LO channel.** With four LO channels, LOBP and LOBN were 1.1% apart and LOBP-VSS differed from LOBN-VSS by 0.8 fF. Only three channels have output tracks below them, so the alternating order gave one LO net an extra neighbour. The fifth channel above the top row evens the count.
+- **LO tracks under the gm gates.** The fifth channel put the upper LO track 1.4 um below the gm pair's gate bars, and GP-LOBN read 0.34 fF against 0.002 fF for GN-LOBP. The gm pair now sits 1.5 um higher. The remaining 0.153 fF is the worst coupling.
+- **Floating rppd pieces.** Each rppd leaves a floating head piece whose mirror has a name of its own, so the bench first read 0.21 fF between a piece's coupling to OUTP and its coupling to OUTN. The bench now eliminates each floating piece into its neighbours.
+- **RF on the LO buses.** With every pair within 0.21% and every coupling within 0.21 fF, the even part was still 24.9 uV (104.5 and 56.0 uV at the two polarities). The emitter bus ran 0.8 um from the inner LOBP bus, so EP had 3.94 fF to LOBP and 1.37 fF to LOBN, and EN the opposite. The RF on the emitters then reached the LO bases differentially, and the quad mixed it with itself. The mirror makes EP-LOBP equal to EN-LOBN, which is what the bench compares, so the bench cannot see this imbalance. With the emitter bus between the two LO buses, EP has 4.15 fF to LOBP and 4.04 fF to LOBN, and the even part fell to 1.7 uV. The sensitivity runs that set the final limits should therefore also compare each emitter's coupling to LOBP with its coupling to LOBN.
+- **Well against the centre pair's ring.** The top gain step's well came within 0.24 um of R1 and R2's substrate ring (NW.f). The gain network now sits 0.8 um lower.
+- **Output line against the plate vias.** The capacitor output line on M4 lay 0.1 um from the top plates' via stacks (M4.b). It now sits 0.6 um higher.
+- **Bleeder source.** A via1 added on the bleeder's source, where the generator already has one, left a notch in M1 (M1.b). It was removed.
+- **The crossed quad fault.** The planted crossed_quad patch no longer applied to the new script. It now drops every quad base to the LOBP track in the quad half, which lvs still refuses.
+
 ## VBE loop heating at slow MOS with fast passives
 
 At slow_cold_fast_passives (ss, 1.43 V, -20 C, bcs passives) the bias bench gave no margin, because the VBE loop read -180 deg at DC with 117 dB of gain, rising to -90 deg by 100 Hz (bias bench, schematic, `make crossings`). The four Q1 units still heat enough to give the IBIAS node a negative conductance, and there it outweighs the Early conductance of Q1, the only positive term of any size. With self-heating turned off in Q1A to Q1D alone the loop reads a normal 93 dB. At tt the heating already cancels 94% of that conductance, which is why the VBE loop has 116 dB of DC gain. Nx=2 on Q1A to Q1D and on the 32 PTAT units halves the heating term, keeps the density ratio at 60 and gives 68.3 deg at slow_cold_fast_passives, with R1 shortened from 108.5u to 104.8u for the lower VBE. It moves the locked-corner figures by at most 0.005 dB of gain and 0.06 deg of CMFB margin, and bias_gen now carries it. The figures are in "Crossing corners", and signoff/crossings.toml keeps this corner as a row of our own.
@@ -118,3 +154,146 @@ The model's first stacked sweep held the outputs with a 0 V source to VCMREF. Th
 ## The model's IIP2 misses the transistors' path
 
 The model's IM2 leakage, built from the quad's switching sweep and a common-mode test current at the outputs, reads each seed 1.4 to 21 dB away from the transistors, and its worst seed 6.9 dB above theirs (`make model-seeds` beside `make twotone-seeds`, tt, extracted core). The transistors' mismatch part lies on the same phase as the model's leakage, so it acts as a low-frequency current proportional to the pair's common-mode IM2 current, but it is about twice as large and does not follow the fitted terms. A transient with the LO running and a common-mode step at the gates gave the same leakage as the DC sweep at four seeds. The cause is not found, so the model's iip2 row stays flagged in signoff/pending ("Baseband model" holds the runs).
+
+## Symmetry sensitivity of the even part
+
+The first drawn core made about 91 uV of even 5 MHz output at tt without mismatch, against at most 3 uV on the schematic, and 85 uV of odd output that flips with the RF polarity (`make twotone-extracted-tt`, both polarities, viomix.polarity). To see which asymmetry makes the even part, `make symmetry-sensitivity` adds 1 fF to one side of a pair, or to one coupling, in a copy of that merged extraction and runs the two-tone at tt at both RF polarities. The change of the even part per fF is:
+
+| Added 1 fF | Even change (uV/fF) | Odd change (uV/fF) |
+|---|---|---|
+| LOBP to VSS | 1.55 | 1.38 |
+| EP to VSS | 0.79 | 1.30 |
+| GP to VSS | 0.66 | 0.50 |
+| OUTP to VSS | 0.24 | 0.03 |
+| STEP1P to VSS | 0.19 | 0.10 |
+| STEP3P to VSS | 0.19 | 0.10 |
+| LOBP to OUTN | 4.65 | 1.24 |
+| LOBP to EP | 2.99 | 2.15 |
+| EN to OUTP | 1.17 | 0.31 |
+| OUTP to VCMFB | 0.14 | 0.26 |
+
+The two step nodes give the same 0.19 uV/fF, and a step switch that is off should leave no trace at the 5 MHz output, so we take about 0.2 uV/fF as the floor of the method (reltol 1e-4, one run against another). The figures add up to the measured even part: the LO bases differ by 10.6 fF (16 uV), the emitters by 13 fF (10 uV), LOBP to OUTN has 10.8 fF more than its mirror (50 uV) and EN to OUTP 13.9 fF more (16 uV).
+
+The couplings between the LO bases and the outputs or emitters matter most, and the output pair least. These sensitivities come from the first core, where no exchange of the mixer held. The mixer is symmetric under two exchanges that each invert the output, the input and output pairs together, or the LO and output pairs together, and either one alone cancels the even part. The even part of a nearly mirrored core therefore grows as the product of two asymmetries, and the first core's figures overstate the sensitivity of the mirrored one. The mirrored core showed one case that they understate: with every pair and every full-exchange mirror balanced, an emitter bus beside one LO bus alone (EP 3.94 fF to LOBP against 1.37 fF to LOBN) still gave 24.9 uV, about 9.7 uV/fF ("Mirrored core"). The symmetry bench therefore also holds each input net's coupling to LOBP against its coupling to LOBN.
+
+With each quantity at its limit the parts may add, so the limits of signoff/mixer_core.toml are set for a sum below 5 uV:
+
+| Quantity | Limit | Even part at the limit |
+|---|---|---|
+| Any pair's total capacitance (LOBP/LOBN about 44 fF, EP/EN about 67 fF) | 1% | 0.7 uV at the LO bases, 0.5 uV at the emitters, the rest at the floor of the method |
+| A coupling against its full-exchange mirror (LOBP to OUTN against LOBN to OUTP) | 0.2 fF | 0.9 uV |
+| An input net's coupling to LOBP against its coupling to LOBN | 0.25 fF | 2.4 uV |
+
+## IIP2 paths
+
+`make iip2-paths` separates the paths of the 5 MHz output on the mirrored core at tt without mismatch (transistors, extracted core, -25 dBm per tone). It runs the two-tone at both RF polarities at each gain code and with the LO drive 3 dB up and down, and then a 0.5% size step on one device of each group at the top codes, in a copy of the merged extraction. signoff refuses an extraction that holds a source, so a size step stands in for a mismatch (w of one MOS of each pair, dtemp of one quad group, since a le step does not reach the kit's VBIC card). A step run is taken at one polarity.
+
+| Run | Output tone | Even part | Odd part | IIP2, worse polarity | IIP3 |
+|---|---|---|---|---|---|
+| 111, LO as specified | 236 mV | 1.7 uV | 88.2 uV | +43.4 dBm | -2.8 dBm |
+| 011 | 154 mV | 2.7 uV | 21.8 uV | +51.9 dBm | +3.2 dBm |
+| 001 | 99 mV | 1.8 uV | 9.5 uV | +54.7 dBm | +7.1 dBm |
+| 000 | 63 mV | 1.1 uV | 4.2 uV | +57.3 dBm | +8.7 dBm |
+| 111, LO 3 dB up | | 5.8 uV | 108.1 uV | +41.7 dBm | -2.8 dBm |
+| 111, LO 3 dB down | | 3.8 uV | 76.1 uV | +44.2 dBm | -2.8 dBm |
+
+The odd part falls by about 12 dB a code step and with the LO drive, so it belongs to the output window and the quad's base peak. On the first drawn core the even part fell from 91 to 60, 33 and 19 uV over the codes, in step with the transimpedance, and from 128 to 14 uV as the LO drive rose from 3 dB down to 3 dB up, so the layout's asymmetry acted at the quad's switching.
+
+The step runs give the 5 MHz change per percent of one device's w (uV/%), or per kelvin of one quad group from a 0.5 K step (uV/K). The 001 and 000 entries were run by hand with the same commands before the target held them:
+
+| Step | 111 | 011 | 001 | 000 |
+|---|---|---|---|---|
+| Fixed load XM1, w | 129 uV/% | 14.1 uV/% | | 1.4 uV/% |
+| CMFB load XM3, w | 66.1 uV/% | 65.5 uV/% | 43.5 uV/% | 27.5 uV/% |
+| gm pair XM1, w | 3.7 uV/% | 2.0 uV/% | | |
+| Boost XM1, w | 0.7 uV/% | 0.2 uV/% | | |
+| Quad group Q1, dtemp | 5.1 uV/K | 7.9 uV/K | | |
+
+Two paths stand out, and they explain the seed runs of the first core:
+
+- **Fixed load.** A current difference between the fixed loads puts a DC offset across the outputs, and the window's cubic term turns the offset and the envelope's square into a 5 MHz output. It falls by 19 dB from 111 to 011, because the offset, the swing and the cubic term all fall with the load resistance. A wider output window is its mend.
+- **CMFB load.** A difference between the controlled loads gives about the same output at 111 and 011 and still 27.5 uV/% at 000, where the tone is 11.7 dB smaller. This is the path that depends on the output network's state, and it sets IIP2 at the lower codes.
+
+With the kit's Pelgrom terms (4.5 mV um for sg13_hv_pmos) and the loads near weak inversion, the current of two loads differs by about 0.45% (fixed) and 0.7% (controlled) at one sigma, which gives about 58 and 46 uV rms at 111 and 6 and 46 uV rms at 011. This matches the 82 and 51 uV rms of the first core's seeds, and a correlation near 0.5 between the codes. The quad (about 2 mV of VBE a kelvin, 1.8 mV between groups at one sigma) adds about 5 uV rms at 111 and 8 uV rms at 011, and the gm pair about 7 and 4 uV rms.
+
+Mending the CMFB path by matching area failed on the CMFB loop. The controlled loads' gate capacitance sits on VCMFB, whose pole the loop margin depends on (cmfb bench, schematic of cmfb_amp, extracted core with the two devices resized in a copy):
+
+| Controlled loads | Area against today | CMFB margin at tt | At slow_cold_high |
+|---|---|---|---|
+| 150u/1u (today) | 1 | 62.4 deg | 59.0 deg |
+| 225u/1.5u | 2.25 | 48.5 deg | 45.7 deg |
+| 300u/2u | 4 | 39.5 deg | 36.8 deg |
+
+Halving the controlled loads' mismatch by area would cost about 20 degrees of CMFB margin against the 55 degree limit. It would need a CMFB amplifier that drives VCMFB harder, which is left for later work.
+
+These step runs were made on the mirrored core before the window change. The seed runs after it (`make twotone-seeds` and `make twotone-seeds-CODE-minus`, "Two-tone over the 20 seeds") do not show a code-independent part: below maximum gain their 5 MHz rms falls in step with the output tone, about 385 uV per volt of tone at 011, 001 and 000, and the worst IIP2 is +38.1 to +38.2 dBm at every lower code, with the same worst seeds. A size step changes a device's w, which moves its current and its gate capacitance together, and it is not the same draw as the kit's VT and mobility mismatch, so the seed runs are the record for IIP2 at each code. They meet +35 dBm at every code.
+
+## Output window
+
+Under the -25 dBm two-tone at maximum gain the outputs must stay inside a window at every corner. At the bottom, the quad's base-collector junction must stay at least 0.25 V below that corner's VBE, so the lowest output is the base peak less VBE plus 0.25 V. At the top, the fixed loads must keep their saturation voltage across them. The window bench (`signoff sim benches/records.toml window --corner CORNER`) gives VBQ, the LO peak and the base peak at the bases and the VBE of the conducting quad device at the base peak with the LO running and no RF, and the saturation voltage of a fixed load at the operating point. The two-tone bench gives the tones and the lowest and highest output. For the crossings both benches ran from a configuration in build/ that includes signoff/crossings.toml and adds the two benches. Every run is on the extracted core, without mismatch, at rfsign=1.
+
+The tone is the differential amplitude of the lower output tone (tone1_v). Each output carries half of each tone, so the envelope moves each output by about one tone amplitude either way, plus the 5 MHz common mode and the LO ripple. The bottom margin is the lowest output reached less the lowest output allowed, and the top margin is VDD less the highest output, less the load saturation voltage.
+
+### Before resizing
+
+Every run of this section used the first drawn core, before the mirrored drawing, whose layout changes the even part but not the window. The mirrored core's figures with these sizes are in "Two-tone on the extracted core". These runs are of the circuit as it stood before the changes below.
+
+| Corner | VBQ | Base peak | VBE | Lowest output allowed | Tone | Lowest output | Highest output | VDD less highest | Load saturation | Bottom margin | Top margin | IIP3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.098 V | 1.226 V | 0.849 V | 0.628 V | 0.239 V | 0.730 V | 1.198 V | 0.302 V | 0.273 V | +102 mV | +29 mV | -2.71 dBm |
+| slow_cold | 1.146 V | 1.276 V | 0.894 V | 0.631 V | 0.240 V | 0.673 V | 1.143 V | 0.287 V | 0.231 V | +42 mV | +56 mV | -1.23 dBm |
+| fast_hot | 1.034 V | 1.163 V | 0.792 V | 0.621 V | 0.230 V | 0.779 V | 1.232 V | 0.338 V | 0.327 V | +158 mV | +11 mV | -3.67 dBm |
+| fast_hot_low | 1.033 V | 1.162 V | 0.792 V | 0.620 V | 0.223 V | 0.687 V | 1.125 V | 0.305 V | 0.326 V | +67 mV | -21 mV | -5.07 dBm |
+| slow_cold_high | 1.147 V | 1.276 V | 0.894 V | 0.632 V | 0.242 V | 0.770 V | 1.244 V | 0.326 V | 0.233 V | +138 mV | +93 mV | +0.46 dBm |
+
+The LO peak at the bases was 0.132 to 0.133 V at every corner. The bottom limit held everywhere. The top was short at fast_hot_low and nearly so at fast_hot and tt, because VCMREF held a flat 0.225 V above VDD/2 while the loads need 0.33 V at 85 C against 0.23 V at -20 C. Only slow_cold_high, with room on both sides, reached 0 dBm. An LO drive cut to 0.7 at tt (`--at lo_scale=0.7`, base peak 40 mV lower) left IIP3 at -2.78 dBm, which confirmed that the bottom did not set IIP3 there.
+
+### After resizing
+
+VCMREF now takes one CTAT finger alone, so its offset falls from 0.20 V at -20 C to 0.16 V at 85 C across the rppd divider, and the outputs sit near the middle of the window. VBQ comes 26 mV lower at -20 C and 14 mV lower at tt, and is unchanged at 85 C. The fixed pair of the gain network is 5.2 um long (1.31 kOhm of differential load at tt against 1.49 kOhm, pole bench), which takes about 1 dB off the gain, and the switched pairs were refitted to it. The gm replica carries 2 CTAT and 153 PTAT fingers instead of 16 and 140, for the noise figure at 85 C (see below).
+
+| Corner | VBQ | Base peak | VBE | Lowest output allowed | Tone | Lowest output | Highest output | VDD less highest | Load saturation | Bottom margin | Top margin | IIP3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.084 V | 1.213 V | 0.849 V | 0.614 V | 0.216 V | 0.704 V | 1.132 V | 0.368 V | 0.273 V | +90 mV | +95 mV | +0.89 dBm |
+| slow_cold | 1.121 V | 1.250 V | 0.894 V | 0.607 V | 0.214 V | 0.671 V | 1.094 V | 0.336 V | 0.231 V | +65 mV | +105 mV | +1.40 dBm |
+| fast_hot | 1.035 V | 1.163 V | 0.792 V | 0.621 V | 0.212 V | 0.724 V | 1.146 V | 0.424 V | 0.327 V | +103 mV | +97 mV | +0.21 dBm |
+| fast_hot_low | 1.034 V | 1.163 V | 0.793 V | 0.620 V | 0.210 V | 0.626 V | 1.043 V | 0.387 V | 0.326 V | +6 mV | +62 mV | -1.13 dBm |
+| slow_cold_high | 1.121 V | 1.251 V | 0.893 V | 0.608 V | 0.214 V | 0.771 V | 1.196 V | 0.374 V | 0.233 V | +164 mV | +142 mV | +2.28 dBm |
+
+IIP3 now reaches 0 dBm at tt, slow_cold, fast_hot and slow_cold_high, and misses it at fast_hot_low (-1.13 dBm against -5.07 dBm before). At 1.43 V and 85 C the window holds only 68 mV of margin in all, because the loads need 0.33 V there, and the output common mode sits 16 mV below VCMREF (conversion bench), where the controlled loads run short of range. Raising the outputs there lost IIP3 (see "CMFB range at 1.43 V with a PTAT-heavier gm current"), so the rest would have to come from the loads in the core.
+
+The odd 3f1 - 2f2 part of the 5 MHz bin at tt fell from 84 to 35 uV (twotone at rfsign=1 and -1, taken as the half difference of the two phasors), still above the 10 uV aim. The even part went from 91 to 101 uV. The smallest quad emitter current is 127 uA at tt (129 uA before) and 74 uA at slow_cold (78 uA before). The fall at cold follows the gm replica's smaller CTAT share, which takes about 2.7% off the gm current at -20 C by the finger currents there.
+
+The noise figure of the stretch row came first. At fast_hot it reads 8.11 dB, as before the change, so the row stays missed by 0.11 dB: the gain cut adds about 0.02 dB (gain network noise), and the larger PTAT share of the gm replica wins back what the supply current at tt allows. A larger share (2 CTAT and 156 PTAT fingers) gave 8.06 dB with the LO divider in place but 3.69 mA at tt once the divider was gone. Every other noise knob outside the core that we tried gave less than 0.03 dB (next sections), so the choice between noise and IIP3 did not arise outside the core.
+
+| Figure | Limit or goal | tt | slow_cold | fast_hot | fast_hot_low | slow_cold_high | slow_cold_fast_passives | fast_hot_slow_passives |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain | at least 12 dB (budget) | 13.04 dB | 13.02 dB | 12.83 dB | 12.75 dB | 13.05 dB | 12.39 dB | 13.46 dB |
+| DSB noise figure | at most 8 dB (stretch) | 7.66 dB | 7.35 dB | 8.11 dB | 8.11 dB | 7.35 dB | 7.06 dB | 8.40 dB |
+| Output pole | at least 30 MHz | 42.2 MHz | 36.6 MHz | 49.3 MHz | 49.7 MHz | 36.4 MHz | 49.2 MHz | 36.5 MHz |
+| CMFB phase margin | at least 55 deg | 60.7 deg | 63.3 deg | 60.2 deg | 65.4 deg | 59.9 deg | 62.4 deg | 61.2 deg |
+| Bias phase margin | at least 55 deg | 74.6 deg | 75.9 deg | 72.9 deg | 73.0 deg | 75.7 deg | 74.0 deg | 73.9 deg |
+
+These come from `signoff sim signoff/viomix.toml BENCH --corner CORNER` at the locked corners and `signoff sim signoff/crossings.toml BENCH --corner CORNER` at the crossings, each with its own `--out` folder, extracted core, no mismatch. The supply current at tt is 3.62 mA (conversion bench). The steps are 3.91, 3.89 and 3.87 dB at tt and 3.81, 3.84 and 3.85 dB at slow_cold (steps bench), within the 0.6 dB of the row but 0.19 dB short of 4 dB at slow_cold, for the reason given in "Step-3 pair held at 3.2 um". The switches take 2.5% of their branches at tt and at most 3.5% at slow_cold. No mismatch seed was run, so the 12 dB floor at the worst seed is not shown (slow_cold_fast_passives leaves 0.39 dB for the seed spread).
+
+The powerup bench, run once at tt at the end, gives 13.03 dB after the ramp and a largest quad VCE of 1.30 V, against 0.78 V in the last CI run. The ramp run reads 0.70 V, so the rise comes from the run with IBIAS 5 us late and no LO. It meets the 1.5 V row and sits at the 1.3 V budget. The late run alone (a scratch copy of the deck without the ramp, tt) gives 0.78 V on the circuit before the changes, 0.97 V on the final circuit with the gm replica back at 16 CTAT and 140 PTAT fingers, and 1.30 V on the final circuit, so the replica's PTAT share takes about 0.33 V of the rise and the other changes 0.19 V. How the start-up order moves it has not been traced.
+
+## LO divider in lo_input
+
+A capacitive divider in lo_input (a 0.22 pF cap_cmim from each base to VSS under the 0.6 pF coupling) brought the LO at the bases from 0.133 to 0.099 V peak. It lowered the lowest output allowed by only 21 mV at tt, because the emitters follow the base peak down, and it took the gm drains down with them (0.389 to 0.360 V average). A two-tone at tt with the LO drive at 0.7 (`--at lo_scale=0.7`, a similar base swing) lost 0.24 dB of gain and no IIP3. The noise bench holds the bases at 0.15 V from VBQ and cannot see the smaller swing, so we ran a copy of it with the bases held at 0.1 V: the noise figure rose from 8.06 to 8.27 dB at fast_hot. With VCMREF lowered and the gain cut, the circuit without the divider gave more IIP3 at tt (+1.02 against +0.45 dBm, at equal gain within 0.05 dB). The divider was removed. It had raised the smallest quad emitter current at tt from 135 to 207 uA, since the emitters swing less at the LO crossings.
+
+## Boost share against the noise figure
+
+At fast_hot the noise factor of 6.39 held 2.21 from the gm pair, 1.20 from the boost sources and 1.64 from the loads (noise bench, with the divider and the fixed pair at 5.4 um). With the boost replica at 13 fingers (boost 13% lower) and the VBL replica at 29 fingers, the noise figure rose from 8.06 to 8.08 dB: the boost's share fell by 0.03, but the loads, now carrying more current, rose by 0.06. The other way (17 and 25 fingers, with one CTAT finger less in the gm replica) gave 8.05 dB, 0.01 dB for a lower quad emitter current, so neither was taken. A PTAT-heavier VBQ stack that raised VBQ by 29 mV at 85 C gained 0.03 dB (the copy with the bases at 0.1 V) and would have taken the same 29 mV from the bottom of the window at fast_hot_low, so VBQ stays unchanged at 85 C.
+
+## CMFB range at 1.43 V with a PTAT-heavier gm current
+
+With the gm replica at 156 PTAT fingers the output common mode sat 37 mV below VCMREF at fast_hot_low (window bench, LO running), against 6 mV with the old mix, because the controlled loads must supply the extra gm current and run out of range at 1.43 V. Taking the sink mirror to 20 PTAT fingers, so that the boost and fixed loads follow, and widening the CMFB pair from 120u to 200u with its cancelling capacitors scaled, brought the error to -17 mV at fast_hot_low and -23 mV at slow_cold. The two-tone then gave -0.16 dBm at fast_hot and -1.74 dBm at fast_hot_low, against +0.32 and -0.86 dBm without them, because the outputs moved up toward the loads, which limit IIP3 harder than the quad's base-collector junction does. Both were returned to their old sizes.
+
+## Supply current over 3.65 mA without the divider
+
+With the divider gone the gm drains sit about 15 mV higher, and the 0.13 um gm devices carry more current there. With 156 PTAT fingers in the gm replica the supply current at tt came to 3.69 mA (conversion bench). The replica now has 153 PTAT fingers, 3.62 mA.
+
+## Step-3 pair held at 3.2 um
+
+The first refit put the 8 to 12 dB pair at 3.0 um. The kit's deck then reports an M3 notch of 0.075 um (M3.b) on the STEP3P strap, where it ends short of the via2 pad of the lower switch half (`signoff run signoff/mixer_core.toml --only drc,lvs`). The strap's end moves down by half the length change, and at 3.2 um the core passes drc and lvs. A pair that long cannot give a 4 dB third step beside a 5.2 um fixed pair, so the three pairs were refitted to equal steps near 3.9 dB (8.0, 5.1 and 3.2 um).

@@ -2,9 +2,75 @@
 
 These are transistor two-tone runs at tt (1.5 V, 27 C), -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
 
-## Extracted core, after the bias_gen heating fix
+## Mirrored core, both RF polarities and every gain code
 
-This is the current record. The mixer core is the drawn core from our merged extraction, and rf_input, lo_input, cmfb_amp and bias_gen (Q1 and the PTAT units at Nx=2) are schematics. The command was `make twotone-seeds JOBS=3`, that is `signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3 --out build/records/twotone`, then `python3 -m viomix.twotone_seeds build/records/twotone/spec/twotone --samples 20 --start 50n --stop 250n --deck run.sp`. The 20 runs took 951 s of wall time, three at a time with one ngspice thread each. The seeds draw in netlist order, so seed N of this run is not seed N of the schematic runs below.
+This is the current record. The mixer core is the mirrored core from our merged extraction with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Every run holds the 20 seeds of the iip2 row at tt, one ngspice thread a run, three runs at a time.
+
+At maximum gain `make twotone-seeds JOBS=3` runs the seeds as specified and with both RF tones inverted (`make twotone-seeds-111-plus` and `-111-minus`), and viomix.twotone_seeds takes each seed's even and odd parts and its IIP2 at the worse polarity. At the lower codes the nominal runs at both polarities gave the worse IIP2 with the tones inverted (+53.69, +55.65 and +58.30 dBm at 011, 001 and 000, against +54.39, +57.13 and +61.16 dBm), so `make twotone-seeds-CODE-minus JOBS=3` ran that polarity only.
+
+| Code | Worst IIP2 | 5 MHz rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
+|---|---|---|---|---|---|---|
+| 111, worse polarity | +37.46 dBm (seed 11) | 89.9 uV (plus) | +0.50 dBm | 0.661 V | 88.5 uA | 0.546 V |
+| 111, as specified | +38.90 dBm (seed 11) | 89.9 uV | +0.58 dBm | 0.663 V | 88.5 uA | 0.544 V |
+| 011, inverted | +38.14 dBm (seed 11) | 53.3 uV | +5.13 dBm | 0.738 V | 89.4 uA | 0.469 V |
+| 001, inverted | +38.23 dBm (seed 11) | 34.7 uV | +7.47 dBm | 0.790 V | 89.3 uA | 0.417 V |
+| 000, inverted | +38.19 dBm (seed 11) | 22.2 uV | +8.08 dBm | 0.824 V | 89.2 uA | 0.383 V |
+
+The +35 dBm floor now holds at every code, and the +45 dBm goal at maximum gain is missed by 7.5 dB, so it stays listed in signoff/pending. At maximum gain the worst seeds carry an even part of 100 to 144 uV against 3.4 uV without mismatch, and the odd part is 25 to 41 uV at every seed, so mismatch sets the figure. Below maximum gain the 5 MHz rms falls in step with the output tone (about 385 uV per volt of tone at 011, 001 and 000, and 418 at 111), and the same seeds are worst at every code (11, 7, 3 and 13), so the mismatch part scales with the transimpedance there.
+
+### Maximum gain, per seed
+
+| Seed | iip2_plus_dbm | iip2_minus_dbm | iip2_dbm | even_uv | odd_uv | iip3_dbm | output_min_v |
+|---|---|---|---|---|---|---|---|
+| 1 | 53.41 | 50.73 | 50.73 | 17.02 | 26.48 | 1.32 | 0.665 |
+| 2 | 42.79 | 44.75 | 42.79 | 73.64 | 31.02 | 1.05 | 0.689 |
+| 3 | 41.20 | 39.02 | 39.02 | 118.99 | 32.60 | 0.61 | 0.688 |
+| 4 | 50.92 | 49.52 | 49.52 | 3.38 | 36.82 | 1.09 | 0.713 |
+| 5 | 46.66 | 44.43 | 44.43 | 47.56 | 41.39 | 0.50 | 0.737 |
+| 6 | 44.92 | 49.46 | 44.92 | 46.10 | 32.78 | 0.96 | 0.695 |
+| 7 | 39.88 | 41.64 | 39.88 | 107.23 | 32.88 | 1.01 | 0.692 |
+| 8 | 51.03 | 47.69 | 47.69 | 8.07 | 41.29 | 0.59 | 0.717 |
+| 9 | 42.73 | 46.15 | 42.73 | 64.99 | 35.97 | 0.90 | 0.712 |
+| 10 | 49.07 | 45.24 | 45.24 | 39.65 | 38.00 | 0.89 | 0.713 |
+| 11 | 38.90 | 37.46 | 37.46 | 144.02 | 37.02 | 0.95 | 0.711 |
+| 12 | 50.39 | 48.94 | 48.94 | 7.55 | 37.19 | 0.75 | 0.752 |
+| 13 | 40.50 | 39.03 | 39.03 | 122.52 | 32.23 | 0.97 | 0.685 |
+| 14 | 40.54 | 42.95 | 40.54 | 91.51 | 36.28 | 1.00 | 0.721 |
+| 15 | 47.22 | 43.91 | 43.91 | 52.16 | 39.37 | 0.57 | 0.720 |
+| 16 | 45.03 | 43.44 | 43.44 | 66.20 | 34.68 | 1.11 | 0.701 |
+| 17 | 44.55 | 47.69 | 44.55 | 55.39 | 27.84 | 1.25 | 0.676 |
+| 18 | 50.51 | 55.33 | 50.51 | 16.09 | 25.39 | 1.38 | 0.661 |
+| 19 | 49.22 | 51.49 | 49.22 | 6.13 | 36.89 | 1.06 | 0.700 |
+| 20 | 41.90 | 40.11 | 40.11 | 100.37 | 35.80 | 0.96 | 0.716 |
+
+### Lower codes at the inverted polarity, IIP2 per seed (dBm)
+
+| Seed | 011 | 001 | 000 |
+|---|---|---|---|
+| 1 | 54.68 | 52.76 | 53.30 |
+| 2 | 42.92 | 43.25 | 43.61 |
+| 3 | 39.62 | 39.58 | 39.55 |
+| 4 | 53.23 | 55.38 | 57.71 |
+| 5 | 54.12 | 51.74 | 51.66 |
+| 6 | 44.51 | 44.23 | 43.88 |
+| 7 | 39.33 | 39.19 | 39.31 |
+| 8 | 45.36 | 44.79 | 44.58 |
+| 9 | 44.68 | 44.44 | 44.43 |
+| 10 | 47.63 | 48.77 | 49.18 |
+| 11 | 38.14 | 38.23 | 38.19 |
+| 12 | 53.73 | 56.07 | 58.24 |
+| 13 | 41.86 | 41.75 | 41.83 |
+| 14 | 40.75 | 40.47 | 40.55 |
+| 15 | 49.46 | 51.30 | 51.93 |
+| 16 | 48.04 | 50.47 | 50.34 |
+| 17 | 41.16 | 40.45 | 40.32 |
+| 18 | 52.82 | 52.33 | 52.40 |
+| 19 | 53.99 | 56.01 | 57.65 |
+| 20 | 41.38 | 41.77 | 42.00 |
+
+## Extracted core, first drawing, after the bias_gen heating fix
+
+This record is of the first drawn core, before the mirrored drawing. The mixer core is the drawn core from our merged extraction, and rf_input, lo_input, cmfb_amp and bias_gen (Q1 and the PTAT units at Nx=2) are schematics. The command was `make twotone-seeds JOBS=3`, that is `signoff sim benches/records.toml twotone --corner tt --samples 20 -j 3 --out build/records/twotone`, then `python3 -m viomix.twotone_seeds build/records/twotone/spec/twotone --samples 20 --start 50n --stop 250n --deck run.sp`. The 20 runs took 951 s of wall time, three at a time with one ngspice thread each. The seeds draw in netlist order, so seed N of this run is not seed N of the schematic runs below.
 
 | Run | Worst IIP2 | Worst IM2 | IM2 rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
 |---|---|---|---|---|---|---|---|
