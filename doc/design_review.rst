@@ -388,4 +388,4 @@ extracted core unless it names the model.
      - Every drawn leaf and viomix_top will simulate from a merged netlist,
        each new configuration timed at one corner. This is the next work,
        the whole IP drawn.
-     - the next work; the whole CI run (2,250 s, over the 30-minute aim, listed in signoff/pending)
+     - the next work; the whole CI run (1,898 s, over the 30-minute aim, listed in signoff/pending)
