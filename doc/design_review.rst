@@ -32,10 +32,10 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - Lowest output at VE + 0.4 V, VCMREF centred per corner at
        (VDD + 0.45 V)/2, gain flattened by fix 1. A capacitive divider in
        lo_input stays in reserve.
-     - ``make twotone-extracted`` at tt, fast_hot and slow_cold logs the
-       lowest output (0.673 V at slow_cold) and the highest quad VBC
-       (0.60 V at slow_cold); the iip3 row on the model at every corner
-       (-0.81 dBm at slow_cold)
+     - ``make twotone-extracted`` at five corners logs the lowest output
+       (0.671 V at slow_cold, 0.625 V at fast_hot_low) and the highest quad
+       VBC (0.574 V at slow_cold) on the mirrored core; the iip3 row on the
+       model at every corner (+1.51 dBm at tt, its lowest, CI)
    * - 3
      - The RF current cuts off the quad at the two-tone peak when the boost
        takes 50% of the gm current, and a DC-fitted model cannot see it.
@@ -43,8 +43,9 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - Boost at 30% of the gm current, 0.9 mA left in the quad. The model is
        fitted from a stacked sweep of gm_pair, boost_sources and switch_quad.
      - ``make twotone-extracted`` logs the smallest quad emitter current:
-       129 uA at tt and 78 uA at slow_cold, at the LO crossings, so the
-       0.3 mA floor is missed and stays in signoff/pending; the stacked sweep
+       126 uA at tt and 67 uA at slow_cold on the mirrored core, at the LO
+       crossings, so the 0.3 mA floor is missed and stays in
+       signoff/pending; the stacked sweep
        of the model bench (model_stack.sp)
    * - 4
      - With the LO AC-coupled there is no frozen state, and a .noise at 1 MHz
@@ -80,16 +81,18 @@ severity, the fix, and the run or test that covers it now or will cover it.
      - medium
      - Output capacitors to VSS, 0.05 V of common mode budgeted, a common-mode
        output term in the model. A VCMREF buffer is the fallback.
-     - ``make twotone-extracted`` reports the 5 MHz common mode (8.4 mV at
-       tt, 10.5 mV at slow_cold, within the 0.05 V budget); the model's
-       common-mode term gives 8.0 mV at tt
+     - ``make twotone-extracted`` reports the 5 MHz common mode (7.94 mV at
+       tt and at most 10.66 mV, at slow_cold, over five corners on the
+       mirrored core, within the 0.05 V budget); the model's common-mode
+       term gave 8.0 mV at tt on the first drawn core
    * - 8
      - A model gain built from DC sweeps misses about 1.2 dB of coupling and
        emitter-node loss at 2.14 GHz.
      - high
      - AC block runs at each corner for the input and emitter losses and the
        loaded output network of each setting.
-     - row model_gain at every corner (the model bench, -0.03 dB at tt);
+     - row model_gain at every corner (the model bench, -0.05 dB at tt and
+       -0.08 dB at fast_hot in CI);
        the planted fault narrow_boost_replica fails that row
    * - 9
      - With the gain-switch n-well at VDD, body effect leaves about 0.1 V of
@@ -155,8 +158,8 @@ plan added cases 17 to 21.
      - Each quad position is four unit npn13G2 instances in parallel, drawn
        as a common-centroid array. The model's IM2 leakage carries a quad
        term checked seed by seed.
-     - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, extracted core,
-       worst +36.0 dBm); ``make model-seeds`` sets the model beside it seed
+     - ``make twotone-seeds`` (tt, the iip2 row's 20 seeds, mirrored core,
+       worst +37.46 dBm at the worse RF polarity); ``make model-seeds`` sets the model beside it seed
        by seed and misses: the model's quad term does not follow the
        transistors (recorded in "Baseband model", kept on the pending
        list)
@@ -191,9 +194,10 @@ plan added cases 17 to 21.
      - medium
      - Its cause is found by runs that separate the orders of the products
        and is written down.
-     - a note in doc/design_notes.md with the runs. The model's IM2 bin
-       carries the product through its output limit, 36 uV at tt against
-       76 uV on the extracted transistors ("Baseband model")
+     - a note in doc/design_notes.md with the runs. On the mirrored core
+       the model's 5 MHz bin at tt holds an odd part of 34.8 uV and an even
+       part of 11.9 uV (model bench, CI) against 34.8 and 3.4 uV on the
+       transistors (``make twotone-extracted``)
    * - 15
      - IIP3 is lowest at the fast and hot corners, where the gm drains dip
        to 0.23 V at each LO crossing.
@@ -201,8 +205,9 @@ plan added cases 17 to 21.
      - The model's transconductor sweep covers the drain range of the running
        LO.
      - ``make twotone-extracted`` at tt and fast_hot beside the model's
-       IIP3 (-2.71 and -3.67 dBm on transistors, -3.28 and -3.97 dBm on the
-       model); the model bench weights each transconductor term over the
+       IIP3 (+0.98 and +0.18 dBm on transistors, +1.51 and +1.86 dBm on the
+       model in CI, mirrored core; the model's optimism is listed in
+       signoff/pending); the model bench weights each transconductor term over the
        drains' range with the LO running; the crossings run
        (``make crossings``)
    * - 16
@@ -293,8 +298,8 @@ extracted core unless it names the model.
        our own in signoff/mixer_core.toml, with the planted fault
        unmirrored_wire.
      - rows symmetry_pairs, symmetry_couplings and symmetry_input_lo with the
-       fault unmirrored_wire (CI); test_symmetry.py; even part 3.4 uV at tt (1.7 uV before the window change) at
-       tt (``make twotone-extracted``)
+       fault unmirrored_wire (CI); test_symmetry.py; even part 3.4 uV at tt
+       (1.7 uV before the window change, ``make twotone-extracted``)
    * - 23
      - IIP3 is set by the output window: -2.6, -1.1, -3.6 and -5.0 dBm at
        tt, slow_cold, fast_hot and fast_hot_low.
@@ -362,8 +367,9 @@ extracted core unless it names the model.
      - The window table came first. The loads were left as they were, and
        the room came from centring VCMREF, a lower VBQ at cold and 1 dB less
        gain. The 8 dB noise figure came before IIP3.
-     - design notes, "Output window"; noise bench at every corner (8.11 dB
-       at fast_hot, the stretch row still missed by 0.11 dB)
+     - design notes, "Output window"; noise bench at every corner (8.05 dB
+       at fast_hot in CI on the mirrored core, the stretch row still missed
+       by 0.05 dB)
    * - 30
      - The IIP2 allowance does not add up as a linear sum at the worse
        polarity and the lower codes.

@@ -2,7 +2,7 @@
 
 Viomix is a current-boosted, double-balanced active downconversion mixer for a direct-conversion cellular receiver, on IHP SG13G2. It takes a 2.14 GHz RF signal from an AC-coupled LNA straight to baseband and drives an unbuffered baseband filter, with at least 11 dB of voltage conversion gain on 1.43 to 1.57 V from -20 to 85 C.
 
-An sg13_lv NMOS pseudo-differential pair turns the RF voltage into current, and an npn13G2 quad commutates it at the LO. Long-channel sg13_hv PMOS boost sources feed 30% of the transconductor current, so the quad and the loads carry less DC current and the load can be a high impedance within the supply. Long-channel sg13_hv PMOS loads, about a third of each under common-mode feedback, turn the current back into a voltage across rppd pairs. Three switched rppd pairs give 4 dB steps, and cap_cmim capacitors from each output to VSS place the first baseband pole near 38 MHz at tt. Every bias comes from one reference current through a VBE-referenced generator with a PTAT share that holds the gain over corners. The design follows the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (Kivekas et al., section 3.2).
+An sg13_lv NMOS pseudo-differential pair turns the RF voltage into current, and an npn13G2 quad commutates it at the LO. Long-channel sg13_hv PMOS boost sources feed 30% of the transconductor current, so the quad and the loads carry less DC current and the load can be a high impedance within the supply. Long-channel sg13_hv PMOS loads, about a third of each under common-mode feedback, turn the current back into a voltage across rppd pairs. Three switched rppd pairs give 4 dB steps, and cap_cmim capacitors from each output to VSS place the first baseband pole near 43 MHz at tt. Every bias comes from one reference current through a VBE-referenced generator with a PTAT share that holds the gain over corners. The design follows the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (Kivekas et al., section 3.2).
 
 ```
           VDD --+---------------+--------------------------+
@@ -37,7 +37,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.28 dBm (seed 11), see below | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | -0.05 dB | -0.04 dB | -0.08 dB | model |
 
-signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.15 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
+signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
 
 The noise figure misses the 8 dB stretch row at fast_hot (8.05 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.28 dBm, and the transistors' worst seed +37.46 dBm (seed 11 in both, `make twotone-seeds`), so +35 dBm holds on transistors too, at every gain code (+38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes). The model is optimistic at most seeds and reads 4.82 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 
@@ -86,7 +86,7 @@ These make targets are run by hand, outside CI, and their results are kept in do
 |---|---|---|---|
 | `make conversion-seeds` | lowest seed 12.65, 12.62 and 12.52 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.178, 0.126 and 0.136 dB, missing the 0.15 dB budget at slow_cold | mirrored core | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
-| `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +0.98 dBm, even part 3.4 uV and odd part 34.8 uV; IIP3 +1.38, +0.18 and -1.18 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 42.5 uV; smallest quad emitter current 67 uA at slow_cold | mirrored core | "Two-tone on the extracted core" |
+| `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +0.98 dBm, even part 3.4 uV and odd part 34.8 uV; IIP3 +1.38, +0.18 and -1.18 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 42.5 uV; smallest quad emitter current 67 uA at slow_cold and 66 uA at slow_cold_high | mirrored core | "Two-tone on the extracted core" |
 | `make twotone-seeds` and `make twotone-seeds-CODE-minus` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.46 dBm at maximum gain (seed 11), +38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes; +35 dBm holds at every code, the +45 dBm goal is missed | mirrored core | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps, at the bench polarity | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
 | `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.28 dBm, 4.82 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | mirrored core, model | "Baseband model" |

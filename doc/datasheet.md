@@ -4,7 +4,7 @@ Viomix converts a 2.14 GHz RF signal directly to baseband for a direct-conversio
 
 ## Operation
 
-The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole near 38 MHz at tt.
+The RF input is coupled by about 2 pF per side to the gates of an sg13_lv pseudo-differential pair (w=40u, l=0.13u) at about 1.3 mA each. Long-channel sg13_hv PMOS boost sources add about 0.4 mA into each drain, so the npn13G2 quad carries about 0.9 mA per side. The quad is driven by the LO through about 0.6 pF per side, with its bases biased at VBQ, a quad VBE above the planned 0.25 V at the gm drains. Each output is loaded by a fixed sg13_hv PMOS source from VBL (about 0.72 mA) and a smaller source under common-mode feedback that supplies the rest of the quad current. The fixed part is sized for the quad current with the LO running, which lifts the gm drains to about 0.37 V. A fixed rppd pair across the outputs sets the maximum gain, and about 2.9 pF of cap_cmim (44 um on a side) from each output to VSS sets the first pole near 43 MHz at tt.
 
 The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypassed by small cap_cmim, compares it with VCMREF in an sg13_hv NMOS pair and drives the controlled third of the loads from a diode-connected PMOS. VCMREF sits above VDD/2 by an offset that falls with temperature, 0.20 V at -20 C and 0.16 V at 85 C, which centres the outputs in the window that the quad's base-collector junction and the loads' saturation leave at each corner.
 
@@ -37,7 +37,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.28 dBm (seed 11), see below | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | -0.05 dB | -0.04 dB | -0.08 dB | model |
 
-signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.15 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
+signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
 
 The noise figure misses the 8 dB stretch row at fast_hot (8.05 dB). The planted fault narrow_boost_replica (the VBP replica in bias_gen drawn at half its width) starves the quad and drops the gain to 7.1 dB on transistors and 8.0 dB on the model at tt on the first drawn core (model bench on a patched copy), so the model_gain row catches it at 0.90 dB. CI catches it on the present circuit too.
 
@@ -49,7 +49,7 @@ Without IBIAS until 5 us after VDD, the largest quad VCE is 1.30 V at tt (poweru
 
 The model (model/viomix_model.sv) carries the three parts of the 5 MHz output (the drawn core's even part, the window's odd product and the mismatch leakage, fitted from an input-side deck with the LO running and an output-side deck at each code) and runs the complex envelope of the source EMF through the input coupling, an odd polynomial of the stacked transconductor, boost and quad, the quad's conversion and LO phase, one output pole a gain code, and an output limit. The pair's common-mode IM2 current is added through two leakage terms, one for pair and quad offsets and one for the loads, and drives a common-mode output. A seeded Gaussian source of the DSB noise figure's density can be added at the input. The same Python code (viomix.twotone, viomix.gain) reads the model's output and the transistor transients.
 
-Each model run fits every parameter at the corner and seed of the run from DC and AC block decks of the whole circuit with the core extracted, with the LO forced at the quad bases where a DC answer is needed. The model bench also runs the conversion transient on transistors and prints the model's gain less the transistors'. Transient block runs with the LO running (input side) and with IF test currents at the outputs (output window) carry the 5 MHz bin. At tt one run takes about 270 s. "Baseband model" gives the equations, the fit and the comparison with the transistors.
+Each model run fits every parameter at the corner and seed of the run from DC and AC block decks of the whole circuit with the core extracted, with the LO forced at the quad bases where a DC answer is needed. The model bench also runs the conversion transient on transistors and prints the model's gain less the transistors'. Transient block runs with the LO running (input side) and with IF test currents at the outputs (output window) carry the 5 MHz bin. At tt one run took about 270 s on the first drawn core ("Baseband model"). "Baseband model" gives the equations, the fit and the comparison with the transistors.
 
 ![Conversion gain against IF, model at tt](gain_vs_if.png)
 
@@ -66,7 +66,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 The design ports the current-boosted mixer of "Design of low-voltage active mixer for direct conversion receivers" (sections 3.2 and 3.3) from 0.35 um BiCMOS to IHP SG13G2. We changed the following.
 
 - **Supply.** The low-voltage original runs from 1.2 V. Viomix needs 1.43 to 1.57 V, because at slow_cold the quad VBE is 0.89 V (kit model, bias_gen block runs), which with 0.25 V on the gm drains and about 0.3 V across the loads does not fit in 1.2 V.
-- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: 3.1% at slow_cold, under 5% (same CI run, extracted core).
+- **Gain-switch gate drive.** The original paper names the switch gate voltages as the problem of the low-voltage version. An NMOS switch at the 0.95 V output common mode would need a gate above the rail, so we use sg13_hv PMOS switches driven between VSS and VDD, with their n-wells at VWELL to avoid body effect. The steps bench prints each switch's share of its branch, measured from the step nets: at most 3.5% at slow_cold, under 5% (same CI run, extracted core).
 - **Boost share.** The boost sources take 30% of the gm current, so the RF current of a -25 dBm two-tone cannot cut the quad off.
 - **Bias.** The original references everything to an on-chip VBE and one external current. We keep that and add a PTAT share to the gm current, since a VBE/R current alone would let the gain move by several dB over the corners. The conversion bench gives 13.11 dB at slow_cold, 13.13 dB at tt and 12.92 dB at fast_hot (same CI run, mirrored core).
 - **Output network.** The output capacitors go from each output to VSS instead of across the outputs, to give the common-mode IM2 current a low impedance, and each load is split into a fixed part and about a third under CMFB for the CMFB phase margin.
@@ -97,6 +97,6 @@ mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 138
 
 ![Drawn core](layout.png)
 
-The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side. The symmetry bench reads every differential pair within 0.37% and every mirrored coupling within 0.16 fF on the merged extraction ("Mirrored core" in the design notes).
+The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side. The symmetry bench reads every differential pair within 0.37% and every mirrored coupling within 0.153 fF on the merged extraction ("Mirrored core" in the design notes).
 
 Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers here). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.

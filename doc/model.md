@@ -36,20 +36,32 @@ Two choices in these decks decide the result, and both were tried the other way:
 
 The model runs the two-tone at both RF polarities. `model_mismatch` prints iip2_dbm at the worse polarity with even_uv, odd_uv and their phases, and `model` prints the model's IIP2 at each gain code.
 
-At tt without mismatch the model's parts lie close to the transistors' (`make twotone-extracted` at both polarities, here the nominal runs of twotone-111-nom-plus and twotone-111-nom-minus), but both are low:
+On the mirrored core at tt without mismatch, the model's 5 MHz bin holds an even part of 11.9 uV and an odd part of 34.8 uV, and its IIP2 at maximum gain reads +49.27 dBm at the worse polarity (model bench in the CI run). The transistors give 3.4 and 34.8 uV and +50.42 dBm (`make twotone-extracted`). So the model's nominal figure is now 1.2 dB below the transistors'. The model's nominal IIP2 at the 4, 8 and 12 dB codes reads +50.61, +50.86 and +50.68 dBm in the same run.
 
-| tt, no mismatch, extracted core | Even part | Odd part | IIP2, worse polarity |
+On the first drawn core the model's parts lay close to the transistors' (`make twotone-extracted` at both polarities, here the nominal runs of twotone-111-nom-plus and twotone-111-nom-minus), but both were low:
+
+| tt, no mismatch, first drawn core | Even part | Odd part | IIP2, worse polarity |
 |---|---|---|---|
 | Transistors, 0 dB code | 91.3 uV at 162.7 deg | 84.6 uV at 33.8 deg | +38.32 dBm (inverted tones) |
 | Model, 0 dB code | 77.1 uV at 157.1 deg | 71.7 uV at 33.5 deg | +39.90 dBm (inverted tones) |
 | Transistors, 4 dB code | 59.6 uV at 169.2 deg | 21.8 uV at 86.0 deg | +42.31 dBm (bench polarity) |
 | Model, 4 dB code | | | +44.46 dBm |
 
-The model reads its nominal IIP2 1.6 dB above the transistors at maximum gain and 2.2 dB above at the 4 dB code, so its nominal figure is optimistic. The transistors' even part follows the code's resistance (91.3 to 59.6 uV for a resistance ratio of 1.59), so the drawn core's even part is a current leakage, as the model holds it.
+On that core the model read its nominal IIP2 1.6 dB above the transistors at maximum gain and 2.2 dB above at the 4 dB code, so its nominal figure was optimistic. The transistors' even part follows the code's resistance (91.3 to 59.6 uV for a resistance ratio of 1.59), so the drawn core's even part is a current leakage, as the model holds it.
 
 ## Figures at the corners
 
-From `signoff sim signoff/viomix.toml model --corner CORNER --out build/model-CORNER`, extracted core.
+Mirrored core, from the model bench of the CI run, with the transistor IIP3 of `make twotone-extracted`:
+
+| Corner | Model IIP3 | Transistor IIP3 | Model gain | Transistor gain (conversion transient) | Gain error | Model IIP2, codes 0, 4, 8, 12 dB |
+|---|---|---|---|---|---|---|
+| tt | +1.51 dBm | +0.98 dBm | 13.08 dB | 13.13 dB | -0.05 dB | +49.27, +50.61, +50.86, +50.68 dBm |
+| slow_cold | +3.92 dBm | +1.38 dBm | 13.07 dB | 13.11 dB | -0.04 dB | +45.50, +46.06, +46.36, +46.53 dBm |
+| fast_hot | +1.86 dBm | +0.18 dBm | 12.84 dB | 12.92 dB | -0.08 dB | +55.70, +59.15, +59.46, +59.29 dBm |
+
+The model's IIP3 reads 0.5 to 2.5 dB above the transistors' after the window change, so it is optimistic, and this stands in signoff/pending. The run times of these runs were not taken apart, since CI ran the three corners side by side.
+
+First drawn core, from `signoff sim signoff/viomix.toml model --corner CORNER --out build/model-CORNER`:
 
 | Corner | Model IIP3 | Transistor IIP3 (`make twotone-extracted`) | Model gain | Transistor gain (conversion transient) | Gain error | Model IIP2, codes 0, 4, 8, 12 dB | Run time |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +69,7 @@ From `signoff sim signoff/viomix.toml model --corner CORNER --out build/model-CO
 | slow_cold | -1.01 dBm | -1.23 dBm | 14.12 dB | 14.15 dB | -0.02 dB | +42.84, +44.29, +44.63, +44.82 dBm | 276 s |
 | fast_hot | -4.18 dBm | -3.67 dBm | 13.61 dB | 13.66 dB | -0.04 dB | +41.29, +44.62, +44.74, +44.83 dBm | 286 s |
 
-IIP3 is taken at the worse RF polarity as well. The model's IIP3 lies within 1 dB of the transistors at each corner. Both are set by the output limit, where the loads near triode at the top of the swing and the quad's base-collector junction is forward biased at the bottom. A model run takes about 270 s at tt: 27 s of DC and AC block runs, 111 s for the input-side transient, 48 s for the 16 output-window transients and 71 s for the Icarus runs with the conversion transient.
+IIP3 is taken at the worse RF polarity as well. On the first drawn core the model's IIP3 lay within 1 dB of the transistors at each corner. Both are set by the output limit, where the loads near triode at the top of the swing and the quad's base-collector junction is forward biased at the bottom. A model run takes about 270 s at tt: 27 s of DC and AC block runs, 111 s for the input-side transient, 48 s for the 16 output-window transients and 71 s for the Icarus runs with the conversion transient.
 
 ## IIP2 over the 20 seeds, mirrored core
 
