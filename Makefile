@@ -7,7 +7,7 @@ CONFIG := signoff/viomix.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PRECIOUS: build/variants/no-%/records.toml
+.PRECIOUS: build/variants/no-%/records.toml build/layout/%.gds build/layout/%_extracted.spice
 
 .PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% symmetry-sensitivity iip2-paths crossings plots plots-model plots-noise clean
 
@@ -31,35 +31,45 @@ pytest: deps
 	python3 -m pytest -q
 
 # LAYOUT
-# Magic draws the core from its script. A Tcl error would leave Magic at its prompt, so it
-# reads /dev/null and its log is searched for errors.
-layout: build/layout/mixer_core.gds
+# Magic draws each leaf from its script, in a folder of its own, so that the leaves' subcells
+# never meet before the assembly. A Tcl error would leave Magic at its prompt, so it reads
+# /dev/null and its log is searched for errors.
+LEAVES := $(filter-out viomix_top,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LEAF_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
+LEAF_EXTRACTED := $(patsubst %,build/layout/%_extracted.spice,$(LEAVES))
+SCHEMATIC_mixer_core := spice/mixer_core.spice
+schematic_of = $(or $(SCHEMATIC_$(1)),build/xschem/$(1).spice)
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl layout/kit_npn.py layout/extblock.py
-	@mkdir -p build/layout
-	rm -f build/layout/*.gds build/layout/*.mag
-	$(PYTHON_EXE) layout/kit_npn.py build/layout/npn13G2.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl \
+layout: $(LEAF_GDS)
+
+build/layout/%.gds: layout/%.tcl layout/kit_npn.py layout/extblock.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	rm -f $@
+	$(PYTHON_EXE) layout/kit_npn.py build/layout/$*/npn13G2.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  < /dev/null > magic.log 2>&1
-	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/magic.log || \
-	  { echo "error: Magic reported the lines above, see build/layout/magic.log"; rm -f $@; exit 1; }
-	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
+	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/$*/magic.log || \
+	  { echo "error: Magic reported the lines above, see build/layout/$*/magic.log"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "error: Magic wrote no build/layout/$*/$*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Magic's flat netlist, then our own with the parallel fingers merged, on which the benches run
-extracted: build/layout/mixer_core_extracted.spice
+# Magic's flat netlist of each leaf, then our own with the parallel fingers merged, on which the
+# benches run
+extracted: $(LEAF_EXTRACTED)
 
-build/layout/mixer_core_extracted.spice: build/layout/mixer_core.gds $(NETLISTS) spice/mixer_core.spice
-	signoff extract signoff/mixer_core.toml mixer_core -D merged=
-	PYTHONPATH=python python3 -m viomix.fingers build/extracted/mixer_core.spice spice/mixer_core.spice $@
+build/layout/%_extracted.spice: build/layout/%.gds $(NETLISTS) spice/mixer_core.spice
+	signoff extract signoff/$*.toml $* -D merged=
+	PYTHONPATH=python python3 -m viomix.fingers build/extracted/$*.spice $(call schematic_of,$*) $@ --cell $*
 
 layout-png: build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/layout.png
 
+# every configuration in signoff/, the locked limits aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists layout extracted
-	signoff run $(CONFIG)
-	signoff run signoff/mixer_core.toml
-	signoff run signoff/crossings.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: deps netlists layout extracted pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -89,3 +89,17 @@ def test_cli_missing_file_fails(tmp_path, capsys):
     assert main([str(tmp_path / "absent.spice"), SCHEMATIC, str(tmp_path / "out.spice")]) == 1
     assert "no such netlist" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_parallel_schematic_devices_merge_into_the_first(tmp_path):
+    text = open(SCHEMATIC).read().replace(
+        "xm1 ep gp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
+        "xm1 ep gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+        "xm3 vss gp ep vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(text)
+
+    merged = merged_devices(merge(EXTRACTED, schematic, "top_cell")[0])
+
+    assert sorted(merged) == ["xpair_xm1", "xpair_xm2"]
+    assert merged["xpair_xm1"][1]["w"] == pytest.approx(4e-6)

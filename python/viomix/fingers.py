@@ -4,7 +4,8 @@ signoff's extraction gives one MOS device a finger, renumbered, which simulates
 several times slower than the schematic. Fingers with the same model, length,
 gate, bulk and source-drain pair are one schematic device: their widths and
 junction areas add up, and the device takes the schematic's instance path as
-its name (xgm.xm1 becomes xgm_xm1). Shorted dummies are dropped. Every other
+its name (xgm.xm1 becomes xgm_xm1). Schematic devices in parallel (the units of
+a mirror) merge into one, named after the first. Shorted dummies are dropped. Every other
 line, the parasitic capacitors and the devices without fingers among them,
 passes unchanged.
 """
@@ -77,9 +78,13 @@ def schematic_devices(path, cell):
             continue
         flat = [net.replace(".", "_") for net in nets]
         key = key_of(flat, model, spice_number(params["l"]))
+        width = spice_number(params["w"])
         if key in devices:
-            raise ValueError(f"{path}: {devices[key][0]} and {name} have the same nets and size")
-        devices[key] = (name.replace(".", "_"), flat, spice_number(params["w"]))
+            # parallel schematic devices are one device to the extraction, named after the first
+            first, first_nets, first_width = devices[key]
+            devices[key] = (first, first_nets, first_width + width)
+            continue
+        devices[key] = (name.replace(".", "_"), flat, width)
     return devices
 
 
