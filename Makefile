@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PRECIOUS: build/variants/no-%/records.toml build/layout/%.gds build/layout/%_extracted.spice
 
-.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% symmetry-sensitivity iip2-paths crossings plots plots-model plots-noise clean
+.PHONY: all deps netlists layout extracted layout-png test signoff pytest conversion conversion-seeds bench-% twotone-extracted twotone-seeds model-seeds twotone-seeds-no-% conversion-seeds-no-% symmetry-sensitivity iip2-paths crossings plot-deps plots plots-model plots-noise clean
 
 all: netlists
 
@@ -38,9 +38,10 @@ LEAVES := $(filter-out viomix_top,$(patsubst layout/%.tcl,%,$(wildcard layout/*.
 LEAF_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
 LEAF_EXTRACTED := $(patsubst %,build/layout/%_extracted.spice,$(LEAVES))
 SCHEMATIC_mixer_core := spice/mixer_core.spice
+SCHEMATIC_viomix_top := spice/viomix_top.spice
 schematic_of = $(or $(SCHEMATIC_$(1)),build/xschem/$(1).spice)
 
-layout: $(LEAF_GDS)
+layout: $(LEAF_GDS) build/layout/viomix_top.gds
 
 build/layout/%.gds: layout/%.tcl layout/kit_npn.py layout/extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -54,11 +55,26 @@ build/layout/%.gds: layout/%.tcl layout/kit_npn.py layout/extblock.py
 	cp build/layout/$*/$*.gds $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# The macro reads every leaf's GDS, wires the leaves and writes its LEF abstract from the same
+# drawing.
+build/layout/viomix_top.gds: layout/viomix_top.tcl $(LEAF_GDS) layout/extblock.py
+	@rm -rf build/layout/viomix_top && mkdir -p build/layout/viomix_top
+	rm -f $@ build/layout/viomix_top.lef
+	cd build/layout/viomix_top && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/viomix_top.tcl \
+	  < /dev/null > magic.log 2>&1
+	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/viomix_top/magic.log || \
+	  { echo "error: Magic reported the lines above, see build/layout/viomix_top/magic.log"; exit 1; }
+	@for file in viomix_top.gds viomix_top.lef; do test -s build/layout/viomix_top/$$file || \
+	  { echo "error: Magic wrote no build/layout/viomix_top/$$file"; exit 1; }; done
+	cp build/layout/viomix_top/viomix_top.lef build/layout/viomix_top.lef
+	cp build/layout/viomix_top/viomix_top.gds $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
 # Magic's flat netlist of each leaf, then our own with the parallel fingers merged, on which the
 # benches run
-extracted: $(LEAF_EXTRACTED)
+extracted: $(LEAF_EXTRACTED) build/layout/viomix_top_extracted.spice
 
-build/layout/%_extracted.spice: build/layout/%.gds $(NETLISTS) spice/mixer_core.spice
+build/layout/%_extracted.spice: build/layout/%.gds $(NETLISTS) spice/mixer_core.spice spice/viomix_top.spice
 	signoff extract signoff/$*.toml $* -D merged=
 	PYTHONPATH=python python3 -m viomix.fingers build/extracted/$*.spice $(call schematic_of,$*) $@ --cell $*
 
@@ -329,7 +345,12 @@ PLOT_MODEL := $(PLOTS_OUT)/model/spec/model/tt
 PLOT_NOISE := $(PLOTS_OUT)/noise/spec/noise/tt
 PLOT_TWOTONE := $(RECORDS_OUT)/twotone-extracted-tt/spec/twotone/tt/twotone.txt
 
-plots: layout-png plots-model plots-noise twotone-extracted-tt
+# matplotlib comes from the system's packages, as pytest does in deps
+plot-deps:
+	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || { \
+	  apt-get install -y -q python3-matplotlib && $(PLOT_PYTHON) -c 'import matplotlib'; }
+
+plots: plot-deps layout-png plots-model plots-noise twotone-extracted-tt
 	@start=$$(date +%s); \
 	PYTHONPATH=python $(PLOT_PYTHON) -m viomix.plots --model $(PLOT_MODEL) --noise $(PLOT_NOISE) \
 	  --twotone $(PLOT_TWOTONE) --work $(PLOTS_OUT) --out doc || exit 1; \

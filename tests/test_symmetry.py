@@ -10,6 +10,7 @@ MISSING = "tests/cases/symmetry_missing.spice"
 GARBLED = "tests/cases/symmetry_garbled.spice"
 FLOATING = "tests/cases/symmetry_floating.spice"
 INPUT_LO = "tests/cases/symmetry_input_lo.spice"
+TOP = "tests/cases/symmetry_top.spice"
 
 
 def figures(capsys):
@@ -90,8 +91,22 @@ def test_paired_net_on_no_device_fails(tmp_path, capsys):
 
 def test_missing_file_and_cell_fail(tmp_path, capsys):
     assert main([str(tmp_path / "none.spice")]) == 1
+    assert main([CORE, "--cell", "viomix_top"]) == 1
+    assert "no subcircuit viomix_top" in capsys.readouterr().err
     assert main([CORE, "--cell", "switch_quad"]) == 1
-    assert "no subcircuit switch_quad" in capsys.readouterr().err
+    assert "no pairs known for cell switch_quad" in capsys.readouterr().err
+
+
+def test_whole_ip_pairs(capsys):
+    assert main([TOP, "--cell", "viomix_top"]) == 0
+    result = figures(capsys)
+
+    # ifp carries 1.02 fF against 1.00 fF on ifn, and rfp couples 0.05 fF to vbn without a mirror
+    assert result["symmetry_if_pct"] == pytest.approx(1.98, abs=0.01)
+    assert result["symmetry_rf_pct"] == pytest.approx(4.88, abs=0.01)
+    assert result["symmetry_pair_worst_pct"] == pytest.approx(result["symmetry_rf_pct"])
+    assert result["symmetry_coupling_worst_ff"] == pytest.approx(0.05)
+    assert result["symmetry_input_lo_worst_ff"] == pytest.approx(0.0)
 
 
 def test_floating_pieces_fold_into_their_neighbours(capsys):

@@ -16,6 +16,21 @@ PAIRS = (
     ("step3", "xgain_step3p", "xgain_step3n"),
 )
 
+# the whole IP: its ports, the nets between its blocks and the core's own pairs
+TOP_PAIRS = (
+    ("rf", "rfp", "rfn"),
+    ("lo", "lop", "lon"),
+    ("if", "ifp", "ifn"),
+    ("g", "gp", "gn"),
+    ("lob", "lobp", "lobn"),
+    ("e", "xcore_ep", "xcore_en"),
+    ("step1", "xcore_xgain_step1p", "xcore_xgain_step1n"),
+    ("step2", "xcore_xgain_step2p", "xcore_xgain_step2n"),
+    ("step3", "xcore_xgain_step3p", "xcore_xgain_step3n"),
+)
+
+PAIRS_OF = {"mixer_core": PAIRS, "viomix_top": TOP_PAIRS}
+INPUTS_OF = {"mixer_core": ("gp", "gn", "ep", "en"), "viomix_top": ("gp", "gn", "xcore_ep", "xcore_en")}
 
 TIE_OHMS = 1e12  # a resistor at least this large only ties a floating piece for the simulator
 
@@ -177,21 +192,26 @@ def coupling_name(nets):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m viomix.symmetry",
-                                     description="Capacitance symmetry of an extracted core's differential nets.")
+                                     description="Capacitance symmetry of the differential nets of the extracted core or IP.")
     parser.add_argument("netlist", help="extracted SPICE netlist, merged or flat")
     parser.add_argument("--cell", default="mixer_core")
     parser.add_argument("--couplings", type=int, default=5, metavar="N",
                         help="worst couplings listed beside the figures")
     arguments = parser.parse_args(argv)
+    cell = arguments.cell.lower()
+    if cell not in PAIRS_OF:
+        print(f"error: no pairs known for cell {arguments.cell}", file=sys.stderr)
+        return 1
+    known_pairs = PAIRS_OF[cell]
     try:
-        capacitors, floating = read_capacitors(arguments.netlist, arguments.cell.lower())
-        cut = sorted(floating & {net for _, positive, negative in PAIRS for net in (positive, negative)})
+        capacitors, floating = read_capacitors(arguments.netlist, cell)
+        cut = sorted(floating & {net for _, positive, negative in known_pairs for net in (positive, negative)})
         if cut:
             raise ValueError(f"paired nets reach no device: {', '.join(cut)}")
         capacitors = fold_floating(capacitors, floating)
-        pairs = pair_imbalances(capacitors)
-        couplings = coupling_differences(capacitors)
-        input_lo = input_lo_differences(capacitors)
+        pairs = pair_imbalances(capacitors, known_pairs)
+        couplings = coupling_differences(capacitors, known_pairs)
+        input_lo = input_lo_differences(capacitors, INPUTS_OF[cell])
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
