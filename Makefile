@@ -201,9 +201,9 @@ conversion-seeds-no-%: deps build/variants/no-%/records.toml
 	  --out $(RECORDS_OUT)/conversion_$(CORNER)-no-$*; [ $$? -le 1 ]
 	PYTHONPATH=python python3 -m viomix.seeds $(RECORDS_OUT)/conversion_$(CORNER)-no-$*/spec/conversion
 
-# A variant is a copy of the netlists, the extracted core, decks and configurations under
-# build/variants/no-GROUPS, laid out as the project is, so every relative include of the copy
-# stays inside it. The merged extraction names its devices differently, so each group also has a
+# A variant is a copy of the netlists, the drawn leaves and their extractions, decks and
+# configurations under build/variants/no-GROUPS, laid out as the project is, so every relative
+# include of the copy stays inside it. The merged extraction names its devices differently, so each group also has a
 # pattern for its lines there (none for the blocks outside the core).
 EXTRACTED := build/layout/mixer_core_extracted.spice
 EXTRACTED_quad := npn13g2
@@ -211,11 +211,11 @@ EXTRACTED_pair := ^xgm_
 EXTRACTED_loads := ^xload_
 EXTRACTED_caps := cap_cmim
 
-build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit.toml $(RECORDS) $(EXTRACTED) \
+build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit.toml $(RECORDS) $(LEAF_EXTRACTED) \
   spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp benches/conversion.sp
 	rm -rf $(@D) && mkdir -p $(@D)/build/layout $(@D)/spice $(@D)/benches
 	cp -r build/xschem $(@D)/build/
-	cp build/layout/mixer_core.gds $(EXTRACTED) $(@D)/build/layout/
+	cp $(LEAF_GDS) $(LEAF_EXTRACTED) $(@D)/build/layout/
 	cp spice/mixer_core.spice spice/viomix_top.spice $(@D)/spice/
 	cp benches/twotone.sp benches/conversion.sp $(@D)/benches/
 	@$(foreach group,$(subst +, ,$*),\
