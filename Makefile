@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl layout/kit_npn.py layout/extblock.py
 	$(PYTHON_EXE) layout/kit_npn.py build/layout/$*/npn13G2.gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  < /dev/null > magic.log 2>&1
-	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/$*/magic.log || \
+	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:|must be' build/layout/$*/magic.log || \
 	  { echo "error: Magic reported the lines above, see build/layout/$*/magic.log"; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "error: Magic wrote no build/layout/$*/$*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
@@ -62,7 +62,7 @@ build/layout/viomix_top.gds: layout/viomix_top.tcl $(LEAF_GDS) layout/extblock.p
 	rm -f $@ build/layout/viomix_top.lef
 	cd build/layout/viomix_top && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/viomix_top.tcl \
 	  < /dev/null > magic.log 2>&1
-	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:' build/layout/viomix_top/magic.log || \
+	@! grep -i -E 'error|invalid command|couldn.t|can.t|usage:|must be' build/layout/viomix_top/magic.log || \
 	  { echo "error: Magic reported the lines above, see build/layout/viomix_top/magic.log"; exit 1; }
 	@for file in viomix_top.gds viomix_top.lef; do test -s build/layout/viomix_top/$$file || \
 	  { echo "error: Magic wrote no build/layout/viomix_top/$$file"; exit 1; }; done
