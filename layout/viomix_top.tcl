@@ -16,6 +16,7 @@ set channel(bottom) 5.0           ;# VSS and VBQ under lo_input
 set channel(att) 8.0              ;# gain pins between lo_input and the core
 set channel(core) 7.0             ;# VBL, VBP and VDD above the core
 set channel(rf) 6.0               ;# VBN and VSS above rf_input
+set channel(bias) 13.0            ;# bias_gen's ports to cmfb_amp and the left corridor
 
 # corridor tracks, from the core's edge outwards
 array set track {VSS -71.0 VDD -73.5 OUT -76.5 VBN -79.5 VBL -81.5 VBP -83.5 VWELL -85.5 VBQ -87.5}
@@ -109,7 +110,14 @@ set rf_y [expr {$core_top + $channel(core) + $rf_half}]
 place rf_input 0 $rf_y
 set rf_top [expr {$rf_y + $rf_half}]
 set cmfb_bottom [expr {$rf_top + $channel(rf)}]
-set macro_top 400.0
+set cmfb_y [expr {$cmfb_bottom + 7.61}]
+place cmfb_amp 0 $cmfb_y
+set cmfb_top [expr {$cmfb_y + 16.96}]
+set bias_bottom [expr {$cmfb_top + $channel(bias)}]
+set bias_y [expr {$bias_bottom + 5.5}]
+place bias_gen 0 $bias_y
+set bias_top [expr {$bias_y + 206.0}]
+set macro_top [expr {$bias_top + 2.0}]
 
 # LO
 # From lo_input's via pads up the central channel onto the quad's LO buses
@@ -196,6 +204,7 @@ hline metal4 $vbq_line $track(VBQ) 45.0
 cut via3 0 $vbq_line
 vline metal3 0 $vbq_line [expr {$lo_y - $lo_half + 0.5}] 0.2
 hline metal4 [core 1.5] $track(VWELL) -51.0
+array set bias_line [list VBQ [expr {$vbq_line - 0.3}] VWELL [core 1.2]]
 
 set vbl_line [expr {$core_top + 1.0}]
 hline metal4 $vbl_line $track(VBL) [expr {1.0 - $track(OUT)}]
@@ -207,13 +216,70 @@ both_vline metal5 -30 [core 114.46] $vbp_line 0.3
 both_riser -30 [core 114.76] 2
 
 set vbn_line [expr {$rf_top + 1.5}]
+array set bias_line [list VBL [expr {$vbl_line - 0.3}] VBP [expr {$vbp_line - 0.3}] VBN [expr {$vbn_line - 0.3}]]
 hline metal4 $vbn_line $track(VBN) [expr {1.0 - $track(OUT)}]
 cut via3 0 $vbn_line
 vline metal3 0 [expr {$rf_top - 0.5}] $vbn_line 0.2
 
 # VCMFB drops from cmfb_amp past rf_input onto the load's control line
 riser 0 [core 127.6] 3
-vline metal5 0 [core 127.3] $cmfb_bottom 0.3
+set vcmfb_pad [expr {$cmfb_bottom + 0.5}]
+riser 0 $vcmfb_pad 3
+vline metal5 0 [core 127.3] [expr {$vcmfb_pad + 0.3}] 0.3
+
+# CMFB SENSE
+# OUTP and OUTN rise in the corridor and turn in onto cmfb_amp's side pads
+set sense_y [expr {$cmfb_y - 6.0}]
+both_vline metal5 $track(OUT) $out_y [expr {$sense_y + 0.3}]
+both_cut via4 $track(OUT) $sense_y 0.6 0.6
+both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -51.2
+
+# BIAS CHANNEL
+# bias_gen's bottom pads drop on Metal3 to one Metal4 line each. Lines to the corridor are
+# stacked with the outermost track on top, so no two of them cross; the sense ports join their
+# partners on the same line.
+array set bias_pad {vbq -55 vbq_sense -53 vwell -51 vcmref -10 vbcm -7 vbn -4 vbn_sense -3 vbp 1 vbl 4}
+array set cmfb_pad {vcmref -25 vbcm -27 vss 25 vdd 0}
+set pad_y [expr {$bias_bottom + 0.5}]
+set cmfb_pad_y [expr {$cmfb_top - 0.5}]
+set line_y [expr {$bias_bottom - 1.0}]
+proc drop {x from to} {
+    cut via3 $x $to
+    vline metal3 $x $to $from 0.2
+}
+foreach {net pads corridor} {VBQ {vbq vbq_sense} VBQ VWELL vwell VWELL VBP vbp VBP VBL vbl VBL VBN {vbn vbn_sense} VBN} {
+    set xs {}
+    foreach pad $pads {
+        drop $bias_pad($pad) $pad_y $line_y
+        lappend xs $bias_pad($pad)
+    }
+    hline metal4 $line_y $track($corridor) [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    vline metal4 $track($corridor) $bias_line($corridor) [expr {$line_y + 0.3}] 0.3
+    set line_y [expr {$line_y - 1.4}]
+}
+foreach net {vcmref vbcm} {
+    drop $bias_pad($net) $pad_y $line_y
+    drop $cmfb_pad($net) $cmfb_pad_y $line_y
+    hline metal4 $line_y [expr {min($bias_pad($net), $cmfb_pad($net)) - 0.3}] \
+        [expr {max($bias_pad($net), $cmfb_pad($net)) + 0.3}]
+    set line_y [expr {$line_y - 1.4}]
+}
+
+# supplies of bias_gen and cmfb_amp from the rails
+foreach {net pad cmfb} {VDD 59 vdd VSS 57 vss} {
+    hline metal4 $line_y $track($net) [expr {-$track($net)}]
+    both_cut via4 $track($net) $line_y 0.6 0.6
+    drop -$pad $pad_y $line_y
+    drop $pad $pad_y $line_y
+    drop $cmfb_pad($cmfb) $cmfb_pad_y $line_y
+    set line_y [expr {$line_y - 1.4}]
+}
+
+# IBIAS joins its sense port at the top edge
+rect metal3 [ax -0.5] [expr {$bias_top - 0.5}] [ax 2.5] $macro_top
+pin ibias metal3 -0.5 [expr {$macro_top - 1.0}] 2.5 $macro_top
+pin vss metal5 [expr {$track(VSS) - 0.5}] [expr {$macro_top - 1.0}] [expr {$track(VSS) + 0.5}] $macro_top
+pin vdd metal5 [expr {-$track(VDD) - 0.5}] [expr {$macro_top - 1.0}] [expr {-$track(VDD) + 0.5}] $macro_top
 
 save viomix_top
 gds write viomix_top.gds
