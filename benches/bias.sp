@@ -2,6 +2,13 @@
 
 .param vdd=1.5
 
+* The other blocks, for a configuration that supplies bias_gen alone; a configuration that
+* lists them replaces these copies.
+.include ../spice/mixer_core.spice
+.include ../build/xschem/rf_input.spice
+.include ../build/xschem/lo_input.spice
+.include ../build/xschem/cmfb_amp.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
