@@ -9,10 +9,12 @@ snap internal
 
 # SIZES
 set pair_units {{M1A 6} {M2A 12} {M1B 12} {M2B 12} {M1C 6}}   ;# 24 fingers each, common centroid
+set pair_length 0.5
 set load_units {{M14A 2} {M15 4} {M14B 2}}
 set tail_units {{M3A 5} {M13 1} {M3B 5}}                       ;# M3 to M12 either side of M13
-set sense_segments 4              ;# R1 drawn as four 19 um pieces in series
+set sense_segments 4              ;# R1 in series pieces no taller than the transistor rows
 set sense_length 19
+set sense_cap 15                  ;# C1 and C2, um a side
 array set row_y {load 10.6 pair 0 tail -5.6}
 array set track {VCMFB 3.6 BALANCE 4.6 VCMREF -3.4 SENSE -4.4 OUT -6.1}
 array set riser {VCMREF -25.3 VBCM -26.9 VSS 25.3}
@@ -172,14 +174,16 @@ via via3 $outer $track(OUT)
 
 # ring to the input pair's ring, which carries VSS
 set ring [expr {$inner + 0.81}]
-set pair_ring -23.67
+set pair_ring 0
+foreach unit $pair_units {set pair_ring [expr {$pair_ring - [unit_width [lindex $unit 1] $pair_length] / 2.0}]}
 hline metal2 0 $ring [expr {$pair_ring + 0.15}]
 foreach x [list $ring $pair_ring] {via via1 $x 0 0.3 0.4}
 
-set cap_x -43.6
-set cap_y [expr {$track(OUT) + 10.5}]
-set cap_half 8.1
-device C1 cap_cmim $cap_x $cap_y w 15 l 15
+# the capacitor grows outwards and upwards from its inner lower corner
+set cap_half [expr {$sense_cap / 2.0 + 0.6}]
+set cap_x [expr {-35.5 - $cap_half}]
+set cap_y [expr {$track(OUT) + 2.4 + $cap_half}]
+device C1 cap_cmim $cap_x $cap_y w $sense_cap l $sense_cap
 set tab_x [expr {$cap_x - 4.0}]
 rect metal6 [expr {$tab_x - 1.5}] [expr {$track(OUT) - 1.45}] [expr {$tab_x + 1.5}] $cap_y
 via via5 $tab_x $track(OUT) 2.0 2.0
@@ -201,7 +205,6 @@ mirrored cmfb_sense_half
 # M1 (A units) and M2 (B units) alternate A6 B12 A12 B12 A6 about the axis. Drains rise on
 # metal3 to the BALANCE and VCMFB tracks above, gates drop to the SENSE and VCMREF tracks below,
 # the sources meet on one strap over the lower third.
-set pair_length 0.5
 set pair [mos_row sg13_hv_nmos 5 $pair_length $row_y(pair) $pair_units -30 +30]
 source_strap $pair $pair_length [expr {$row_y(pair) - 2.37}] [expr {$row_y(pair) - 0.825}] 0
 set pair_source [expr {$row_y(pair) - 1.6}]
