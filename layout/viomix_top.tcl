@@ -1,7 +1,8 @@
 # Run by Magic from the build folder, with every leaf's GDS one folder up. The leaves are stacked
 # on the core's axis: lo_input at the bottom, then the core, rf_input, cmfb_amp and bias_gen.
 # Supplies and the output pair rise in a corridor on each side of the stack, the bias lines in
-# the outer part of the left corridor, away from the LO at the bottom. Vertical runs are Metal5,
+# the outer part of the left corridor, away from the LO at the bottom. The VSS rail runs between
+# the outputs and the bias lines. Vertical runs are Metal5,
 # horizontal ones Metal4, and the RF enters on TopMetal1. Every wire of a paired net is drawn
 # with its mirror image, crossings included.
 
@@ -19,7 +20,7 @@ set channel(rf) 6.0               ;# VBN and VSS above rf_input
 set channel(bias) 13.0            ;# bias_gen's ports to cmfb_amp and the left corridor
 
 # corridor tracks, from the core's edge outwards
-array set track {VSS -71.0 VDD -73.5 OUT -76.5 VBN -79.5 VBL -81.5 VBP -83.5 VWELL -85.5 VBQ -87.5}
+array set track {VDD -71.0 OUT -74.0 VSS -77.0 VBN -79.5 VBP -81.5 VBL -83.5 VWELL -85.5 VBQ -87.5}
 
 # DRAWING
 proc rect {layer x1 y1 x2 y2} {
@@ -58,8 +59,8 @@ proc both_cut {layer x y {width 0.4} {height 0.4}} {
 
 # from the given metal up to Metal5
 proc riser {x y from} {
-    foreach {layer level} {via2 2 via3 3 via4 4} {
-        if {$level >= $from} {cut $layer $x $y 0.6 0.6}
+    foreach {layer level size} {via2 2 0.4 via3 3 0.6 via4 4 0.6} {
+        if {$level >= $from} {cut $layer $x $y $size $size}
     }
 }
 proc both_riser {x y from} {
@@ -122,8 +123,9 @@ set macro_top [expr {$bias_top + 2.0}]
 # LO
 # From lo_input's via pads up the central channel onto the quad's LO buses
 set lo_pad [expr {$lo_y + 8.3}]
-both_vline metal5 -15 [expr {$lo_pad - 0.8}] [expr {[core 60] + 0.5}]
-both_riser -15 [core 60] 3
+# They land at the buses' lower ends, below the quad's emitter tracks.
+both_vline metal5 -15 [expr {$lo_pad - 0.8}] [expr {[core 52.3] + 0.3}]
+both_riser -15 [core 52.3] 3
 
 # LOP and LON drop from lo_input's side pads to the macro's bottom edge
 both_cut via4 -39.45 $lo_y 0.6 3.0
@@ -138,9 +140,12 @@ set rf_pad [expr {$rf_y - 15.5}]
 both_vline metal5 -8 [core 87.5] [expr {$rf_pad + 0.8}]
 both_cut via4 -8 [core 88] 0.6 0.6
 
-# RFP and RFN enter on TopMetal1 clear of the top plates, then step down onto the side pads
-# Magic's via5 leaves less TopMetal1 round its cuts than TV1.d asks, so the pad is wider
+# RFP and RFN enter on TopMetal1 clear of the top plates, then step down onto the side pads.
+# A Metal5 plate from the VSS rail to the edge shields RFP from the bias lines that it crosses,
+# and its mirror image gives RFN the same load. Magic's via5 leaves less TopMetal1 round its
+# cuts than TV1.d asks, so the pad is wider.
 both_hline metal6 $rf_y [expr {-$half_width}] -51.0 1.0
+both_hline metal5 $rf_y [expr {-$half_width}] [expr {$track(VSS) + 0.5}] 2.0
 both_cut metal6 -51.0 $rf_y 2.6 2.6
 both_cut via5 -51.0 $rf_y 1.8 1.8
 both_hline metal5 $rf_y -51.9 -48.0 0.5
@@ -149,26 +154,26 @@ pin rfp metal6 [expr {-$half_width}] [expr {$rf_y - 1.0}] [expr {1.0 - $half_wid
 pin rfn metal6 [expr {$half_width - 1.0}] [expr {$rf_y - 1.0}] $half_width [expr {$rf_y + 1.0}]
 
 # OUTPUTS
-# From the core's output trunks out to the corridor, where IFP and IFN leave at the edges
+# From the core's output trunks out to the corridor, where IFP and IFN run down to the bottom
+# edge and up to cmfb_amp
 set out_y [core 60.5]
 both_cut via3 -69.2 $out_y
 both_hline metal4 $out_y -69.4 [expr {$track(OUT) - 0.3}]
 both_cut via4 $track(OUT) $out_y 0.6 0.6
-both_hline metal5 $out_y [expr {-$half_width}] $track(OUT) 0.5
-pin ifp metal5 [expr {-$half_width}] [expr {$out_y - 0.5}] [expr {1.0 - $half_width}] [expr {$out_y + 0.5}]
-pin ifn metal5 [expr {$half_width - 1.0}] [expr {$out_y - 0.5}] $half_width [expr {$out_y + 0.5}]
+pin ifp metal5 [expr {$track(OUT) - 0.5}] 0 [expr {$track(OUT) + 0.5}] 1.0
+pin ifn metal5 [expr {-$track(OUT) - 0.5}] 0 [expr {-$track(OUT) + 0.5}] 1.0
 
 # GAIN PINS
-# Each switch gate line rises beside the axis and leaves on Metal4 for the right edge; the lines
-# start left of LOBP, so both LO buses cross them.
+# Each switch gate line rises at a mirrored pair of points and leaves on Metal4 for the right
+# edge. The lines start past the left output, so both outputs and both LO buses cross them.
 set att_y {41.42 27.74 14.06}
-set att_x {0 -5 5}
+set att_x {10 6 4}
 foreach number {1 2 3} y $att_y x $att_x {
     set line [expr {$core_y - 1.2 - 1.8 * $number}]
-    riser $x [core $y] 2
-    vline metal5 $x [expr {$line - 0.3}] [expr {[core $y] + 0.3}] 0.3
-    cut via4 $x $line 0.6 0.6
-    hline metal4 $line -20 $half_width
+    both_riser $x [core $y] 2
+    both_vline metal5 $x [expr {$line - 0.3}] [expr {[core $y] + 0.3}] 0.3
+    both_cut via4 $x $line 0.6 0.6
+    hline metal4 $line [expr {$track(OUT) - 1.0}] $half_width
     pin att${number}_n metal4 [expr {$half_width - 1.0}] [expr {$line - 0.3}] $half_width [expr {$line + 0.3}]
 }
 
@@ -191,19 +196,20 @@ both_cut via4 -54 $vdd_line 0.6 0.6
 both_vline metal5 -54 [core 120.7] $vdd_line 0.3
 both_riser -54 [core 121] 3
 set rf_vss [expr {$rf_top + 3.5}]
-hline metal4 $rf_vss $track(VSS) -3.5
+hline metal4 $rf_vss $track(VSS) [expr {1.0 - $track(OUT)}]
 cut via4 $track(VSS) $rf_vss 0.6 0.6
 cut via3 -3.5 $rf_vss
 vline metal3 -3.5 [expr {$rf_top - 0.5}] $rf_vss 0.2
 
 # BIAS LINES
 # Each line leaves the corridor on Metal4 and runs on across the axis past OUTN, so that both
-# outputs cross it.
+# outputs cross it. VWELL gets a piece beyond the core's own line for the same reason.
 set vbq_line 3.5
-hline metal4 $vbq_line $track(VBQ) 45.0
+hline metal4 $vbq_line $track(VBQ) [expr {1.0 - $track(OUT)}]
 cut via3 0 $vbq_line
 vline metal3 0 $vbq_line [expr {$lo_y - $lo_half + 0.5}] 0.2
 hline metal4 [core 1.5] $track(VWELL) -51.0
+hline metal4 [core 1.5] 51.0 [expr {1.0 - $track(OUT)}]
 array set bias_line [list VBQ [expr {$vbq_line - 0.3}] VWELL [core 1.2]]
 
 set vbl_line [expr {$core_top + 1.0}]
@@ -230,7 +236,7 @@ vline metal5 0 [core 127.3] [expr {$vcmfb_pad + 0.3}] 0.3
 # CMFB SENSE
 # OUTP and OUTN rise in the corridor and turn in onto cmfb_amp's side pads
 set sense_y [expr {$cmfb_y - 6.0}]
-both_vline metal5 $track(OUT) $out_y [expr {$sense_y + 0.3}]
+both_vline metal5 $track(OUT) 0 [expr {$sense_y + 0.3}]
 both_cut via4 $track(OUT) $sense_y 0.6 0.6
 both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -51.2
 
@@ -238,7 +244,7 @@ both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -51.2
 # bias_gen's bottom pads drop on Metal3 to one Metal4 line each. Lines to the corridor are
 # stacked with the outermost track on top, so no two of them cross; the sense ports join their
 # partners on the same line.
-array set bias_pad {vbq -55 vbq_sense -53 vwell -51 vcmref -10 vbcm -7 vbn -4 vbn_sense -3 vbp 1 vbl 4}
+array set bias_pad {vbq -54.5 vbq_sense -52.5 vwell -50.5 vcmref -10 vbcm -7 vbn -4 vbn_sense -2.5 vbp 1 vbl 4}
 array set cmfb_pad {vcmref -25 vbcm -27 vss 25 vdd 0}
 set pad_y [expr {$bias_bottom + 0.5}]
 set cmfb_pad_y [expr {$cmfb_top - 0.5}]
@@ -247,7 +253,7 @@ proc drop {x from to} {
     cut via3 $x $to
     vline metal3 $x $to $from 0.2
 }
-foreach {net pads corridor} {VBQ {vbq vbq_sense} VBQ VWELL vwell VWELL VBP vbp VBP VBL vbl VBL VBN {vbn vbn_sense} VBN} {
+foreach {net pads corridor} {VBQ {vbq vbq_sense} VBQ VWELL vwell VWELL VBL vbl VBL VBP vbp VBP VBN {vbn vbn_sense} VBN} {
     set xs {}
     foreach pad $pads {
         drop $bias_pad($pad) $pad_y $line_y
@@ -266,7 +272,7 @@ foreach net {vcmref vbcm} {
 }
 
 # supplies of bias_gen and cmfb_amp from the rails
-foreach {net pad cmfb} {VDD 59 vdd VSS 57 vss} {
+foreach {net pad cmfb} {VDD 58.5 vdd VSS 56.5 vss} {
     hline metal4 $line_y $track($net) [expr {-$track($net)}]
     both_cut via4 $track($net) $line_y 0.6 0.6
     drop -$pad $pad_y $line_y
@@ -276,8 +282,8 @@ foreach {net pad cmfb} {VDD 59 vdd VSS 57 vss} {
 }
 
 # IBIAS joins its sense port at the top edge
-rect metal3 [ax -0.5] [expr {$bias_top - 0.5}] [ax 2.5] $macro_top
-pin ibias metal3 -0.5 [expr {$macro_top - 1.0}] 2.5 $macro_top
+rect metal3 [ax -0.5] [expr {$bias_top - 0.5}] [ax 2.0] $macro_top
+pin ibias metal3 -0.5 [expr {$macro_top - 1.0}] 2.0 $macro_top
 pin vss metal5 [expr {$track(VSS) - 0.5}] [expr {$macro_top - 1.0}] [expr {$track(VSS) + 0.5}] $macro_top
 pin vdd metal5 [expr {-$track(VDD) - 0.5}] [expr {$macro_top - 1.0}] [expr {-$track(VDD) + 0.5}] $macro_top
 
