@@ -183,7 +183,8 @@ foreach x [list $ring $pair_ring] {via via1 $x 0 0.3 0.4}
 set cap_half [expr {$sense_cap / 2.0 + 0.6}]
 set cap_x [expr {-35.5 - $cap_half}]
 set cap_y [expr {$track(OUT) + 2.4 + $cap_half}]
-device C1 cap_cmim $cap_x $cap_y w $sense_cap l $sense_cap
+# the kit allows a MIM up to 75 um square, the generator only 30 um unless told
+device C1 cap_cmim $cap_x $cap_y w $sense_cap l $sense_cap wmax $sense_cap lmax $sense_cap
 set tab_x [expr {$cap_x - 4.0}]
 rect metal6 [expr {$tab_x - 1.5}] [expr {$track(OUT) - 1.45}] [expr {$tab_x + 1.5}] $cap_y
 via via5 $tab_x $track(OUT) 2.0 2.0

@@ -245,7 +245,7 @@ both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -51.2
 # stacked with the outermost track on top, so no two of them cross; the sense ports join their
 # partners on the same line.
 array set bias_pad {vbq -54.5 vbq_sense -52.5 vwell -50.5 vcmref -10 vbcm -7 vbn -4 vbn_sense -2.5 vbp 1 vbl 4}
-array set cmfb_pad {vcmref -25 vbcm -27 vss 25 vdd 0}
+array set cmfb_pad {vcmref -25.3 vbcm -26.9 vss 25.3 vdd 0}
 set pad_y [expr {$bias_bottom + 0.5}]
 set cmfb_pad_y [expr {$cmfb_top - 0.5}]
 set line_y [expr {$bias_bottom - 1.0}]
