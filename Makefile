@@ -78,8 +78,9 @@ build/layout/%_extracted.spice: build/layout/%.gds $(NETLISTS) spice/mixer_core.
 	signoff extract signoff/$*.toml $* -D merged=
 	PYTHONPATH=python python3 -m viomix.fingers build/extracted/$*.spice $(call schematic_of,$*) $@ --cell $*
 
-layout-png: build/layout/mixer_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/layout.png
+layout-png: build/layout/mixer_core.gds build/layout/viomix_top.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds doc/layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/viomix_top.gds doc/layout_top.png 500
 
 # every configuration in signoff/, the locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -219,13 +220,16 @@ conversion-seeds-no-%: deps build/variants/no-%/records.toml
 
 # A variant is a copy of the netlists, the drawn leaves and their extractions, decks and
 # configurations under build/variants/no-GROUPS, laid out as the project is, so every relative
-# include of the copy stays inside it. The merged extraction names its devices differently, so each group also has a
-# pattern for its lines there (none for the blocks outside the core).
+# include of the copy stays inside it. Every leaf simulates from its merged extraction, which
+# names its devices differently, so each group also names its leaf and a pattern for its lines
+# there.
 EXTRACTED := build/layout/mixer_core_extracted.spice
-EXTRACTED_quad := npn13g2
-EXTRACTED_pair := ^xgm_
-EXTRACTED_loads := ^xload_
-EXTRACTED_caps := cap_cmim
+EXTRACTED_quad := mixer_core npn13g2
+EXTRACTED_pair := mixer_core ^xgm_
+EXTRACTED_loads := mixer_core ^xload_
+EXTRACTED_caps := mixer_core cap_cmim
+EXTRACTED_bias := bias_gen ^[xX]
+EXTRACTED_cmfb := cmfb_amp ^[xX]
 
 build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit.toml $(RECORDS) $(LEAF_EXTRACTED) \
   spice/mixer_core.spice spice/viomix_top.spice benches/twotone.sp benches/conversion.sp
@@ -240,12 +244,10 @@ build/variants/no-%/records.toml: Makefile $(NETLISTS) $(CONFIG) benches/circuit
 	  sed -i '/^$(word 2,$(MISMATCH_$(group)))/ s/$$/ mm_ok=0/' $$file; \
 	  echo "$(group): mm_ok=0 on $$(grep -c 'mm_ok=0' $$file) devices of $$file"; \
 	  grep -q 'mm_ok=0' $$file || { echo "error: no device of $(group) changed"; exit 1; }; \
-	  if [ -n "$(EXTRACTED_$(group))" ]; then \
-	    core=$(@D)/$(EXTRACTED); \
-	    sed -i '/$(EXTRACTED_$(group))/ s/$$/ mm_ok=0/' $$core; \
-	    echo "$(group): mm_ok=0 on $$(grep -c '$(EXTRACTED_$(group)).*mm_ok=0' $$core) devices of $$core"; \
-	    grep -q '$(EXTRACTED_$(group)).*mm_ok=0' $$core || { echo "error: no core device of $(group) changed"; exit 1; }; \
-	  fi;)
+	  leaf=$(@D)/build/layout/$(word 1,$(EXTRACTED_$(group)))_extracted.spice; \
+	  sed -i '/$(word 2,$(EXTRACTED_$(group)))/ s/$$/ mm_ok=0/' $$leaf; \
+	  echo "$(group): mm_ok=0 on $$(grep -c '$(word 2,$(EXTRACTED_$(group))).*mm_ok=0' $$leaf) devices of $$leaf"; \
+	  grep -q '$(word 2,$(EXTRACTED_$(group))).*mm_ok=0' $$leaf || { echo "error: no extracted device of $(group) changed"; exit 1; };)
 	{ echo 'name = "viomix"'; echo 'include = "signoff/viomix.limits.toml"'; \
 	  sed -e 's|"build/xschem/|"$(@D)/build/xschem/|' -e 's|"build/layout/|"$(@D)/build/layout/|' \
 	    -e 's|"spice/|"$(@D)/spice/|' -e 's|"benches/conversion.sp"|"$(@D)/benches/conversion.sp"|' \

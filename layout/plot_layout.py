@@ -1,4 +1,4 @@
-"""Draw the built core GDS into a small PNG with KLayout's own layer colours."""
+"""Draw a built GDS into a small PNG with KLayout's own layer colours."""
 
 import os
 import sys
@@ -22,8 +22,9 @@ LAYERS = {  # layer: (fill, frame)
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py CORE.gds OUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_layout.py CELL.gds OUT.png [WIDTH]")
+    width = int(sys.argv[3]) if len(sys.argv) == 4 else WIDTH
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -42,9 +43,9 @@ def main():
 
     box = view.cellview(index).layout().top_cell().dbbox()
     view.zoom_box(box.enlarged(2, 2))
-    height = int(WIDTH * box.height() / box.width())
+    height = int(width * box.height() / box.width())
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[2])), exist_ok=True)
-    view.save_image(sys.argv[2], WIDTH, height)
+    view.save_image(sys.argv[2], width, height)
     print(f"{sys.argv[2]}: {box.width():.1f} x {box.height():.1f} um")
 
 
