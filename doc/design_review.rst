@@ -386,12 +386,22 @@ extracted core unless it names the model.
        5 uV, with the input nets' LO couplings added after the mirrored core
        showed 24.9 uV from an emitter bus beside one LO bus.
      - design notes, "Symmetry sensitivity of the even part"; the symmetry
-       rows of signoff/mixer_core.toml
+       rows of signoff/mixer_core.toml and, on the whole extracted macro, of
+       signoff/viomix_top.toml
    * - 32
      - The whole IP extracted by signoff's flat netlist would take about 13
        minutes of CI for one gain row at three corners.
      - medium
-     - Every drawn leaf and viomix_top will simulate from a merged netlist,
-       each new configuration timed at one corner. This is the next work,
-       the whole IP drawn.
-     - the next work; the whole CI run (1,898 s, over the 30-minute aim, listed in signoff/pending)
+     - Every drawn leaf and viomix_top simulate from a merged netlist
+       (viomix.fingers), each new configuration timed at one corner before
+       it landed: the conversion bench at tt on the merged macro ran in
+       127 s, the leaves' benches in 5 to 68 s.
+     - ``signoff sim signoff/viomix_top.toml conversion --corner tt``; the
+       bench times in the closing note of the whole IP; the whole CI run
+       (@CI_TIME@, listed in signoff/pending while over the 30-minute aim)
+
+The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
+um2 did not hold once it was drawn: the leaves alone take 56,647 um2
+(bias_gen 29,229 um2, most of it its nine capacitors), and the macro with
+its corridors 84,765 um2 (lvs figures of the configurations in signoff/),
+inside the 0.1 mm2 budget and over the 0.07 mm2 goal.

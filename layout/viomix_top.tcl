@@ -1,16 +1,14 @@
-# Run by Magic from the build folder, with every leaf's GDS one folder up. The leaves are stacked
-# on the core's axis: lo_input at the bottom, then the core, rf_input, cmfb_amp and bias_gen.
-# Supplies and the output pair rise in a corridor on each side of the stack, the bias lines in
-# the outer part of the left corridor, away from the LO at the bottom. The VSS rail runs between
-# the outputs and the bias lines. Vertical runs are Metal5,
-# horizontal ones Metal4, and the RF enters on TopMetal1. Every wire of a paired net is drawn
-# with its mirror image, crossings included.
+# Run by Magic from the build folder, with every leaf's GDS one folder up. Every wire of a paired
+# net is drawn with its mirror image, crossings included.
 
 drc off
 units microns
 snap internal
 
 # FLOORPLAN
+# The leaves are stacked on the core's axis. A corridor on each side holds VDD, the output and
+# VSS, and the bias lines run in the outer part of the left one, behind the VSS rail and away
+# from the LO at the bottom. Vertical runs are Metal5, horizontal ones Metal4.
 set half_width 89.0
 set axis $half_width
 set channel(bottom) 5.0           ;# VSS and VBQ under lo_input

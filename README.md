@@ -14,7 +14,7 @@ LOP/LON -> lo_input --------------------+           | output_caps
 IBIAS -> bias_gen -> VBN VBP VBL VBQ VCMREF VWELL VBCM
 ```
 
-mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps. It is drawn by layout/mixer_core.tcl in 138.8 by 140.7 um as mirror images about its vertical axis (`make layout`), and every bench simulates it extracted. The rest of the IP is simulated from its schematics.
+mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network and output_caps. Every leaf is drawn by one Magic script in layout/ (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen), and layout/viomix_top.tcl assembles them into a hard macro of 178.0 by 476.2 um, 84,765 um2, with its pins at the edges and a LEF abstract (`make layout`). Every bench of signoff/viomix.toml simulates every leaf extracted, and signoff/viomix_top.toml judges the whole extracted macro, the wiring between the leaves included.
 
 ## Results
 
@@ -74,7 +74,7 @@ make conversion   # the conversion bench at tt, core extracted; prints gain_db, 
 make test         # netlists, layout and extraction, pytest, signoff run on every configuration, then the pending list
 ```
 
-`make layout` draws the core with Magic into build/layout/mixer_core.gds, `make extracted` writes the merged extracted netlist that the benches simulate, and `make layout-png` redraws doc/layout.png. Only sources are committed: GDS and netlists are built.
+`make layout` draws each leaf with Magic into build/layout/NAME.gds and assembles build/layout/viomix_top.gds with its LEF abstract build/layout/viomix_top.lef, `make extracted` writes the merged extracted netlists that the benches simulate (build/layout/NAME_extracted.spice), and `make layout-png` redraws doc/layout.png (the core) and doc/layout_top.png (the macro). Only sources are committed: GDS, LEF and netlists are built.
 
 `make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make conversion-seeds` runs the conversion bench over the 20 fixed seeds at slow_cold, fast_hot and fast_hot_low (recorded in "Conversion gain over fixed seeds"). `make crossings` runs signoff/crossings.toml, our own rows for the conversion, pole, cmfb and bias benches at four corners where supply, temperature and process do not follow the locked pairing (recorded in "Crossing corners"). CI runs it too. The netlists are built from the xschem sources into build/xschem by `make netlists`. CI runs .ci/run, which installs what it uses and calls `make test`.
 
@@ -86,13 +86,13 @@ These make targets are run by hand, outside CI, and their results are kept in do
 |---|---|---|---|
 | `make conversion-seeds` | lowest seed 12.65, 12.62 and 12.52 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.178, 0.126 and 0.136 dB, missing the 0.15 dB budget at slow_cold | mirrored core | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
-| `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +0.98 dBm, even part 3.4 uV and odd part 34.8 uV; IIP3 +1.38, +0.18 and -1.18 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 42.5 uV; smallest quad emitter current 67 uA at slow_cold and 66 uA at slow_cold_high | mirrored core | "Two-tone on the extracted core" |
+| `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +1.15 dBm, even part 3.4 uV and odd part 33.5 uV; IIP3 +1.64, +0.34 and -0.95 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 45.0 uV; smallest quad emitter current 69 uA at slow_cold and 68 uA at slow_cold_high | every leaf extracted, without the wiring between them | "Two-tone on the extracted core" |
 | `make twotone-seeds` and `make twotone-seeds-CODE-minus` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.46 dBm at maximum gain (seed 11), +38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes; +35 dBm holds at every code, the +45 dBm goal is missed | mirrored core | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps, at the bench polarity | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
 | `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.28 dBm, 4.82 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | mirrored core, model | "Baseband model" |
 | `make symmetry-sensitivity` | the change of the even 5 MHz part per fF added to one side of each pair or coupling, 0.2 to 4.7 uV/fF | first drawn core | "Symmetry sensitivity of the even part" |
 | `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of one device of each group: fixed loads 129 uV/% at 111 and 14 uV/% at 011, CMFB-controlled loads 66 uV/% at both, quad and gm pair under 8 uV rms | mirrored core, before the window change | "IIP2 paths" |
-| `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layout, all at tt | extracted core, model | "Viomix datasheet" |
+| `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layouts of the core and the macro, all at tt; python3-matplotlib is installed from the system's packages when missing | extracted core, model | "Viomix datasheet" |
 | `make crossings` | every crossing row met, worst 12.47 dB, 37.2 MHz, 59.8 deg and 73.0 deg (also run by CI) | mirrored core | "Crossing corners" |
 | `make layout` and `make extracted` | 138.8 by 140.7 um, 19,535 um2, no DRC error, LVS match, 1,497 fF of wiring; 390 fingers merged into 13 devices | mirrored core | "Viomix datasheet", Layout and area |
 
@@ -105,7 +105,7 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | benches/ | ngspice decks, one a bench |
 | model/ | SystemVerilog baseband model (viomix_model) and its two-tone testbench, for Icarus Verilog and Verilator |
 | python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core, the model's block runs and fit, and the model runner |
-| layout/ | Magic script of the core, the kit npn copy, the EXTBlock step and the layout plot |
+| layout/ | Magic scripts of the five leaves and of the macro, the kit npn copy, the EXTBlock step and the layout plot |
 | tests/ | pytest tests, tests/cases/ for inputs that we write, tests/faults/ for the planted faults |
-| signoff/ | sign-off configurations (viomix, mixer_core, crossings), the locked limits and the pending list |
+| signoff/ | sign-off configurations (viomix, crossings, each drawn leaf and viomix_top), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes |

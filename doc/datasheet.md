@@ -83,20 +83,50 @@ These runs are too long for CI. Their results are kept in doc/, failures include
 | Target | What it gives | Last result |
 |---|---|---|
 | `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold, fast_hot and fast_hot_low | lowest seed 12.52 dB; sigma 0.178, 0.126 and 0.136 dB, misses the 0.15 dB budget at slow_cold |
-| `make twotone-extracted` | two-tone on transistors without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts | IIP3 +0.98, +1.38, +0.18, -1.18 and +2.26 dBm; even part at most 3.5 uV, odd part 27 to 43 uV; smallest quad emitter current 66 uA |
+| `make twotone-extracted` | two-tone on transistors without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts, every leaf extracted | IIP3 +1.15, +1.64, +0.34, -0.95 and +2.46 dBm; even part at most 3.5 uV, odd part 26 to 45 uV; smallest quad emitter current 68 uA |
 | `make twotone-seeds`, `make twotone-seeds-CODE-minus` | two-tone on transistors at the 20 seeds at tt, worse RF polarity | worst IIP2 +37.46, +38.14, +38.23 and +38.19 dBm at the four codes |
 | `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: 3 of 10 check seeds within 1 dB, worst 4.82 dB high; identity holds (0.000 uV) |
 | `make symmetry-sensitivity` | the even part's change per fF on each pair and coupling | 0.2 to 4.7 uV/fF on the first core |
 | `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of each group | fixed and CMFB-controlled loads carry the mismatch part |
 | `make crossings` | our own rows at four crossing corners (also in CI) | all met |
-| `make plots` | the plots of this datasheet, from fresh runs at tt | |
+| `make plots` | the plots of this datasheet, from fresh runs at tt, and the layout plots of the core and the macro; it installs python3-matplotlib from the system's packages when it is missing | |
 
 ## Layout and area
 
-mixer_core is drawn by one Magic script (layout/mixer_core.tcl) and measures 138.8 by 140.7 um, 19,535 um2 (signoff's lvs figure mixer_core.area_um2, from `make layout`, in the CI run). The kit's KLayout deck finds no error, lvs matches the schematic, and Magic extracts 1,497 fF of wiring capacitance (pex figure mixer_core.wiring_fF). The rest of the IP (rf_input, lo_input, cmfb_amp, bias_gen) is not drawn.
+Viomix is a hard macro of 178.0 by 476.2 um, 84,765 um2 (signoff's lvs figure viomix_top.area_um2 from `signoff run signoff/viomix_top.toml`). That is inside the 0.1 mm2 budget and over the 0.07 mm2 goal. Every leaf is drawn by one Magic script in layout/ and the macro by layout/viomix_top.tcl, which also writes the LEF abstract (build/layout/viomix_top.lef, from `make layout`). The kit's KLayout deck finds no error in any leaf or in the macro, lvs matches each against its schematic, and signoff's lef check passes on the abstract.
+
+| Cell | Size | Area | Drawn as |
+|---|---|---|---|
+| mixer_core | 138.8 x 140.7 um | 19,535 um2 | mirrored halves about the core's axis |
+| bias_gen | 138.2 x 211.5 um | 29,229 um2 | an 8 x 9 PTAT array with Q1's units at its centre, the gm replica interleaved, the mirrors in matched rows, its capacitors over the MOS rows |
+| rf_input | 98.0 x 37.2 um | 3,646 um2 | mirrored halves, each a 36 um MIM and its gate resistor |
+| cmfb_amp | 103.4 x 24.6 um | 2,541 um2 | the input pair common-centroid, the sense resistors and capacitors mirrored |
+| lo_input | 80.0 x 21.2 um | 1,696 um2 | mirrored halves, each a 20 um MIM and its base resistor |
+| viomix_top | 178.0 x 476.2 um | 84,765 um2 | the five leaves stacked on one axis, with two wiring corridors |
+
+The areas are signoff's lvs figures (NAME.area_um2) of each configuration. The leaves take 56,647 um2. The rest is the two corridors beside the stack and the channels between the leaves.
+
+![Viomix macro](layout_top.png)
+
+From the bottom up the macro holds lo_input, the core, rf_input, cmfb_amp and bias_gen, all centred on the core's axis. The LO enters at the bottom edge and rises on Metal5 from lo_input onto the quad's LO buses. RF enters at the side edges on TopMetal1 and drops from rf_input onto the gm gate tracks. The outputs leave the core's trunks for a corridor on each side, where they run down to the bottom edge and up to cmfb_amp's sense pads. Each corridor holds the VDD rail beside the core, the output, and the VSS rail. The bias lines run from bias_gen's bottom edge down the outer part of the left corridor, behind the VSS rail, and turn in between the leaves on Metal4. Every line of a differential pair is drawn with its mirror image, and every horizontal line that crosses one output or LO net runs on across the other. A Metal5 plate from the VSS rail shields each RF input where the left one crosses the bias lines.
+
+| Pin | Layer | Edge | Position (um, from the lower left corner) |
+|---|---|---|---|
+| LOP, LON | Metal5 | bottom | x = 49.55 and 128.45 |
+| IFP, IFN | Metal5 | bottom | x = 15.0 and 163.0 |
+| ATT3_N, ATT2_N, ATT1_N | Metal4 | right | y = 27.6, 29.4 and 31.2 |
+| RFP | TopMetal1 | left | y = 200.54 |
+| RFN | TopMetal1 | right | y = 200.54 |
+| VSS | Metal5 | top | x = 12.0 |
+| IBIAS | Metal3 | top | x = 89.75 |
+| VDD | Metal5 | top | x = 160.0 |
+
+Each pin is 1 um wide at the edge (RFP and RFN 2 um), and the LEF gives each pin's whole shape on its layer.
+
+The symmetry bench reads the merged extraction of the whole macro as three rows of signoff/viomix_top.toml: every pair (RF, LO and IF ports, GP/GN, LOBP/LOBN, the emitters and the gain-step nodes) within 0.34%, every mirrored coupling within 0.153 fF (the core's own GP/GN to LOBN coupling, "Mirrored core" in the design notes) and every input net's LO couplings within 0.222 fF. The gain at maximum gain on the whole extracted macro is 13.08 dB at tt and 12.85 dB at its worst corner, fast_hot.
 
 ![Drawn core](layout.png)
 
-The plot is made from the built GDS by `make layout-png` (layout/plot_layout.py). The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side. The symmetry bench reads every differential pair within 0.37% and every mirrored coupling within 0.153 fF on the merged extraction ("Mirrored core" in the design notes).
+The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side.
 
-Every bench simulates the drawn core through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers here). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's 13 MOS devices, drops the two shorted dummies and keeps every extracted capacitor. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
+Every bench simulates each drawn leaf, and viomix_top.toml the whole macro, through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers in the core, 870 in the macro). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's devices, drops shorted dummies and keeps every extracted capacitor. signoff checks that each merged netlist matches its schematic and holds at least half of Magic's capacitance. The plots are made from the built GDS by `make layout-png` (layout/plot_layout.py).

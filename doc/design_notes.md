@@ -297,3 +297,29 @@ With the divider gone the gm drains sit about 15 mV higher, and the 0.13 um gm d
 ## Step-3 pair held at 3.2 um
 
 The first refit put the 8 to 12 dB pair at 3.0 um. The kit's deck then reports an M3 notch of 0.075 um (M3.b) on the STEP3P strap, where it ends short of the via2 pad of the lower switch half (`signoff run signoff/mixer_core.toml --only drc,lvs`). The strap's end moves down by half the length change, and at 3.2 um the core passes drc and lvs. A pair that long cannot give a 4 dB third step beside a 5.2 um fixed pair, so the three pairs were refitted to equal steps near 3.9 dB (8.0, 5.1 and 3.2 um).
+
+## Drawing the leaves
+
+rf_input, lo_input, cmfb_amp and bias_gen are each drawn by one Magic script in layout/, built in a folder of their own (`make layout`) and signed off alone by signoff/NAME.toml with one row each. These failures came up on the way.
+
+- **MIM clamped to 30 um.** Magic's cap_cmim generator holds w and l to 30 um unless its wmax and lmax are raised, and it says so only on a log line ("must be <= 30"). A 36 um capacitor would have been drawn at 30 um and failed lvs on size. rf_input and cmfb_amp now pass wmax and lmax, bias_gen splits its large capacitors into equal units (lvs compares the total area), and the Makefile's log check now fails on that message.
+- **TopMetal1 round the via5 cuts.** Magic's 2 um via5 leaves 0.37 um of TopMetal1 round its cuts where TV1.d asks 0.42 um (12 errors in rf_input, the same in cmfb_amp and in the macro). Each top-plate tab and each TopMetal1 pad now reaches 0.2 um or more past the via.
+- **Bent resistors.** Magic's rppd snake with an even stripe count leaves a 0.13 um gap between a terminal head and the body (Rppd.a, Rppd.c, Rppd.e, Sal.e). The bent resistors of bias_gen (R1 with one bend, R5 to R8 with three) are drawn as straight stripes side by side in one guard ring, joined on Metal1 at alternate ends, and lvs merges them in series. They simulate 0.21% and 0.32% below the schematic's bent resistors at tt. cmfb_amp draws each 76 um sense resistor as four 19 um pieces, which add about 1% through their heads.
+- **Metal area of the thin devices.** The 0.3 um fingers of bias_gen's long pull chains, the lower gate bar of the one-finger M7 units and the drain strip of cmfb_amp's M16 are below the M1 area rule (M1.d). Their M1 is grown inwards over the gate, and the ring-tied strips get an M2 pad.
+- **Spacing slips in bias_gen.** R3 overlapped M7D's ring (Cnt.b), a leftover y value drew a Metal3 line across the block and put R4's and R9's taps on one spot (M3.b), and a copied ring tie shorted R3's terminal to VSS (lvs). Each was mended in the script.
+- **bias_gen's Nx=2 units.** The kit has only the Nx=1 npn13G2 cell, so each Nx=2 unit of Q1 and the PTAT array is drawn as two cells, 72 in all. The extracted netlist then has one instance a cell, each with its own area draw in the mismatch runs, so the drawn PTAT core matches better than its schematic in those runs.
+- **Benches that include no blocks.** benches/bias.sp and benches/cmfb.sp instantiate every block but include none, so a configuration that lists only its own leaf stopped at "unknown subckt". bias.sp now includes the other blocks itself (a configuration that lists them replaces the copies), and signoff/cmfb_amp.toml includes them through its [spice] section.
+
+## Assembling the macro
+
+layout/viomix_top.tcl reads the five leaves' GDS, stacks them on the core's axis (lo_input, the core, rf_input, cmfb_amp, bias_gen from the bottom) and wires them. Supplies and the outputs rise in a corridor on each side, with the VSS rail between the outputs and the bias lines, and the bias lines run in the outer part of the left corridor. Vertical runs are Metal5, horizontal ones Metal4, and RF enters on TopMetal1. These failures came up on the way, each found by `signoff extract signoff/viomix_top.toml`, the kit's deck or the symmetry bench on the merged macro.
+
+- **VBL and VBP shorted.** The first corridor gave the inner track to the net that turned in lowest, so VBL's vertical ran through VBP's horizontal line, and lvs saw M11 and M12 of bias_gen as one device. The tracks are now ordered so that the outermost track turns in highest at the top and lowest at the bottom, and no two bias lines cross.
+- **Gain taps on the axis.** The first macro tapped each ATT gate line on the axis, where its Metal5 riser passes over the step straps' crossings, which are drawn on Metal3 for one net and Metal4 for the other. ATT1_N then coupled 0.23 fF more to one side of steps 2 and 3 than to the other. Each gate line is now tapped at a mirrored pair of points off the axis.
+- **Lines that one side crosses alone.** The gain lines ran over lo_input's LON plate but only partly over LOP's (0.36 fF of difference), IFP left the macro across the bias lines that IFN never met (0.15 fF each to VWELL and VBQ), and RFP crossed four bias lines that RFN did not (up to 0.13 fF each). IFP and IFN now leave at the bottom edge, every horizontal bias and gain line runs on past both outputs, and a Metal5 plate from the VSS rail to the edge shields RFP from the bias lines, with its mirror image under RFN.
+- **LO landing beside the emitter tracks.** The LO risers first landed on the quad's LO buses beside the bottom row's emitter track, and EP and EN each took 0.085 fF more from their own side's LO net, which put the input-to-LO coupling at 0.307 fF against 0.25 fF. The risers now land at the buses' lower ends, 0.222 fF.
+- **Spacing at the new vias.** The output stubs ended 0.2 um short of their corridor via (M4.b), the LOP drop ran 0.35 um from lo_input's own plate (M5.f), and the gain taps' 0.6 um via2 pads crowded the step straps (M2.b). The stubs reach past the via, the drop overlaps the plate, which is the same net, and the taps use 0.4 um via2.
+
+## Circuit faults in drawn leaves
+
+Both circuit faults of signoff/viomix.toml patched a leaf's schematic alone (the CMFB sense capacitors in cmfb_amp and the VBP replica M13 in bias_gen). Once those leaves are drawn, every bench simulates their extraction, and signoff refuses an extraction that does not match the patched schematic ("XC1 is cap_cmim area=2500 in the schematic and area=225 in the layout"), so no row could fail and the faults would no longer be caught. Each slip is now made in the schematic and the drawing alike, and the fault's build redraws and merges that leaf. On the patched copies the output pole falls to 26.8 MHz at tt (31.8 MHz at fast_hot) with 50 um sense capacitors, and the model gain error reaches 1.15 dB at tt with a one-finger M13 (`signoff sim` of the pole and model benches on patched copies).

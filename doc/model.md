@@ -71,9 +71,45 @@ First drawn core, from `signoff sim signoff/viomix.toml model --corner CORNER --
 
 IIP3 is taken at the worse RF polarity as well. On the first drawn core the model's IIP3 lay within 1 dB of the transistors at each corner. Both are set by the output limit, where the loads near triode at the top of the swing and the quad's base-collector junction is forward biased at the bottom. A model run takes about 270 s at tt: 27 s of DC and AC block runs, 111 s for the input-side transient, 48 s for the 16 output-window transients and 71 s for the Icarus runs with the conversion transient.
 
-## IIP2 over the 20 seeds, mirrored core
+## IIP2 over the 20 seeds, every leaf drawn
 
-This is the current record: `make model-seeds` on the mirrored core with the window sizes of "Output window" in the design notes, beside `make twotone-seeds` on the same netlist, both at the worse RF polarity. No coefficient is calibrated, so the fit seeds are held to nothing.
+This is the current record: `make model-seeds JOBS=6` with every leaf drawn and simulated from its merged extraction, beside `make twotone-seeds` on the same netlists, both at the worse RF polarity (the wiring between the leaves is in neither). It took 1,994 s. No coefficient is calibrated, so the fit seeds are held to nothing.
+
+Fit seeds:
+
+| Seed | Transistors IIP2 (dBm) | even (uV) | odd (uV) | Model IIP2 (dBm) | even (uV) | odd (uV) | Model less transistors (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 48.70 | 14.3 | 36.4 | 47.69 | 17.1 | 31.0 | -1.01 |
+| 2 | 43.40 | 66.4 | 31.6 | 44.98 | 43.9 | 34.2 | +1.58 |
+| 3 | 39.45 | 127.8 | 23.1 | 47.55 | 32.0 | 30.8 | +8.11 |
+| 4 | 49.23 | 3.2 | 37.8 | 48.17 | 13.1 | 33.0 | -1.06 |
+| 5 | 47.15 | 34.1 | 36.6 | 46.23 | 47.6 | 32.9 | -0.91 |
+| 6 | 44.60 | 50.9 | 31.8 | 48.80 | 25.6 | 33.0 | +4.20 |
+| 7 | 40.14 | 98.2 | 36.5 | 46.79 | 26.5 | 32.5 | +6.65 |
+| 8 | 49.34 | 15.3 | 30.3 | 49.21 | 10.3 | 33.1 | -0.12 |
+| 9 | 42.77 | 75.2 | 27.5 | 48.66 | 28.6 | 31.9 | +5.89 |
+| 10 | 45.21 | 39.7 | 38.2 | 48.77 | 13.0 | 32.7 | +3.55 |
+
+Check seeds:
+
+| Seed | Transistors IIP2 (dBm) | even (uV) | odd (uV) | Model IIP2 (dBm) | even (uV) | odd (uV) | Model less transistors (dB) |
+|---|---|---|---|---|---|---|---|
+| 11 | 37.66 | 142.7 | 35.6 | 42.63 | 76.4 | 33.7 | +4.97 |
+| 12 | 48.72 | 12.2 | 36.9 | 47.84 | 15.7 | 31.8 | -0.89 |
+| 13 | 38.80 | 125.3 | 34.4 | 42.59 | 79.2 | 36.0 | +3.78 |
+| 14 | 40.39 | 93.8 | 36.1 | 49.32 | 10.6 | 31.9 | +8.93 |
+| 15 | 45.94 | 47.2 | 27.9 | 48.50 | 17.7 | 33.7 | +2.56 |
+| 16 | 42.43 | 66.7 | 41.7 | 43.16 | 66.6 | 34.7 | +0.73 |
+| 17 | 44.44 | 43.1 | 37.3 | 48.26 | 29.0 | 31.1 | +3.82 |
+| 18 | 48.68 | 10.9 | 36.1 | 47.18 | 37.2 | 34.0 | -1.50 |
+| 19 | 47.87 | 4.2 | 44.7 | 48.48 | 27.7 | 32.4 | +0.61 |
+| 20 | 40.09 | 98.8 | 38.3 | 43.37 | 65.1 | 33.3 | +3.29 |
+
+The model's worst seed reads +42.59 dBm (seed 13) against the transistors' +37.66 dBm (seed 11), 4.93 dB above, and 3 of the 10 check seeds lie within 1 dB, so both checks are missed and listed in signoff/pending. The seed-5 identity check holds: the 16 quad devices give the same VBE at a fixed current in both runs (0.000 uV).
+
+## IIP2 over the 20 seeds, mirrored core drawn alone
+
+These runs are `make model-seeds` on the mirrored core with the window sizes of "Output window" in the design notes, beside `make twotone-seeds` on the same netlist, both at the worse RF polarity. No coefficient is calibrated, so the fit seeds are held to nothing.
 
 Fit seeds:
 

@@ -1,10 +1,22 @@
 # Two-tone on the extracted core
 
-The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C), fast_hot (ff, 1.57 V, 85 C) and the crossings fast_hot_low (ff, 1.43 V, 85 C) and slow_cold_high (ss, 1.57 V, -20 C). The mixer core is the mirrored core from our merged extraction, with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient, and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed runs).
+The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C), fast_hot (ff, 1.57 V, 85 C) and the crossings fast_hot_low (ff, 1.43 V, 85 C) and slow_cold_high (ss, 1.57 V, -20 C). Every leaf is drawn and simulated from its merged extraction: the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen. The wiring between the leaves is in none of these runs, because the records configuration lists the leaves (a listed parent would hide its children's layout), so the macro's wiring enters only the rows of signoff/viomix_top.toml. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient, and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed runs).
 
-The command was `make -j2 twotone-extracted`. At each corner it runs `signoff sim benches/records.toml twotone --corner CORNER` (benches/crossing_records.toml at the crossings) once as specified and once with both RF tones inverted (`--at rfsign=-1`), then viomix.polarity splits the two 5 MHz phasors into their even part (the mean) and odd part (half the difference). Each run used one ngspice thread and took 145 to 185 s of wall time with the machine shared.
+The command was `make -j5 twotone-extracted`. At each corner it runs `signoff sim benches/records.toml twotone --corner CORNER` (benches/crossing_records.toml at the crossings) once as specified and once with both RF tones inverted (`--at rfsign=-1`), then viomix.polarity splits the two 5 MHz phasors into their even part (the mean) and odd part (half the difference). Each run used one ngspice thread and took 246 to 414 s of wall time, with the five corners side by side and a signoff run beside them. The whole target took 745 s.
 
 ## Results
+
+| Corner | IIP3 | IIP2, worse polarity | Even part | Odd part | Gain | 5 MHz common mode | Lowest output | Highest quad VBC | Smallest quad emitter current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +1.15 dBm | +50.75 dBm | 3.4 uV | 33.5 uV | 12.62 dB | 7.99 mV | 0.698 V | 0.508 V | 129 uA |
+| slow_cold | +1.64 dBm | +48.33 dBm | 0.9 uV | 45.0 uV | 12.48 dB | 10.95 mV | 0.666 V | 0.579 V | 69 uA |
+| fast_hot | +0.34 dBm | +52.51 dBm | 3.5 uV | 26.1 uV | 12.50 dB | 6.11 mV | 0.718 V | 0.438 V | 261 uA |
+| fast_hot_low | -0.95 dBm | +48.83 dBm | 3.1 uV | 41.2 uV | 12.40 dB | 7.86 mV | 0.619 V | 0.536 V | 263 uA |
+| slow_cold_high | +2.46 dBm | +49.80 dBm | 1.2 uV | 38.1 uV | 12.51 dB | 8.31 mV | 0.767 V | 0.478 V | 68 uA |
+
+With the other leaves drawn, IIP3 rises by 0.16 to 0.26 dB against the core drawn alone (table below). IIP2 moves by -0.65 to +0.33 dB, the odd part by -1.3 to +2.6 uV, the lowest output falls by 3 to 6 mV and gain by at most 0.03 dB.
+
+The same bench with only the core drawn and rf_input, lo_input, cmfb_amp and bias_gen as schematics gave:
 
 | Corner | IIP3 | IIP2, worse polarity | Even part | Odd part | Gain | 5 MHz common mode | Lowest output | Highest quad VBC | Smallest quad emitter current |
 |---|---|---|---|---|---|---|---|---|---|
@@ -14,7 +26,7 @@ The command was `make -j2 twotone-extracted`. At each corner it runs `signoff si
 | fast_hot_low | -1.18 dBm | +48.65 dBm | 3.0 uV | 42.1 uV | 12.42 dB | 7.80 mV | 0.625 V | 0.531 V | 259 uA |
 | slow_cold_high | +2.26 dBm | +50.45 dBm | 0.9 uV | 35.5 uV | 12.54 dB | 8.29 mV | 0.770 V | 0.475 V | 66 uA |
 
-IIP3 meets the 0 dBm goal at every corner but fast_hot_low, where the window keeps 68 mV of margin in all ("Output window"), so the miss is listed in signoff/pending. The even part, 91 uV on the first drawn core, stays below the 5 uV aim at every corner. The odd part, 85 uV on the first core, is halved by the wider window but stays above the 10 uV aim, and it is listed too. Both polarities give the same IIP3 within 0.01 dB, the same lowest output within 0.3 mV and the same quad figures within 1%, so the table gives the bench polarity's.
+IIP3 meets the 0 dBm goal at every corner but fast_hot_low (-0.95 dBm with every leaf drawn), where the window keeps 68 mV of margin in all ("Output window"), so the miss is listed in signoff/pending. The even part, 91 uV on the first drawn core, stays below the 5 uV aim at every corner. The odd part, 85 uV on the first core, is halved by the wider window but stays above the 10 uV aim, and it is listed too. Both polarities give the same IIP3 within 0.01 dB, the same lowest output within 0.3 mV and the same quad figures within 1%, so the table gives the bench polarity's.
 
 The figures are those that the bench prints:
 
@@ -31,7 +43,7 @@ The first drawn core gave IIP3 of -2.71, -1.23 and -3.67 dBm at tt, slow_cold an
 
 On the first drawn core each side carried a mean of 1.06 mA at tt and 1.30 mA at fast_hot. Its lowest sample falls where the LO crosses zero, within 55 mV of zero differential LO in all four cases. At fast_hot the lowest current is almost twice that at tt.
 
-The plan keeps at least 0.3 mA in each side of the quad at the two-tone peak. That floor is missed: the lowest samples are 126 uA at tt, 67 uA at slow_cold and 66 uA at slow_cold_high on the mirrored core (129 and 78 uA on the first core). They fall at the LO crossings, where the emitter nodes dip and their capacitance takes part of the gm current, and not at the RF envelope peak that the floor was set for. The miss is listed in signoff/pending.
+The plan keeps at least 0.3 mA in each side of the quad at the two-tone peak. That floor is missed: with every leaf drawn the lowest samples are 129 uA at tt, 69 uA at slow_cold and 68 uA at slow_cold_high (126, 67 and 66 uA with the core drawn alone, 129 and 78 uA on the first core). They fall at the LO crossings, where the emitter nodes dip and their capacitance takes part of the gm current, and not at the RF envelope peak that the floor was set for. The miss is listed in signoff/pending.
 
 The quad devices are npn13g2 instances of our merged extraction (x406 to x421), each holding the kit's VBIC device qnpn13g2. The bench saves the emitter current of each through its internal name, for example `@q.xdut.xcore.x418.qnpn13g2[ie]`. ngspice counts it into the emitter and builds it from the intrinsic base-emitter currents and the transport current, with their charge currents. It leaves out only the charge of the outer base-emitter overlap, about 0.2 fF a device.
 

@@ -2,9 +2,44 @@
 
 These are transistor two-tone runs at tt (1.5 V, 27 C), -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
 
-## Mirrored core, both RF polarities and every gain code
+## Every leaf drawn, maximum gain
 
-This is the current record. The mixer core is the mirrored core from our merged extraction with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Every run holds the 20 seeds of the iip2 row at tt, one ngspice thread a run, three runs at a time.
+This is the current record. Every leaf is drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which only signoff/viomix_top.toml simulates. `make twotone-seeds JOBS=6` ran the 20 seeds of the iip2 row at tt, as specified and with both RF tones inverted, one ngspice thread a run, and took 2,005 s. The lower codes were not rerun.
+
+| Code | Worst IIP2 | 5 MHz rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
+|---|---|---|---|---|---|---|
+| 111, worse polarity | +37.66 dBm (seed 11) | 88.6 uV | +0.26 dBm | 0.635 V | | |
+| 111, as specified | +38.95 dBm (seed 11) | 79.7 uV | +0.26 dBm | 0.635 V | 99.5 uA | 0.572 V |
+| 111, inverted | +37.66 dBm (seed 11) | 81.7 uV | +0.26 dBm | 0.639 V | 98.7 uA | 0.568 V |
+
+The +35 dBm floor holds at maximum gain with 2.66 dB of margin, and the +45 dBm goal is missed by 7.3 dB, so it stays listed in signoff/pending. The worst seeds carry an even part of 98 to 143 uV, and the odd part is 23 to 45 uV at every seed. Against the core drawn alone (below) the worst seed moves from +37.46 to +37.66 dBm, and the seeds keep their order.
+
+| Seed | iip2_plus_dbm | iip2_minus_dbm | iip2_dbm | even_uv | odd_uv | iip3_dbm | output_min_v |
+|---|---|---|---|---|---|---|---|
+| 1 | 50.55 | 48.70 | 48.70 | 14.31 | 36.43 | 1.01 | 0.724 |
+| 2 | 43.40 | 45.55 | 43.40 | 66.41 | 31.61 | 0.79 | 0.692 |
+| 3 | 39.79 | 39.45 | 39.45 | 127.76 | 23.06 | 1.88 | 0.635 |
+| 4 | 50.65 | 49.23 | 49.23 | 3.19 | 37.76 | 0.84 | 0.724 |
+| 5 | 48.13 | 47.15 | 47.15 | 34.14 | 36.62 | 0.94 | 0.700 |
+| 6 | 44.60 | 48.15 | 44.60 | 50.92 | 31.78 | 1.20 | 0.695 |
+| 7 | 40.14 | 42.28 | 40.14 | 98.21 | 36.45 | 0.90 | 0.714 |
+| 8 | 53.98 | 49.34 | 49.34 | 15.35 | 30.31 | 1.14 | 0.681 |
+| 9 | 42.77 | 44.72 | 42.77 | 75.16 | 27.54 | 1.38 | 0.674 |
+| 10 | 48.93 | 45.21 | 45.21 | 39.69 | 38.18 | 0.87 | 0.713 |
+| 11 | 38.95 | 37.66 | 37.66 | 142.73 | 35.56 | 1.04 | 0.705 |
+| 12 | 50.73 | 48.72 | 48.72 | 12.25 | 36.90 | 0.91 | 0.729 |
+| 13 | 40.35 | 38.80 | 38.80 | 125.34 | 34.45 | 0.88 | 0.687 |
+| 14 | 40.39 | 42.76 | 40.39 | 93.85 | 36.09 | 1.03 | 0.715 |
+| 15 | 48.42 | 45.94 | 45.94 | 47.24 | 27.89 | 1.35 | 0.667 |
+| 16 | 45.14 | 42.43 | 42.43 | 66.74 | 41.71 | 0.62 | 0.726 |
+| 17 | 44.44 | 49.24 | 44.44 | 43.07 | 37.34 | 0.76 | 0.726 |
+| 18 | 48.68 | 52.17 | 48.68 | 10.87 | 36.07 | 0.91 | 0.703 |
+| 19 | 47.87 | 48.60 | 47.87 | 4.18 | 44.72 | 0.26 | 0.758 |
+| 20 | 42.01 | 40.09 | 40.09 | 98.80 | 38.30 | 0.64 | 0.726 |
+
+## Mirrored core drawn alone, both RF polarities and every gain code
+
+The mixer core is the mirrored core from our merged extraction with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen are schematics. Every run holds the 20 seeds of the iip2 row at tt, one ngspice thread a run, three runs at a time.
 
 At maximum gain `make twotone-seeds JOBS=3` runs the seeds as specified and with both RF tones inverted (`make twotone-seeds-111-plus` and `-111-minus`), and viomix.twotone_seeds takes each seed's even and odd parts and its IIP2 at the worse polarity. At the lower codes the nominal runs at both polarities gave the worse IIP2 with the tones inverted (+53.69, +55.65 and +58.30 dBm at 011, 001 and 000, against +54.39, +57.13 and +61.16 dBm), so `make twotone-seeds-CODE-minus JOBS=3` ran that polarity only.
 
