@@ -84,17 +84,17 @@ These make targets are run by hand, outside CI, and their results are kept in do
 
 | Target | Last result | Netlist | Record |
 |---|---|---|---|
-| `make conversion-seeds` | lowest seed 12.65, 12.62 and 12.52 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.178, 0.126 and 0.136 dB, missing the 0.15 dB budget at slow_cold | mirrored core | "Conversion gain over fixed seeds" |
+| `make conversion-seeds` | lowest seed 12.76, 12.65 and 12.55 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.182, 0.120 and 0.131 dB, missing the 0.15 dB budget at slow_cold | every leaf extracted, without the wiring between them | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
 | `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +1.15 dBm, even part 3.4 uV and odd part 33.5 uV; IIP3 +1.64, +0.34 and -0.95 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 45.0 uV; smallest quad emitter current 69 uA at slow_cold and 68 uA at slow_cold_high | every leaf extracted, without the wiring between them | "Two-tone on the extracted core" |
-| `make twotone-seeds` and `make twotone-seeds-CODE-minus` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.46 dBm at maximum gain (seed 11), +38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes; +35 dBm holds at every code, the +45 dBm goal is missed | mirrored core | "Two-tone over the 20 seeds" |
+| `make twotone-seeds` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.66 dBm at maximum gain (seed 11); the lower codes were not rerun (+38.14, +38.23 and +38.19 dBm with the core drawn alone); +35 dBm holds, the +45 dBm goal is missed | every leaf extracted, without the wiring between them | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps, at the bench polarity | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
-| `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.28 dBm, 4.82 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | mirrored core, model | "Baseband model" |
+| `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.59 dBm, 4.93 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | every leaf extracted, model | "Baseband model" |
 | `make symmetry-sensitivity` | the change of the even 5 MHz part per fF added to one side of each pair or coupling, 0.2 to 4.7 uV/fF | first drawn core | "Symmetry sensitivity of the even part" |
 | `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of one device of each group: fixed loads 129 uV/% at 111 and 14 uV/% at 011, CMFB-controlled loads 66 uV/% at both, quad and gm pair under 8 uV rms | mirrored core, before the window change | "IIP2 paths" |
 | `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layouts of the core and the macro, all at tt; python3-matplotlib is installed from the system's packages when missing | extracted core, model | "Viomix datasheet" |
 | `make crossings` | every crossing row met, worst 12.47 dB, 37.2 MHz, 59.8 deg and 73.0 deg (also run by CI) | mirrored core | "Crossing corners" |
-| `make layout` and `make extracted` | 138.8 by 140.7 um, 19,535 um2, no DRC error, LVS match, 1,497 fF of wiring; 390 fingers merged into 13 devices | mirrored core | "Viomix datasheet", Layout and area |
+| `make layout` and `make extracted` | the five leaves and the macro, 178.0 by 476.2 um, 84,765 um2, no DRC error, LVS match on every leaf and the macro, 5,120 fF of wiring in the macro; 870 fingers merged into 67 devices | every leaf and the macro | "Viomix datasheet", Layout and area |
 
 ## Layout of the repository
 

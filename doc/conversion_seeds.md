@@ -1,5 +1,19 @@
 # Conversion gain over fixed seeds
 
+## Every leaf drawn
+
+`make conversion-seeds JOBS=6` ran the conversion bench over the 20 fixed mismatch seeds at slow_cold, fast_hot and fast_hot_low with every leaf drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves. It took 2,286 s.
+
+| Corner | Mean gain | Sigma | Lowest seed |
+|---|---|---|---|
+| slow_cold | 13.06 dB | 0.182 dB | 12.76 dB |
+| fast_hot | 12.88 dB | 0.120 dB | 12.65 dB |
+| fast_hot_low | 12.80 dB | 0.131 dB | 12.55 dB |
+
+Every seed keeps at least 12 dB at every corner run. The sigma still misses its 0.15 dB budget at slow_cold (0.182 dB), and the miss stays in signoff/pending. Each drawn Nx=2 unit of bias_gen is two kit cells with a draw each, which the schematic does not have ("Drawing the leaves" in the design notes).
+
+## Core drawn alone
+
 The conversion bench was run over the 20 fixed mismatch seeds at slow_cold, fast_hot and fast_hot_low on the present circuit: the mirrored core from our merged extraction with the window sizes of "Output window" in the design notes, and rf_input, lo_input, cmfb_amp and bias_gen as schematics. The command was `make conversion-seeds JOBS=3`, which takes fast_hot_low from signoff/crossings.toml. Each table gives the gain in dB, the supply current in mA and the output common mode less VCMREF in mV, per seed, with the mean, sigma and worst.
 
 | Corner | Mean gain | Sigma | Lowest seed |

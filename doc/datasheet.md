@@ -82,10 +82,10 @@ These runs are too long for CI. Their results are kept in doc/, failures include
 
 | Target | What it gives | Last result |
 |---|---|---|
-| `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold, fast_hot and fast_hot_low | lowest seed 12.52 dB; sigma 0.178, 0.126 and 0.136 dB, misses the 0.15 dB budget at slow_cold |
+| `make conversion-seeds` | conversion gain over the 20 seeds at slow_cold, fast_hot and fast_hot_low, every leaf extracted | lowest seed 12.55 dB; sigma 0.182, 0.120 and 0.131 dB, misses the 0.15 dB budget at slow_cold |
 | `make twotone-extracted` | two-tone on transistors without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts, every leaf extracted | IIP3 +1.15, +1.64, +0.34, -0.95 and +2.46 dBm; even part at most 3.5 uV, odd part 26 to 45 uV; smallest quad emitter current 68 uA |
-| `make twotone-seeds`, `make twotone-seeds-CODE-minus` | two-tone on transistors at the 20 seeds at tt, worse RF polarity | worst IIP2 +37.46, +38.14, +38.23 and +38.19 dBm at the four codes |
-| `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: 3 of 10 check seeds within 1 dB, worst 4.82 dB high; identity holds (0.000 uV) |
+| `make twotone-seeds` | two-tone on transistors at the 20 seeds at tt, both RF polarities, every leaf extracted | worst IIP2 +37.66 dBm at maximum gain; the lower codes were not rerun |
+| `make model-seeds` | the model's IIP2 at the same seeds beside the transistors', and the seed identity check | misses: 3 of 10 check seeds within 1 dB, worst 4.93 dB high; identity holds (0.000 uV) |
 | `make symmetry-sensitivity` | the even part's change per fF on each pair and coupling | 0.2 to 4.7 uV/fF on the first core |
 | `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of each group | fixed and CMFB-controlled loads carry the mismatch part |
 | `make crossings` | our own rows at four crossing corners (also in CI) | all met |
