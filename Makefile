@@ -82,25 +82,11 @@ layout-png: build/layout/mixer_core.gds build/layout/viomix_top.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mixer_core.gds doc/layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/viomix_top.gds doc/layout_top.png 500
 
-# Every configuration in signoff/, the locked limits aside. signoff/viomix.toml runs beside the
-# others, which are short, and each log is printed whole once all have ended.
+# every configuration in signoff/, the locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_LOGS := build/signoff_logs
 
 signoff: netlists layout extracted
-	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS); status=0; \
-	start=$$(date +%s); \
-	( signoff run $(CONFIG) > $(SIGNOFF_LOGS)/viomix.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/viomix.status; \
-	  echo "signoff/viomix.toml: $$(( $$(date +%s) - start )) s wall" >> $(SIGNOFF_LOGS)/viomix.log ) & \
-	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 || status=1; \
-	  echo "$$config: $$(( $$(date +%s) - start )) s wall from the start" >> $(SIGNOFF_LOGS)/$$name.log; \
-	done; \
-	wait; \
-	[ "$$(cat $(SIGNOFF_LOGS)/viomix.status 2>/dev/null)" = 0 ] || status=1; \
-	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
-	exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: deps netlists layout extracted pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending

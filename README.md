@@ -18,6 +18,8 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
+The figures below come from the last CI run that passed, before the leaves other than the core were drawn. The first CI run with every leaf drawn (clean clone of 7268eb7) gave SIGNOFF PASS for every configuration but signoff/viomix.toml, where the powerup bench timed out at tt and the planted narrow_boost_replica fault crashed at fast_hot. There the other transistor rows moved by at most 0.1 dB or 1.2 deg from the table (gain 13.11 dB at tt and 12.89 dB at fast_hot, noise figure 8.08 dB at fast_hot, CMFB margin 59.2 deg at fast_hot), the model's IIP3 rose by 0.5 to 1.7 dB (+2.04 dBm at tt) and its worst IIP2 seed read +42.59 dBm.
+
 Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone after the mirrored core, the window change and the three-part model, 1,898 s, with SIGNOFF PASS for signoff/viomix.toml (15 of 15 spec items, both faults caught), signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the mirrored core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |

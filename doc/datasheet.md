@@ -123,7 +123,7 @@ From the bottom up the macro holds lo_input, the core, rf_input, cmfb_amp and bi
 
 Each pin is 1 um wide at the edge (RFP and RFN 2 um), and the LEF gives each pin's whole shape on its layer.
 
-The symmetry bench reads the merged extraction of the whole macro as three rows of signoff/viomix_top.toml: every pair (RF, LO and IF ports, GP/GN, LOBP/LOBN, the emitters and the gain-step nodes) within 0.34%, every mirrored coupling within 0.153 fF (the core's own GP/GN to LOBN coupling, "Mirrored core" in the design notes) and every input net's LO couplings within 0.222 fF. The gain at maximum gain on the whole extracted macro is 13.08 dB at tt and 12.85 dB at its worst corner, fast_hot.
+The symmetry bench reads the merged extraction of the whole macro as three rows of signoff/viomix_top.toml (same run): every pair (RF, LO and IF ports, GP/GN, LOBP/LOBN, the emitters and the gain-step nodes) within 0.34%, every mirrored coupling within 0.153 fF (the core's own GP/GN to LOBN coupling, "Mirrored core" in the design notes) and every input net's LO couplings within 0.222 fF. The gain at maximum gain on the whole extracted macro is 13.08 dB at tt and 12.85 dB at its worst corner, fast_hot (gain_max of `signoff run signoff/viomix_top.toml`, before CI on 7268eb7, which gave SIGNOFF PASS for that configuration).
 
 ![Drawn core](layout.png)
 

@@ -322,4 +322,9 @@ layout/viomix_top.tcl reads the five leaves' GDS, stacks them on the core's axis
 
 ## Circuit faults in drawn leaves
 
-Both circuit faults of signoff/viomix.toml patched a leaf's schematic alone (the CMFB sense capacitors in cmfb_amp and the VBP replica M13 in bias_gen). Once those leaves are drawn, every bench simulates their extraction, and signoff refuses an extraction that does not match the patched schematic ("XC1 is cap_cmim area=2500 in the schematic and area=225 in the layout"), so no row could fail and the faults would no longer be caught. Each slip is now made in the schematic and the drawing alike, and the fault's build redraws and merges that leaf. On the patched copies the output pole falls to 26.8 MHz at tt (31.8 MHz at fast_hot) with 50 um sense capacitors, and the model gain error reaches 1.15 dB at tt with a one-finger M13 (`signoff sim` of the pole and model benches on patched copies).
+Both circuit faults of signoff/viomix.toml patched a leaf's schematic alone (the CMFB sense capacitors in cmfb_amp and the VBP replica M13 in bias_gen). Once those leaves are drawn, every bench simulates their extraction, and signoff refuses an extraction that does not match the patched schematic ("XC1 is cap_cmim area=2500 in the schematic and area=225 in the layout"), so no row could fail and the faults would no longer be caught. Each slip is now made in the schematic and the drawing alike, and the fault's build redraws and merges that leaf. On the patched copies the output pole falls to 26.8 MHz at tt (31.8 MHz at fast_hot) with 50 um sense capacitors, and the model gain error reaches 1.15 dB at tt with a one-finger M13 (`signoff sim` of the pole and model benches on patched copies). In CI on 7268eb7 large_sense_capacitors was caught, but narrow_boost_replica was not: the model bench of its copy stopped at fast_hot with "timestep too small" in the output-window transient (model_window.sp), and signoff takes a crash for no catch. This is not mended yet.
+
+## Power-up bench past its time-out
+
+In CI on 7268eb7, with every leaf extracted, the powerup bench at tt had not finished after 30 minutes (with signoff's patience of 3), so function_tt, function and quad_vce gave no value. With the core drawn alone it finished in about 820 s. That CI run also ran the other configurations beside signoff/viomix.toml, which loaded the machine with about twice as many ngspice runs as cores. The Makefile now runs the configurations one after the other again. Whether the extracted bias_gen also slows the start-up is not yet known, because the bench has not been rerun alone.
+
