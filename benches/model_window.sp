@@ -51,6 +51,11 @@ xcore vdd 0 gp gn lobp lobn ifp ifn vbp vbl vcmfb att1_n att2_n att3_n vwell mix
 xcmfb vdd 0 ifp ifn vcmref vbcm vcmfb cmfb_amp
 xbias vdd 0 ibias vbn vbp vbl vbq vcmref vwell vbcm ibias vbn vbq bias_gen
 
+* A 1 TOhm shunt on every node lets the operating point converge with the boost replica drawn
+* narrow (fault narrow_boost_replica at fast_hot); on the drawn design at fast_hot it moves the
+* differential output by 0.23 uV of its 530 mV swing.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -59,6 +59,9 @@ linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata powerup.txt v(ifp) v(ifn) v(rfp) v(rfn)
 
 * LATE IBIAS WITHOUT LO OR RF
+* A pulse source breaks the run at every edge even at zero amplitude, and those breakpoints held
+* the steps near 13 ps through the whole 7 us, so the LO's period is stretched past the run too.
+alterparam flo=100k
 alterparam tbias=5u
 alterparam tramp=100n
 alterparam alo=0
