@@ -398,7 +398,8 @@ extracted core unless it names the model.
        127 s, the leaves' benches in 5 to 68 s.
      - ``signoff sim signoff/viomix_top.toml conversion --corner tt``; the
        bench times in the closing note of the whole IP; the whole CI run
-       (3,374 s on 7268eb7, failed on a powerup time-out, listed in signoff/pending while over the 30-minute aim)
+       (4,267 s on 4b772d5 with every configuration signed off, listed in
+       signoff/pending while over the 30-minute aim)
 
 The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
 um2 did not hold once it was drawn: the leaves alone take 56,647 um2

@@ -18,30 +18,28 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-The figures below come from the last CI run that passed, before the leaves other than the core were drawn. The first CI run with every leaf drawn (clean clone of 7268eb7) gave SIGNOFF PASS for every configuration but signoff/viomix.toml, where the powerup bench timed out at tt and the planted narrow_boost_replica fault crashed at fast_hot. There the other transistor rows moved by at most 0.1 dB or 1.2 deg from the table (gain 13.11 dB at tt and 12.89 dB at fast_hot, noise figure 8.08 dB at fast_hot, CMFB margin 59.2 deg at fast_hot), the model's IIP3 rose by 0.5 to 1.7 dB (+2.04 dBm at tt) and its worst IIP2 seed read +42.59 dBm.
-
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone after the mirrored core, the window change and the three-part model, 1,898 s, with SIGNOFF PASS for signoff/viomix.toml (15 of 15 spec items, both faults caught), signoff/mixer_core.toml and signoff/crossings.toml), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every figure comes from the mirrored core (our merged extraction of the drawn mixer_core) with rf_input, lo_input, cmfb_amp and bias_gen as schematics. signoff's own table labels these rows "on the schematic", because the blocks outside the core are not drawn. The model rows come from the baseband model, fitted at the same corner from block runs of the same circuit.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of 4b772d5, 4,267 s on 8 cores, with SIGNOFF PASS for all eight configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every transistor figure comes from the extracted layout: each of the five leaves (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen) simulates from our merged extraction of its drawing, without the wiring between the leaves, which only signoff/viomix_top.toml adds (below). The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.13 dB | 13.11 dB | 12.92 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 13.12 dB | 12.90 dB | 12.93 dB | powerup |
+| Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.11 dB | 13.09 dB | 12.89 dB | conversion |
+| Conversion gain after power-up | at least 11 dB | 13.06 dB | 12.66 dB | 12.92 dB | powerup |
 | Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 3.91 dB | 3.82 dB | 3.95 dB | steps |
-| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 3.89 dB | 3.85 dB | 3.90 dB | steps |
+| Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 3.89 dB | 3.84 dB | 3.90 dB | steps |
 | Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 3.87 dB | 3.85 dB | 3.87 dB | steps |
-| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.60 dB | 7.30 dB | 8.05 dB | noise |
-| Output pole at maximum gain | at least 30 MHz | 43.1 MHz | 37.3 MHz | 50.4 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 60.6 deg | 63.2 deg | 60.1 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 74.6 deg | 75.9 deg | 72.9 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.30 V | 1.23 V | 1.10 V | powerup |
+| DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.63 dB | 7.32 dB | 8.08 dB | noise |
+| Output pole at maximum gain | at least 30 MHz | 43.1 MHz | 37.2 MHz | 50.3 MHz | pole |
+| CMFB phase margin, worst gain code | at least 55 deg | 59.9 deg | 62.7 deg | 59.2 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 73.8 deg | 75.8 deg | 71.8 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.30 V | 1.24 V | 1.16 V | powerup |
 | Supply current, LO running | at most 4.0 mA at tt | 3.62 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | +1.51 dBm | +3.92 dBm | +1.86 dBm | model |
-| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.28 dBm (seed 11), see below | | | model_mismatch |
-| Model gain less transistor gain | within 0.5 dB | -0.05 dB | -0.04 dB | -0.08 dB | model |
+| IIP3 at maximum gain, model | at least -6 dBm | +2.04 dBm | +5.58 dBm | +2.69 dBm | model |
+| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.59 dBm (seed 13), see below | | | model_mismatch |
+| Model gain less transistor gain | within 0.5 dB | -0.06 dB | -0.05 dB | -0.08 dB | model |
 
-signoff/mixer_core.toml (kind analog) judges gain_max and three symmetry rows of our own on the drawn core with its layout checks, and signs off: 13.13, 13.11 and 12.92 dB, every pair within 0.37% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.22 fF (limit 0.25 fF), zero DRC errors, an LVS match, the planted crossed_quad fault caught by lvs and the planted unmirrored_wire fault caught by the coupling row. signoff/crossings.toml holds our own rows at four crossing corners and signs off too. Its worst figures in the same CI run are 12.47 dB of gain (slow_cold_fast_passives), a 37.2 MHz pole and 59.8 deg of CMFB margin (slow_cold_high), and 73.0 deg of bias margin (fast_hot_low). "Crossing corners" records the first drawn core's figures.
+signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.08, 13.06 and 12.85 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.13, 13.11 and 12.92 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 62.2 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.99 dB, all at fast_hot. signoff/crossings.toml holds our own rows at four crossing corners with every leaf extracted; its worst figures are 12.44 dB of gain (slow_cold_fast_passives), a 37.1 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 71.8 deg of bias margin (fast_hot_low). All of these come from the same CI run.
 
-The noise figure misses the 8 dB stretch row at fast_hot (8.05 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.28 dBm, and the transistors' worst seed +37.46 dBm (seed 11 in both, `make twotone-seeds`), so +35 dBm holds on transistors too, at every gain code (+38.14, +38.23 and +38.19 dBm at the 4, 8 and 12 dB codes). The model is optimistic at most seeds and reads 4.82 dB above the transistors' worst (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
+The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.59 dBm (seed 13), and the transistors' worst seed +37.66 dBm (seed 11, `make twotone-seeds`, every leaf extracted), so +35 dBm holds on transistors too. It holds at every gain code as well: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, every leaf extracted, seed 11 at each). The model reads 4.93 dB above the transistors' worst and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 
 Viomix has no logic: its gain pins are static and drive the switches directly. It therefore has no self-checking logic bench, no reset test and no OpenROAD flow.
 
@@ -89,7 +87,7 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | `make conversion-seeds` | lowest seed 12.76, 12.65 and 12.55 dB at slow_cold, fast_hot and fast_hot_low, so at least 12 dB at every seed; gain sigma 0.182, 0.120 and 0.131 dB, missing the 0.15 dB budget at slow_cold | every leaf extracted, without the wiring between them | "Conversion gain over fixed seeds" |
 | `make conversion-seeds-no-GROUP` | at slow_cold, sigma 0.060 dB without bias_gen mismatch, 0.18 to 0.23 dB without the quad, pair or loads | schematic, before the core was drawn | "Conversion gain over fixed seeds" |
 | `make twotone-extracted` | without mismatch at five corners and both RF polarities, with the even and odd 5 MHz parts; at tt IIP3 +1.15 dBm, even part 3.4 uV and odd part 33.5 uV; IIP3 +1.64, +0.34 and -0.95 dBm at slow_cold, fast_hot and fast_hot_low, odd part up to 45.0 uV; smallest quad emitter current 69 uA at slow_cold and 68 uA at slow_cold_high | every leaf extracted, without the wiring between them | "Two-tone on the extracted core" |
-| `make twotone-seeds` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.66 dBm at maximum gain (seed 11); the lower codes were not rerun (+38.14, +38.23 and +38.19 dBm with the core drawn alone); +35 dBm holds, the +45 dBm goal is missed | every leaf extracted, without the wiring between them | "Two-tone over the 20 seeds" |
+| `make twotone-seeds` | worst IIP2 over the 20 seeds at tt at the worse RF polarity: +37.66 dBm at maximum gain (seed 11), and +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes with the tones inverted (`make twotone-seeds-CODE-minus`); +35 dBm holds, the +45 dBm goal is missed | every leaf extracted, without the wiring between them | "Two-tone over the 20 seeds" |
 | `make twotone-seeds-no-GROUP` | worst IIP2 +32.8 dBm without quad mismatch, +35.0 without pair, +41.6 without loads, +36.3 without caps, at the bench polarity | schematic, before the core was drawn | "Two-tone over the 20 seeds" |
 | `make model-seeds` | the model's IIP2 over the same seeds at the worse RF polarity: 3 of 10 check seeds within 1 dB, model worst +42.59 dBm, 4.93 dB above the transistors' worst; the seed-5 draws agree (0.000 uV) | every leaf extracted, model | "Baseband model" |
 | `make symmetry-sensitivity` | the change of the even 5 MHz part per fF added to one side of each pair or coupling, 0.2 to 4.7 uV/fF | first drawn core | "Symmetry sensitivity of the even part" |

@@ -51,7 +51,17 @@ On that core the model read its nominal IIP2 1.6 dB above the transistors at max
 
 ## Figures at the corners
 
-Mirrored core, from the model bench of the CI run, with the transistor IIP3 of `make twotone-extracted`:
+Every leaf drawn and extracted, from the model bench of CI on 4b772d5, with the transistor IIP3 of `make twotone-extracted` (every leaf extracted):
+
+| Corner | Model IIP3 | Transistor IIP3 | Model gain | Transistor gain (conversion transient) | Gain error | Model IIP2, codes 0, 4, 8, 12 dB |
+|---|---|---|---|---|---|---|
+| tt | +2.04 dBm | +1.15 dBm | 13.05 dB | 13.11 dB | -0.06 dB | +49.16, +50.69, +50.98, +50.82 dBm |
+| slow_cold | +5.58 dBm | +1.64 dBm | 13.04 dB | 13.09 dB | -0.05 dB | +45.98, +46.21, +46.37, +46.54 dBm |
+| fast_hot | +2.69 dBm | +0.34 dBm | 12.81 dB | 12.89 dB | -0.08 dB | +57.05, +60.45, +60.74, +60.46 dBm |
+
+The model's IIP3 reads 0.9 to 3.9 dB above the transistors', more than on the core drawn alone, and this stands in signoff/pending. The three corners ran side by side with the other benches in 597 to 654 s each.
+
+Mirrored core drawn alone, from the model bench of the CI run before the other leaves were drawn, with the transistor IIP3 of `make twotone-extracted`:
 
 | Corner | Model IIP3 | Transistor IIP3 | Model gain | Transistor gain (conversion transient) | Gain error | Model IIP2, codes 0, 4, 8, 12 dB |
 |---|---|---|---|---|---|---|

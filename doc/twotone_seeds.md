@@ -2,17 +2,20 @@
 
 These are transistor two-tone runs at tt (1.5 V, 27 C), -25 dBm per tone at LO + 15 and LO + 20 MHz, maximum gain, seeds 1 to 20 of the iip2 row. IIP2 takes the 5 MHz differential output against the geometric mean of the two tones, and IIP3 takes the larger IM3 product. Input power is the available power from the 100 Ohm differential source. The 5 MHz bin also holds the circuit's own fifth-order product 3f1 - 2f2 (about 70 to 90 uV at tt, see the design notes), which adds to the mismatch terms as a fixed vector.
 
-## Every leaf drawn, maximum gain
+## Every leaf drawn, every gain code
 
-This is the current record. Every leaf is drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which only signoff/viomix_top.toml simulates. `make twotone-seeds JOBS=6` ran the 20 seeds of the iip2 row at tt, as specified and with both RF tones inverted, one ngspice thread a run, and took 2,005 s. The lower codes were not rerun.
+This is the current record. Every leaf is drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which only signoff/viomix_top.toml simulates. `make twotone-seeds JOBS=6` ran the 20 seeds of the iip2 row at tt, as specified and with both RF tones inverted, one ngspice thread a run, and took 2,005 s. At the lower codes `make twotone-seeds-CODE-minus JOBS=8` ran the tones inverted only, the polarity that gave the worse nominal IIP2 at each lower code on the core drawn alone (below); the nominal runs at both polarities were not repeated with every leaf drawn. They took 1,010, 1,001 and 870 s at 011, 001 and 000.
 
 | Code | Worst IIP2 | 5 MHz rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
 |---|---|---|---|---|---|---|
 | 111, worse polarity | +37.66 dBm (seed 11) | 88.6 uV | +0.26 dBm | 0.635 V | | |
 | 111, as specified | +38.95 dBm (seed 11) | 79.7 uV | +0.26 dBm | 0.635 V | 99.5 uA | 0.572 V |
 | 111, inverted | +37.66 dBm (seed 11) | 81.7 uV | +0.26 dBm | 0.639 V | 98.7 uA | 0.568 V |
+| 011, inverted | +38.24 dBm (seed 11) | 53.1 uV | +5.11 dBm | 0.715 V | 98.5 uA | 0.493 V |
+| 001, inverted | +38.34 dBm (seed 11) | 34.7 uV | +7.34 dBm | 0.767 V | 98.4 uA | 0.441 V |
+| 000, inverted | +38.31 dBm (seed 11) | 22.3 uV | +7.35 dBm | 0.801 V | 98.3 uA | 0.408 V |
 
-The +35 dBm floor holds at maximum gain with 2.66 dB of margin, and the +45 dBm goal is missed by 7.3 dB, so it stays listed in signoff/pending. The worst seeds carry an even part of 98 to 143 uV, and the odd part is 23 to 45 uV at every seed. Against the core drawn alone (below) the worst seed moves from +37.46 to +37.66 dBm, and the seeds keep their order.
+The +35 dBm floor holds at maximum gain with 2.66 dB of margin, and the +45 dBm goal is missed by 7.3 dB, so it stays listed in signoff/pending. The worst seeds carry an even part of 98 to 143 uV, and the odd part is 23 to 45 uV at every seed. Against the core drawn alone (below) the worst seed moves from +37.46 to +37.66 dBm, and the seeds keep their order. The +35 dBm floor holds at every code, with 3.2 to 3.3 dB of margin below maximum gain, where seed 11 is the worst at every code; against the core drawn alone each lower code moved up by 0.10 to 0.12 dB.
 
 | Seed | iip2_plus_dbm | iip2_minus_dbm | iip2_dbm | even_uv | odd_uv | iip3_dbm | output_min_v |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +39,31 @@ The +35 dBm floor holds at maximum gain with 2.66 dB of margin, and the +45 dBm 
 | 18 | 48.68 | 52.17 | 48.68 | 10.87 | 36.07 | 0.91 | 0.703 |
 | 19 | 47.87 | 48.60 | 47.87 | 4.18 | 44.72 | 0.26 | 0.758 |
 | 20 | 42.01 | 40.09 | 40.09 | 98.80 | 38.30 | 0.64 | 0.726 |
+
+### Lower codes at the inverted polarity, every leaf drawn, IIP2 per seed (dBm)
+
+| Seed | 011 | 001 | 000 |
+|---|---|---|---|
+| 1 | 52.34 | 51.35 | 51.57 |
+| 2 | 43.09 | 43.25 | 43.44 |
+| 3 | 39.61 | 39.53 | 39.50 |
+| 4 | 53.39 | 55.39 | 56.82 |
+| 5 | 52.37 | 49.95 | 49.76 |
+| 6 | 44.15 | 43.98 | 43.60 |
+| 7 | 39.68 | 39.46 | 39.49 |
+| 8 | 45.70 | 45.23 | 45.02 |
+| 9 | 43.72 | 43.36 | 43.27 |
+| 10 | 47.46 | 48.55 | 48.94 |
+| 11 | 38.24 | 38.34 | 38.31 |
+| 12 | 53.28 | 54.59 | 55.58 |
+| 13 | 41.77 | 41.79 | 41.98 |
+| 14 | 40.54 | 40.21 | 40.25 |
+| 15 | 50.50 | 51.89 | 52.03 |
+| 16 | 47.27 | 49.41 | 49.56 |
+| 17 | 41.53 | 40.72 | 40.53 |
+| 18 | 52.35 | 52.37 | 52.73 |
+| 19 | 54.00 | 57.26 | 59.03 |
+| 20 | 41.52 | 41.92 | 42.21 |
 
 ## Mirrored core drawn alone, both RF polarities and every gain code
 
