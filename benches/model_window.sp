@@ -52,8 +52,9 @@ xcmfb vdd 0 ifp ifn vcmref vbcm vcmfb cmfb_amp
 xbias vdd 0 ibias vbn vbp vbl vbq vcmref vwell vbcm ibias vbn vbq bias_gen
 
 * A 1 TOhm shunt on every node lets the operating point converge with the boost replica drawn
-* narrow (fault narrow_boost_replica at fast_hot); on the drawn design at fast_hot it moves the
-* differential output by 0.23 uV of its 530 mV swing.
+* narrow (fault narrow_boost_replica at fast_hot); on the drawn design, in the window of code 011
+* with the quad at -0.15 V at fast_hot, it moves the differential output by 0.23 uV at most, of
+* a 530 mV swing; the other windows were not compared.
 .option rshunt=1e12
 
 .control

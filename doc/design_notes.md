@@ -324,11 +324,11 @@ layout/viomix_top.tcl reads the five leaves' GDS, stacks them on the core's axis
 
 Both circuit faults of signoff/viomix.toml patched a leaf's schematic alone (the CMFB sense capacitors in cmfb_amp and the VBP replica M13 in bias_gen). Once those leaves are drawn, every bench simulates their extraction, and signoff refuses an extraction that does not match the patched schematic ("XC1 is cap_cmim area=2500 in the schematic and area=225 in the layout"), so no row could fail and the faults would no longer be caught. Each slip is now made in the schematic and the drawing alike, and the fault's build redraws and merges that leaf. On the patched copies the output pole falls to 26.8 MHz at tt (31.8 MHz at fast_hot) with 50 um sense capacitors, and the model gain error reaches 1.15 dB at tt with a one-finger M13 (`signoff sim` of the pole and model benches on patched copies). In CI on 7268eb7 large_sense_capacitors was caught, but narrow_boost_replica was not: the model bench of its copy stopped at fast_hot with "timestep too small" in the output-window transient (model_window.sp), and signoff takes a crash for no catch.
 
-The crash is the operating point of one output window (gain code 011, the quad frozen at -0.15 V): gmin and source stepping both fail in the patched copy, with a singular matrix at an inner bias_gen node, and the transient's own start then stops at a quad transistor. More Newton iterations and more gmin or source steps did not help; a 1 TOhm shunt from every node to ground (`.option rshunt=1e12` in model_window.sp) did. On the drawn design at fast_hot the shunt moves that window's differential output by 0.23 uV at most, of a 530 mV swing (the same window deck with and without it). With the shunt, `signoff sim signoff/viomix.toml model --corner fast_hot` on the patched copy ran to the end in 9 minutes and missed model_gain by 1.19 dB (and iip3, -7.48 dBm), so the fault is caught at fast_hot as well as at tt. In CI on 4b772d5 it was caught at every corner (model_gain 1.11 to 1.19 dB), and the drawn design's model figures did not move from the run before the shunt (IIP2 +42.59 dBm, IIP3 +2.04 dBm at tt). The records made before the shunt (make model-seeds) were not rerun.
+The crash is the operating point of one output window (gain code 011, the quad frozen at -0.15 V): gmin and source stepping both fail in the patched copy, with a singular matrix at an inner bias_gen node, and the transient's own start then stops at a quad transistor. More Newton iterations and more gmin or source steps did not help; a 1 TOhm shunt from every node to ground (`.option rshunt=1e12` in model_window.sp) did. On the drawn design at fast_hot the shunt moves that window's differential output by 0.23 uV at most, of a 530 mV swing (the same window deck with and without it; the other windows were not compared). With the shunt, `signoff sim signoff/viomix.toml model --corner fast_hot` on the patched copy ran to the end in 9 minutes and missed model_gain by 1.19 dB (and iip3, -7.48 dBm), so the fault is caught at fast_hot as well as at tt. In CI on 4b772d5 it was caught at every corner (model_gain 1.11 to 1.19 dB), and the drawn design's model figures did not move from the run before the shunt (IIP2 +42.59 dBm, IIP3 +2.04 dBm at tt). The records made before the shunt (make model-seeds) were not rerun.
 
 ## Power-up bench past its time-out
 
 In CI on 7268eb7, with every leaf extracted, the powerup bench at tt had not finished after 30 minutes (with signoff's patience of 3), so function_tt, function and quad_vce gave no value. With the core drawn alone it finished in about 820 s. That CI run also ran the other configurations beside signoff/viomix.toml, which loaded the machine with about twice as many ngspice runs as cores. The Makefile now runs the configurations one after the other again, and in the next CI run (1fa2184) tt finished but slow_cold did not.
 
-The cause was the bench, not the circuit. Its second run, the late IBIAS start, turns the LO off by setting the pulse amplitude to zero, but a pulse source still breaks the run at each of its four corners a period, so ngspice stepped at about 13 ps (median) through all 7 us: 300 thousand points and 15 minutes alone at tt. The late run's first 1.3 us took 180 s with every leaf extracted and 111 s with bias_gen as its schematic, so the larger extracted netlist slowed each step, but neither the integration method, nor vntol, nor abstol changed the step. With the LO's period stretched to 10 us in that run, the same 1.3 us took 1.5 s in 154 points. The whole bench at tt now takes 14.4 minutes on one thread, nearly all of it the first run with the LO running (`signoff sim signoff/viomix.toml powerup --corner tt`: gain 13.06 dB, largest VCE 1.3044 V, against 1.3038 V from the 7 us run before the change). In CI on 4b772d5, beside the other benches of signoff/viomix.toml, it took 843 to 938 s a corner, and function_tt, function and quad_vce are met again.
+The cause was the bench, not the circuit. Its second run, the late IBIAS start, turns the LO off by setting the pulse amplitude to zero, but a pulse source still breaks the run at each of its four corners a period, so ngspice stepped at about 13 ps (median) through all 7 us: 300 thousand points and 15 minutes alone at tt. The late run's first 1.3 us took 180 s with every leaf extracted and 111 s with bias_gen as its schematic, so the larger extracted netlist slowed each step, but neither the trapezoidal method, nor vntol = 10 uV, nor the default abstol changed that run's time by more than 6% (the step counts of those runs were not taken). With the LO's period stretched to 10 us in that run, the same 1.3 us took 1.5 s in 154 points. The whole bench at tt now takes 14.4 minutes on one thread, nearly all of it the first run with the LO running (`signoff sim signoff/viomix.toml powerup --corner tt`: gain 13.06 dB, largest VCE 1.3044 V, against 1.3038 V from the 7 us run before the change). In CI on 4b772d5, beside the other benches of signoff/viomix.toml, it took 843 to 938 s a corner, and function_tt, function and quad_vce are met again.
 
