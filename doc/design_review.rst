@@ -400,6 +400,13 @@ extracted core unless it names the model.
        bench times in the closing note of the whole IP; the whole CI run
        (4,267 s on 4b772d5 with every configuration signed off, listed in
        signoff/pending while over the 30-minute aim)
+   * - F1
+     - IBIAS stopped with VDD up put 1.57 V on the quad and the sg13_lv
+       devices.
+     - high
+     - bias_gen turns its mirrors, loads and VBQ loop off once IBIAS/8 falls
+       below about 1 uA.
+     - signoff/ibias_stop.toml, two rows and two planted faults
 
 The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
 um2 did not hold once it was drawn: the leaves alone take 56,647 um2

@@ -210,7 +210,7 @@ foreach net {VDD VSS VBQ VWELL VBQ_SENSE VCMREF ctat_gate VBCM VBL VBP shunt_gat
     incr index
 }
 set index 2
-foreach net {IBIAS VBN VBN_SENSE ptat_gate vbe replica_base stack_collector sink_gate bias_on} {
+foreach net {IBIAS VBN VBN_SENSE ptat_gate vbe replica_base stack_collector sink_gate bias_on bias_lost bias_ok ibias_copy} {
     set trunk($net) [expr {68.6 - $trunk_pitch * $index}]
     incr index
 }
@@ -311,10 +311,12 @@ proc strip_to_ring {x y side} {
 }
 
 # PMOS MISC
-# M25, M30 and the diodes M13 and M14 on VDD, M15 beside them, M24 in its own well on VBQ
+# M25, M30 and the diodes M13 and M14 on VDD, M15 beside them, M24 in its own well on VBQ, then
+# the IBIAS loss devices in a well of their own on VDD
 set y 49.6
 array unset level
-array set level {ctat_gate 2.85 bias_on 3.6 shunt_gate 4.3 VBQ -1.6 vbn_lift -2.4 VBP -0.8 VBL 0.0 VSS 0.75}
+array set level {ctat_gate 2.85 bias_on 3.6 shunt_gate 4.3 VBQ -1.6 vbn_lift -2.4 VBP -0.8 VBL 0.0 VSS 0.75
+    ptat_gate 1.45 bias_ok 2.15 bias_lost 5.0 VDD 5.7 ibias_copy -3.1}
 set placed [mos_row sg13_hv_pmos 5 $y $core_left {
     {M25 12 1 VBQ ctat_gate} {M30 4 0.45 vbn_lift bias_on} {M13 2 2 VBP VBP} {M14 2 1 VBL VBL}}]
 wire_row $placed 5 $y level
@@ -331,12 +333,23 @@ set left [expr {[lindex [unit_edges $unit] 1] + 4.0}]
 set placed [mos_row sg13_hv_pmos 5 $y $left {{M24 16 0.45 VSS shunt_gate VBQ}}]
 wire_row $placed 5 $y level 0
 tied_sources $placed 5 $y
+# from x = 2 on, so that their tracks to the right trunks leave the capacitor lanes free
+set placed [mos_row sg13_hv_pmos 2 $y 2.0 {
+    {M33 1 2 ibias_copy ibias_copy} {M34 1 2 bias_ok ibias_copy} {M36 1 0.45 bias_lost bias_ok}
+    {M38 1 0.45 ptat_gate bias_ok} {M39 1 0.45 VBL bias_ok}}]
+wire_row $placed 2 $y level
+# the VDD riser leaves from a stub left of the ring, clear of the first gate's riser
+set x [expr {[lindex [unit_edges [lindex $placed 0]] 0] - 1.0}]
+rect metal2 [expr {$x - 0.3}] [expr {$y + 0.3}] [expr {$x + 1.0}] [expr {$y + 0.85}]
+tap VDD $x [expr {$y + 0.575}] [expr {$y + $level(VDD)}]
 
 # NMOS MISC
-# M26 and M31 at the left end on VSS, then M22 and M32, whose sources are not VSS
+# M26 and M31 at the left end on VSS, then M22 and M32, whose sources are not VSS, then the
+# IBIAS loss pull-downs
 set y 40.4
 array unset level
-array set level {VBQ -2.4 vbn_lift 3.6 bias_on -3.1 VDD -1.6 stack_collector 4.3 shunt_gate 5.0 VBN 1.6}
+array set level {VBQ -2.4 vbn_lift 3.6 bias_on -3.1 VDD -1.6 stack_collector 4.3 shunt_gate 5.0 VBN 1.6
+    sink_gate -0.9 VBCM -0.2 bias_ok 0.5 bias_lost 2.3}
 set placed [mos_row sg13_hv_nmos 4 $y $core_left {{M26 1 1 VBQ vbn_lift} {M31 1 0.45 vbn_lift bias_on}}]
 wire_row $placed 4 $y level
 to_power VSS [expr {$y + 1.275}]
@@ -345,6 +358,22 @@ set left [expr {$edge + 1.2}]
 set placed [mos_row sg13_hv_nmos 5 $y $left {{M22 8 0.45 VDD stack_collector shunt_gate} {M32 2 0.45 VDD vbn_lift VBN}}]
 wire_row $placed 5 $y level 0
 hline metal1 $y $edge $left 0.15
+set edge [lindex [unit_edges [lindex $placed end]] 1]
+set left [expr {$edge + 1.2}]
+set placed [mos_row sg13_hv_nmos 2 $y $left {
+    {M37 1 0.45 bias_lost bias_ok} {M40 1 0.45 sink_gate bias_lost} {M41 1 0.45 VBCM bias_lost}
+    {M42 1 0.45 stack_collector bias_lost} {M43 1 0.45 shunt_gate bias_lost}}]
+wire_row $placed 2 $y level
+# below the ring vias of the 2 um row, which leave too narrow a notch at the centre line
+hline metal1 [expr {$y - 0.6}] $edge $left 0.15
+set edge [lindex [unit_edges [lindex $placed end]] 1]
+set left [expr {$edge + 1.2}]
+lassign [chain sg13_hv_nmos $y $left {{M35 1 10 bias_ok VDD}}] placed ends
+set unit [lindex $placed 0]
+strip_to_ring [lindex $ends 0 0] $y -1
+tap bias_ok [lindex $ends 0 1] $y [expr {$y + $level(bias_ok)}]
+tap VDD [lindex $unit end] [expr {$y + [gate_level 0.3]}] [expr {$y + $level(VDD)}]
+hline metal1 [expr {$y - 0.6}] $edge $left 0.15
 
 # CHAINS
 # The long pull-downs on VDD gates, and the VBL pull-up on a VSS gate
@@ -434,11 +463,12 @@ proc npn_taps {x y collector base emitter} {
 }
 
 # GM REPLICA
-# Q20A-D interleaved with M7A-D, R3 after them; Q21 and Q23 at the left end, Q22 at the right
+# Q20A-D interleaved with M7A-D, R3 after them; Q21 and Q23 at the left end, Q22 and Q24 at the
+# right
 set y 112.5
 array set level {
     VBQ_SENSE 104.0 replica_base 104.7 replica_drain 105.4 VSS 106.1 replica_emitter 106.8
-    stack_collector 118.0 VBN 118.7 VBN_SENSE 119.4 IBIAS 120.1 vbe 120.8 stack_emitter 121.5
+    ibias_copy 117.3 stack_collector 118.0 VBN 118.7 VBN_SENSE 119.4 IBIAS 120.1 vbe 120.8 stack_emitter 121.5
     replica_stack_emitter 122.2
 }
 npn Q21 -44.0 $y
@@ -465,6 +495,8 @@ tap replica_emitter [expr {$x - 1.2}] [expr {$y - 2.09}] $level(replica_emitter)
 tap replica_drain [expr {$x + 1.2}] [expr {$y + 2.09}] $level(replica_drain)
 npn Q22 [expr {$x + 6.5}] $y
 npn_taps [expr {$x + 6.5}] $y IBIAS IBIAS vbe
+npn Q24 [expr {$x + 13.2}] $y
+npn_taps [expr {$x + 13.2}] $y ibias_copy vbe VSS
 
 # R4 and R9 along x above the replica, their VSS ends at the right beside the ring
 set level(VSS_upper) 122.9
@@ -669,7 +701,7 @@ capacitor C7 26 shunt_gate VSS {{0 3}}
 capacitor C3 25.46 VBQ VSS {{1 0} {1 1}}
 capacitor C6 26.56 stack_collector VSS {{1 2} {1 3} {2 3}}
 capacitor C2 26.56 VBN VSS {{2 0} {2 1} {2 2}}
-capacitor C9 28.87 VBN vbn_lift {{3 0} {3 1} {3 2}}
+capacitor C9 28.87 VBN VDD {{3 0} {3 1} {3 2}}
 capacitor C1A 27.73 IBIAS vbe {{3 3} {4 3} {5 3}}
 capacitor C1B 27.73 IBIAS vbe {{4 0} {5 0}}
 

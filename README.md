@@ -37,7 +37,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.59 dBm (seed 13), see below | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | -0.06 dB | -0.05 dB | -0.08 dB | model |
 
-signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.08, 13.06 and 12.85 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.13, 13.11 and 12.92 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 62.2 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.99 dB, all at fast_hot. signoff/crossings.toml holds our own rows at four crossing corners with every leaf extracted; its worst figures are 12.44 dB of gain (slow_cold_fast_passives), a 37.1 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 71.8 deg of bias margin (fast_hot_low). All of these come from the same CI run.
+signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.08, 13.06 and 12.85 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.13, 13.11 and 12.92 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 62.2 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.99 dB, all at fast_hot. signoff/crossings.toml holds our own rows at four crossing corners with every leaf extracted; its worst figures are 12.44 dB of gain (slow_cold_fast_passives), a 37.1 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 71.8 deg of bias margin (fast_hot_low). signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and over a 30 us ramp, at those three corners and at ss and ff at 1.57 V and -20 C: the largest quad VCE is 1.23 V (limit 1.5 V) and the largest voltage across an sg13_lv device 0.97 V (rating 1.2 V), and both its planted faults are caught. All of these come from the same CI run.
 
 The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.59 dBm (seed 13), and the transistors' worst seed +37.66 dBm (seed 11, `make twotone-seeds`, every leaf extracted), so +35 dBm holds on transistors too. It holds at every gain code as well: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, every leaf extracted, seed 11 at each). The model reads 4.93 dB above the transistors' worst and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 
@@ -94,7 +94,7 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | `make iip2-paths` | the 5 MHz parts at each code and LO drive, and the change per percent of one device of each group: fixed loads 129 uV/% at 111 and 14 uV/% at 011, CMFB-controlled loads 66 uV/% at both, quad and gm pair under 8 uV rms | mirrored core, before the window change | "IIP2 paths" |
 | `make plots` | gain against IF at the four codes (model), the two-tone spectrum of the model beside the transistors, the noise contributions and the layouts of the core and the macro, all at tt; python3-matplotlib is installed from the system's packages when missing | extracted core, model | "Viomix datasheet" |
 | `make crossings` | every crossing row met, worst 12.47 dB, 37.2 MHz, 59.8 deg and 73.0 deg (also run by CI) | mirrored core | "Crossing corners" |
-| `make layout` and `make extracted` | the five leaves and the macro, 178.0 by 476.2 um, 84,765 um2, no DRC error, LVS match on every leaf and the macro, 5,120 fF of wiring in the macro; 870 fingers merged into 67 devices | every leaf and the macro | "Viomix datasheet", Layout and area |
+| `make layout` and `make extracted` | the five leaves and the macro, 178.0 by 476.2 um, 84,765 um2, no DRC error, LVS match on every leaf and the macro, 5,267 fF of wiring in the macro; 881 fingers merged into 78 devices | every leaf and the macro | "Viomix datasheet", Layout and area |
 
 ## Layout of the repository
 
@@ -107,5 +107,5 @@ These make targets are run by hand, outside CI, and their results are kept in do
 | python/viomix/ | measurement code: tones and gain, steps, loop gain, noise estimate, finger merge of the extracted core, the model's block runs and fit, and the model runner |
 | layout/ | Magic scripts of the five leaves and of the macro, the kit npn copy, the EXTBlock step and the layout plot |
 | tests/ | pytest tests, tests/cases/ for inputs that we write, tests/faults/ for the planted faults |
-| signoff/ | sign-off configurations (viomix, crossings, each drawn leaf and viomix_top), the locked limits and the pending list |
+| signoff/ | sign-off configurations (viomix, crossings, each drawn leaf, viomix_top and ibias_stop), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes |

@@ -10,7 +10,9 @@ The CMFB amplifier senses the output common mode through two 39 kOhm rppd bypass
 
 bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over rppd) and adds a PTAT share from the VBE difference of two npn13G2 densities across rppd. The gm current is mostly PTAT, which held gm R within about +0.2 and -0.5 dB of tt at the other two corners with the first replica mix (bias_gen block sweep outside CI, gm of one device at VDS = 0.25 V times a load rppd, schematic). The present mix of 2 CTAT and 153 PTAT fingers was not swept that way; its conversion gain is 13.09, 13.11 and 12.89 dB at slow_cold, tt and fast_hot (CI on 4b772d5, every leaf extracted). VBN comes from a scaled replica of the gm device with its drain held at the gm drain voltage.
 
-Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI).
+Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI). VBN sits one VGS below VDD, so the gm pair holds its drains low, and VBQ is held at VSS.
+
+The state may be entered and left with VDD up. bias_gen compares IBIAS/8, from a copy of its reference transistor, with a pull-down of about 1 uA. When IBIAS falls below that, it pulls the PTAT mirrors' gates to VDD, turns the fixed loads, the boost sources and the CMFB tail off, and holds the VBQ loop at its shunt, and the quad is cut about 1 us later. On a 30 us ramp this happens at 13 to 27% of the 50 uA (ibias_lost_pct of the same bench). signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and then restored, and over a 30 us ramp, at tt, slow_cold, fast_hot and at ss and ff at 1.57 V and -20 C. The largest quad VCE is 1.23 V (2 us dropout, ss at 1.57 V and -20 C) against the 1.5 V of the quad_vce row, and the largest voltage across two terminals of an sg13_lv device 0.97 V (fast_hot) against its 1.2 V rating (`signoff run signoff/ibias_stop.toml`).
 
 ## Attenuation codes
 
@@ -131,4 +133,4 @@ The symmetry bench reads the merged extraction of the whole macro as three rows 
 
 The core is drawn as mirror images about its vertical axis: each block is drawn as its left half and placed once as drawn and once flipped, and a pair that must change sides crosses at the axis in a Z and its image. From the bottom up it holds the gain network (each switch as two stacked halves between its resistors, the step straps crossing between the halves), the output capacitors with the bleeders above them, the quad as two mirrored 2 by 4 checkerboards with the LO lines interleaved and the emitter bus between the two LO buses, the gm pair, the boost sources and the active load, each pair with one device on each side.
 
-Every bench simulates each drawn leaf, and viomix_top.toml the whole macro, through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers in the core, 870 in the macro). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's devices, drops shorted dummies and keeps every extracted capacitor. signoff checks that each merged netlist matches its schematic and holds at least half of Magic's capacitance. The plots are made from the built GDS by `make layout-png` (layout/plot_layout.py).
+Every bench simulates each drawn leaf, and viomix_top.toml the whole macro, through our own extraction (`make extracted`). signoff's flat netlist has one device a finger (390 fingers in the core, 881 in the macro). On an earlier drawing of the core such a netlist ran the conversion bench at tt in 268 s against 47 s (design review, finding 18), so viomix.fingers merges parallel fingers back into the schematic's devices, drops shorted dummies and keeps every extracted capacitor. signoff checks that each merged netlist matches its schematic and holds at least half of Magic's capacitance. The plots are made from the built GDS by `make layout-png` (layout/plot_layout.py).

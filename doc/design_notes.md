@@ -332,3 +332,17 @@ In CI on 7268eb7, with every leaf extracted, the powerup bench at tt had not fin
 
 The cause was the bench, not the circuit. Its second run, the late IBIAS start, turns the LO off by setting the pulse amplitude to zero, but a pulse source still breaks the run at each of its four corners a period, so ngspice stepped at about 13 ps (median) through all 7 us: 300 thousand points and 15 minutes alone at tt. The late run's first 1.3 us took 180 s with every leaf extracted and 111 s with bias_gen as its schematic, so the larger extracted netlist slowed each step, but neither the trapezoidal method, nor vntol = 10 uV, nor the default abstol changed that run's time by more than 6% (the step counts of those runs were not taken). With the LO's period stretched to 10 us in that run, the same 1.3 us took 1.5 s in 154 points. The whole bench at tt now takes 14.4 minutes on one thread, nearly all of it the first run with the LO running (`signoff sim signoff/viomix.toml powerup --corner tt`: gain 13.06 dB, largest VCE 1.3044 V, against 1.3038 V from the 7 us run before the change). In CI on 4b772d5, beside the other benches of signoff/viomix.toml, it took 843 to 938 s a corner, and function_tt, function and quad_vce are met again.
 
+
+## IBIAS stopped with VDD up
+
+The datasheet gives the state without IBIAS as safe, so a user may stop IBIAS with VDD up. Entering that state from operation was not safe. With IBIAS falling to zero in 100 ns at fast_hot, VBN rose to 1.566 V, which put 1.55 V on the sg13_lv gm gates, and the largest quad VCE reached 1.568 V (`signoff sim signoff/ibias_stop.toml ibias_stop --corner fast_hot` on the drawn macro before the change). The powerup bench never showed it, because it ramps VDD with IBIAS absent, and vbn_lift then rises with the supply.
+
+There were three causes. The VBN replica's sink stopped within 0.3 us, but the source mirror M6P kept conducting, because ptat_gate could rise only as fast as its own diode let it, over tens of microseconds. When bias_on fell about 1 us later, vbn_lift rose and kicked VBN up through C9, then held it there through M32. vbn_lift also turned M26 on, which cut the quad off while VBL still held the fixed loads on, so the loads pulled the outputs to the rail over emitters that the gm pair held at 0 V.
+
+bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into the diode M33, and its mirror M34 holds bias_ok high against M35, a pull-down of about 1 uA. When bias_ok falls, M38 pulls ptat_gate to VDD, M39 pulls VBL to VDD, M40 and M41 pull sink_gate and VBCM to VSS, and M42 and M43 hold the VBQ loop with its shunt on. C9 now lifts VBN from VDD instead of vbn_lift, so it can no longer kick VBN past its off level. The quad is still cut by vbn_lift about 1 us later, once the loads are off. These attempts came first, each run with the ngspice decks of the new bench on the schematic netlists, outside CI.
+
+- **Pull-ups without the VBQ loop held.** The restart after a 2 us dropout then read 1.53 V at fast_hot, and a restart from the settled state without IBIAS 1.50 V. While IBIAS was gone the VBQ loop had railed with its shunt off, so on the restart VBQ rose to between 0.96 and 1.25 V, the loop overshot, and VBQ fell to 0.62 to 0.66 V just as the loads came on. Holding stack_collector and shunt_gate low while IBIAS is lost makes the loop restart from its shunt on, and the two restarts then read 0.87 and 0.83 V.
+- **A detector on the CTAT master.** The first detector was a copy of M1 against a fixed pull-up. M1 carries VBE/R1, which hardly moves with IBIAS, so it tripped only when the VBE loop gave out, near 2% of IBIAS. On the 30 us ramp the outputs had climbed by then, and the largest quad VCE was 1.41 V on the schematic and 1.51 V on the extracted macro at fast_hot. The IBIAS copy trips at a fixed share of IBIAS instead.
+- **A pull-up on ctat_gate.** It fought the VBE loop, which raised M1's gate to sink the extra current, and it changed no figure. It was left out.
+
+Against the drawn design before the change, the other rows moved little at the corners run so far: the gain at tt is 13.105 dB and the supply current 3.626 mA (`signoff sim signoff/viomix.toml conversion --corner tt`), the noise figure at fast_hot 8.077 dB, the gain after power-up at slow_cold 12.65 dB with the largest VCE 0.914 V instead of 1.24 V (noise and powerup benches at one corner each), and bias_gen's loop margin 71.75 deg at worst (`signoff run signoff/bias_gen.toml`). Two planted faults guard the change: ptat_pullup_missing (no M38) fails the sg13_lv row at every corner, at 1.31 to 1.54 V, and loads_left_on (no M39 and M40) fails the quad VCE row at three of the five corners, at up to 1.56 V (`signoff run signoff/ibias_stop.toml --only faults`).
