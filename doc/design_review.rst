@@ -398,7 +398,7 @@ extracted core unless it names the model.
        127 s, the leaves' benches in 5 to 68 s.
      - ``signoff sim signoff/viomix_top.toml conversion --corner tt``; the
        bench times in the closing note of the whole IP; the whole CI run
-       (4,267 s on 4b772d5 with every configuration signed off, listed in
+       (3,396 s on ff6d42e with every configuration signed off, listed in
        signoff/pending while over the 30-minute aim)
    * - F1
      - IBIAS stopped with VDD up put 1.57 V on the quad and the sg13_lv

@@ -18,28 +18,28 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of 4b772d5, 4,267 s on 8 cores, with SIGNOFF PASS for all eight configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every transistor figure comes from the extracted layout: each of the five leaves (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen) simulates from our merged extraction of its drawing, without the wiring between the leaves, which only signoff/viomix_top.toml adds (below). The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of ff6d42e, 3,396 s on 8 cores, with SIGNOFF PASS for all nine configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every transistor figure comes from the extracted layout: each of the five leaves (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen) simulates from our merged extraction of its drawing, without the wiring between the leaves, which only signoff/viomix_top.toml adds (below). The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Conversion gain at maximum gain, -40 dBm at LO + 10 MHz | at least 11 dB | 13.11 dB | 13.09 dB | 12.89 dB | conversion |
-| Conversion gain after power-up | at least 11 dB | 13.06 dB | 12.66 dB | 12.92 dB | powerup |
+| Conversion gain after power-up | at least 11 dB | 13.06 dB | 12.65 dB | 12.91 dB | powerup |
 | Step 1, 0 to 4 dB attenuation | 4 dB within 0.6 dB | 3.91 dB | 3.82 dB | 3.95 dB | steps |
 | Step 2, 4 to 8 dB | 4 dB within 0.6 dB | 3.89 dB | 3.84 dB | 3.90 dB | steps |
 | Step 3, 8 to 12 dB | 4 dB within 0.6 dB | 3.87 dB | 3.85 dB | 3.87 dB | steps |
 | DSB noise figure at 1 MHz, .noise estimate | at most 10 dB (stretch 8 dB) | 7.63 dB | 7.32 dB | 8.08 dB | noise |
 | Output pole at maximum gain | at least 30 MHz | 43.1 MHz | 37.2 MHz | 50.3 MHz | pole |
-| CMFB phase margin, worst gain code | at least 55 deg | 59.9 deg | 62.7 deg | 59.2 deg | cmfb |
-| Least bias_gen loop phase margin | at least 55 deg | 73.8 deg | 75.8 deg | 71.8 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 1.30 V | 1.24 V | 1.16 V | powerup |
-| Supply current, LO running | at most 4.0 mA at tt | 3.62 mA | | | conversion |
-| IIP3 at maximum gain, model | at least -6 dBm | +2.04 dBm | +5.58 dBm | +2.69 dBm | model |
-| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +42.59 dBm (seed 13), see below | | | model_mismatch |
+| CMFB phase margin, worst gain code | at least 55 deg | 59.9 deg | 62.6 deg | 59.3 deg | cmfb |
+| Least bias_gen loop phase margin | at least 55 deg | 73.8 deg | 75.7 deg | 71.8 deg | bias |
+| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.84 V | 0.91 V | 0.89 V | powerup |
+| Supply current, LO running | at most 4.0 mA at tt | 3.63 mA | | | conversion |
+| IIP3 at maximum gain, model | at least -6 dBm | +2.01 dBm | +5.52 dBm | +2.59 dBm | model |
+| IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +41.66 dBm (seed 13), see below | | | model_mismatch |
 | Model gain less transistor gain | within 0.5 dB | -0.06 dB | -0.05 dB | -0.08 dB | model |
 
 signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.08, 13.06 and 12.85 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.13, 13.11 and 12.92 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 62.2 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.99 dB, all at fast_hot. signoff/crossings.toml holds our own rows at four crossing corners with every leaf extracted; its worst figures are 12.44 dB of gain (slow_cold_fast_passives), a 37.1 MHz pole and 59.0 deg of CMFB margin (slow_cold_high), and 71.8 deg of bias margin (fast_hot_low). signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and over a 30 us ramp, at those three corners and at ss and ff at 1.57 V and -20 C: the largest quad VCE is 1.23 V (limit 1.5 V) and the largest voltage across an sg13_lv device 0.97 V (rating 1.2 V), and both its planted faults are caught. All of these come from the same CI run.
 
-The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +42.59 dBm (seed 13), and the transistors' worst seed +37.66 dBm (seed 11, `make twotone-seeds`, every leaf extracted), so +35 dBm holds on transistors too. It holds at every gain code as well: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, every leaf extracted, seed 11 at each). The model reads 4.93 dB above the transistors' worst and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"), and the +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
+The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +41.66 dBm (seed 13). The records below ran before bias_gen gained its IBIAS loss devices (ff6d42e), which changed every seed's mismatch draws, and they were not rerun. On the earlier draws the transistors' worst seed read +37.66 dBm (seed 11, `make twotone-seeds`, every leaf extracted), so +35 dBm held on transistors too, and at every gain code as well: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, seed 11 at each). On those draws the model's worst seed read +42.59 dBm, 4.93 dB above the transistors' worst, and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"). The +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 
 Viomix has no logic: its gain pins are static and drive the switches directly. It therefore has no self-checking logic bench, no reset test and no OpenROAD flow.
 
@@ -80,7 +80,7 @@ make test         # netlists, layout and extraction, pytest, signoff run on ever
 
 ## Records
 
-These make targets are run by hand, outside CI, and their results are kept in doc/. Each line gives what the target last gave.
+These make targets are run by hand, outside CI, and their results are kept in doc/. Each line gives what the target last gave. All of them ran before bias_gen gained its IBIAS loss devices (ff6d42e), and none was rerun. Against the CI run before those devices, the rounded figures of the results table moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3, but the devices changed every seed's mismatch draws, so the seed records and the CI's model seeds no longer share their draws.
 
 | Target | Last result | Netlist | Record |
 |---|---|---|---|

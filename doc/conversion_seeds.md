@@ -2,7 +2,7 @@
 
 ## Every leaf drawn
 
-`make conversion-seeds JOBS=6` ran the conversion bench over the 20 fixed mismatch seeds at slow_cold, fast_hot and fast_hot_low with every leaf drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves. It took 2,286 s.
+Before bias_gen gained its IBIAS loss devices (ff6d42e), which changed every seed's mismatch draws, `make conversion-seeds JOBS=6` ran the conversion bench over the 20 fixed mismatch seeds at slow_cold, fast_hot and fast_hot_low with every leaf drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves. It took 2,286 s.
 
 | Corner | Mean gain | Sigma | Lowest seed |
 |---|---|---|---|

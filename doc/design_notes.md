@@ -345,4 +345,4 @@ bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into t
 - **A detector on the CTAT master.** The first detector was a copy of M1 against a fixed pull-up. M1 carries VBE/R1, which hardly moves with IBIAS, so it tripped only when the VBE loop gave out, near 2% of IBIAS. On the 30 us ramp the outputs had climbed by then, and the largest quad VCE was 1.41 V on the schematic and 1.51 V on the extracted macro at fast_hot. The IBIAS copy trips at a fixed share of IBIAS instead.
 - **A pull-up on ctat_gate.** It fought the VBE loop, which raised M1's gate to sink the extra current, and it changed no figure. It was left out.
 
-Against the drawn design before the change, the other rows moved little at the corners run so far: the gain at tt is 13.105 dB and the supply current 3.626 mA (`signoff sim signoff/viomix.toml conversion --corner tt`), the noise figure at fast_hot 8.077 dB, the gain after power-up at slow_cold 12.65 dB with the largest VCE 0.914 V instead of 1.24 V (noise and powerup benches at one corner each), and bias_gen's loop margin 71.75 deg at worst (`signoff run signoff/bias_gen.toml`). Two planted faults guard the change: ptat_pullup_missing (no M38) fails the sg13_lv row at every corner, at 1.31 to 1.54 V, and loads_left_on (no M39 and M40) fails the quad VCE row at three of the five corners, at up to 1.56 V (`signoff run signoff/ibias_stop.toml --only faults`).
+In CI on ff6d42e every configuration signs off. Against the run before the change (ac82364), the power-up bench's largest quad VCE fell from 1.30, 1.24 and 1.16 V to 0.84, 0.91 and 0.89 V at tt, slow_cold and fast_hot (set now by its late-IBIAS start; that bench's waveforms were not examined), and the other rounded figures of signoff/viomix.toml moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3 (the supply current from 3.62 to 3.63 mA at tt). The new devices changed every seed's mismatch draws, so the model's worst IIP2 seed now reads +41.66 dBm instead of +42.59 dBm (seed 13 both times), and the seed records, made on the earlier draws, were not rerun. Two planted faults guard the change: ptat_pullup_missing (no M38) fails the sg13_lv row at every corner, at 1.31 to 1.54 V, and loads_left_on (no M39 and M40) fails the quad VCE row at three of the five corners, at up to 1.56 V (`signoff run signoff/ibias_stop.toml --only faults`, and caught again in CI on ff6d42e).

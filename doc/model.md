@@ -51,15 +51,15 @@ On that core the model read its nominal IIP2 1.6 dB above the transistors at max
 
 ## Figures at the corners
 
-Every leaf drawn and extracted, from the model bench of CI on 4b772d5, with the transistor IIP3 of `make twotone-extracted` (every leaf extracted):
+Every leaf drawn and extracted, from the model bench of CI on ff6d42e, with the transistor IIP3 of `make twotone-extracted` (every leaf extracted, before ff6d42e):
 
 | Corner | Model IIP3 | Transistor IIP3 | Model gain | Transistor gain (conversion transient) | Gain error | Model IIP2, codes 0, 4, 8, 12 dB |
 |---|---|---|---|---|---|---|
-| tt | +2.04 dBm | +1.15 dBm | 13.05 dB | 13.11 dB | -0.06 dB | +49.16, +50.69, +50.98, +50.82 dBm |
-| slow_cold | +5.58 dBm | +1.64 dBm | 13.04 dB | 13.09 dB | -0.05 dB | +45.98, +46.21, +46.37, +46.54 dBm |
-| fast_hot | +2.69 dBm | +0.34 dBm | 12.81 dB | 12.89 dB | -0.08 dB | +57.05, +60.45, +60.74, +60.46 dBm |
+| tt | +2.01 dBm | +1.15 dBm | 13.05 dB | 13.11 dB | -0.06 dB | +48.82, +50.12, +50.39, +50.24 dBm |
+| slow_cold | +5.52 dBm | +1.64 dBm | 13.04 dB | 13.09 dB | -0.05 dB | +45.92, +46.19, +46.37, +46.55 dBm |
+| fast_hot | +2.59 dBm | +0.34 dBm | 12.81 dB | 12.89 dB | -0.08 dB | +56.82, +60.72, +61.07, +60.77 dBm |
 
-The model's IIP3 reads 0.9 to 3.9 dB above the transistors', more than on the core drawn alone, and this stands in signoff/pending. The three corners ran side by side with the other benches in 597 to 654 s each.
+The model's IIP3 reads 0.9 to 3.9 dB above the transistors', more than on the core drawn alone, and this stands in signoff/pending. The three corners ran side by side with the other benches in 489 to 555 s each.
 
 Mirrored core drawn alone, from the model bench of the CI run before the other leaves were drawn, with the transistor IIP3 of `make twotone-extracted`:
 
@@ -83,7 +83,7 @@ IIP3 is taken at the worse RF polarity as well. On the first drawn core the mode
 
 ## IIP2 over the 20 seeds, every leaf drawn
 
-This is the current record: `make model-seeds JOBS=6` with every leaf drawn and simulated from its merged extraction, beside `make twotone-seeds` on the same netlists, both at the worse RF polarity (the wiring between the leaves is in neither). It took 1,994 s. No coefficient is calibrated, so the fit seeds are held to nothing.
+This is the latest record, made before bias_gen gained its IBIAS loss devices (ff6d42e), which changed every seed's mismatch draws; it was not rerun, and in CI on ff6d42e the model's worst seed reads +41.66 dBm (seed 13). The record is `make model-seeds JOBS=6` with every leaf drawn and simulated from its merged extraction, beside `make twotone-seeds` on the same netlists, both at the worse RF polarity (the wiring between the leaves is in neither). It took 1,994 s. No coefficient is calibrated, so the fit seeds are held to nothing.
 
 Fit seeds:
 

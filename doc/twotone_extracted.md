@@ -1,6 +1,6 @@
 # Two-tone on the extracted core
 
-The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C), fast_hot (ff, 1.57 V, 85 C) and the crossings fast_hot_low (ff, 1.43 V, 85 C) and slow_cold_high (ss, 1.57 V, -20 C). Every leaf is drawn and simulated from its merged extraction: the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen. The wiring between the leaves is in none of these runs, because the records configuration lists the leaves (a listed parent would hide its children's layout), so the macro's wiring enters only the rows of signoff/viomix_top.toml. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient, and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed runs).
+The two-tone bench was run on transistors without mismatch at tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C), fast_hot (ff, 1.57 V, 85 C) and the crossings fast_hot_low (ff, 1.43 V, 85 C) and slow_cold_high (ss, 1.57 V, -20 C). Every leaf is drawn and simulated from its merged extraction: the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen, the latter as it was before its IBIAS loss devices (ff6d42e); these runs were not repeated since. The wiring between the leaves is in none of these runs, because the records configuration lists the leaves (a listed parent would hide its children's layout), so the macro's wiring enters only the rows of signoff/viomix_top.toml. Each tone is -25 dBm of available power from the 100 Ohm differential source, at LO + 15 MHz and LO + 20 MHz with the LO at 2.14 GHz, and the attenuation pins are at maximum gain (111). Every figure is taken from 50 to 250 ns of the transient, and no mismatch seed was run here ("Two-tone over the 20 seeds" holds the seed runs).
 
 The command was `make -j5 twotone-extracted`. At each corner it runs `signoff sim benches/records.toml twotone --corner CORNER` (benches/crossing_records.toml at the crossings) once as specified and once with both RF tones inverted (`--at rfsign=-1`), then viomix.polarity splits the two 5 MHz phasors into their even part (the mean) and odd part (half the difference). Each run used one ngspice thread and took 246 to 414 s of wall time, with the five corners side by side and a signoff run beside them. The whole target took 745 s.
 

@@ -4,7 +4,7 @@ These are transistor two-tone runs at tt (1.5 V, 27 C), -25 dBm per tone at LO +
 
 ## Every leaf drawn, every gain code
 
-This is the current record. Every leaf is drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which only signoff/viomix_top.toml simulates. `make twotone-seeds JOBS=6` ran the 20 seeds of the iip2 row at tt, as specified and with both RF tones inverted, one ngspice thread a run, and took 2,005 s. At the lower codes `make twotone-seeds-CODE-minus JOBS=8` ran the tones inverted only, the polarity that gave the worse nominal IIP2 at each lower code on the core drawn alone (below); the nominal runs at both polarities were not repeated with every leaf drawn. They took 1,010, 1,001 and 870 s at 011, 001 and 000. With one polarity a code, the 5 MHz bin at the lower codes is not split into its even and odd parts; the 5 MHz rms below is the whole bin. The even and odd parts at each code without mismatch stand in "IIP2 paths" in the design notes (`make iip2-paths`, mirrored core drawn alone, before the window change), and were not rerun with every leaf drawn.
+This is the latest record, made before bias_gen gained its IBIAS loss devices (ff6d42e), which changed every seed's mismatch draws; it was not rerun. Every leaf is drawn and simulated from its merged extraction (the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which only signoff/viomix_top.toml simulates. `make twotone-seeds JOBS=6` ran the 20 seeds of the iip2 row at tt, as specified and with both RF tones inverted, one ngspice thread a run, and took 2,005 s. At the lower codes `make twotone-seeds-CODE-minus JOBS=8` ran the tones inverted only, the polarity that gave the worse nominal IIP2 at each lower code on the core drawn alone (below); the nominal runs at both polarities were not repeated with every leaf drawn. They took 1,010, 1,001 and 870 s at 011, 001 and 000. With one polarity a code, the 5 MHz bin at the lower codes is not split into its even and odd parts; the 5 MHz rms below is the whole bin. The even and odd parts at each code without mismatch stand in "IIP2 paths" in the design notes (`make iip2-paths`, mirrored core drawn alone, before the window change), and were not rerun with every leaf drawn.
 
 | Code | Worst IIP2 | 5 MHz rms | Worst IIP3 | Lowest output | Smallest quad emitter current | Highest quad VBC |
 |---|---|---|---|---|---|---|
