@@ -80,7 +80,7 @@ make test         # netlists, layout and extraction, pytest, signoff run on ever
 
 ## Records
 
-These make targets are run by hand, outside CI, and their results are kept in doc/. Each line gives what the target last gave. All of them ran before bias_gen gained its IBIAS loss devices (ff6d42e), and none was rerun. Against the CI run before those devices, the rounded figures of the results table moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3, but the devices changed every seed's mismatch draws, so the seed records and the CI's model seeds no longer share their draws.
+These make targets are run by hand, outside CI, and their results are kept in doc/. Each line gives what the target last gave. All of them but `make layout` and `make extracted` ran before bias_gen gained its IBIAS loss devices (ff6d42e), and none was rerun. Against the CI run before those devices, the rounded figures of the results table moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3, and the power-up VCE fell by 0.27 to 0.46 V, but the devices changed every seed's mismatch draws, so the seed records and the CI's model seeds no longer share their draws.
 
 | Target | Last result | Netlist | Record |
 |---|---|---|---|

@@ -80,7 +80,7 @@ The design ports the current-boosted mixer of "Design of low-voltage active mixe
 
 ## Recorded make targets
 
-These runs are too long for CI. Their results are kept in doc/, failures included. Every one of them ran before bias_gen gained its IBIAS loss devices (ff6d42e) and was not rerun; those devices changed every seed's mismatch draws.
+These runs are too long for CI. Their results are kept in doc/, failures included. Every one of them but `make crossings`, which CI runs as well, ran before bias_gen gained its IBIAS loss devices (ff6d42e) and was not rerun; those devices changed every seed's mismatch draws.
 
 | Target | What it gives | Last result |
 |---|---|---|

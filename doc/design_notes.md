@@ -339,10 +339,10 @@ The datasheet gives the state without IBIAS as safe, so a user may stop IBIAS wi
 
 There were three causes. The VBN replica's sink stopped within 0.3 us, but the source mirror M6P kept conducting, because ptat_gate could rise only as fast as its own diode let it, over tens of microseconds. When bias_on fell about 1 us later, vbn_lift rose and kicked VBN up through C9, then held it there through M32. vbn_lift also turned M26 on, which cut the quad off while VBL still held the fixed loads on, so the loads pulled the outputs to the rail over emitters that the gm pair held at 0 V.
 
-bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into the diode M33, and its mirror M34 holds bias_ok high against M35, a pull-down of about 1 uA. When bias_ok falls, M38 pulls ptat_gate to VDD, M39 pulls VBL to VDD, M40 and M41 pull sink_gate and VBCM to VSS, and M42 and M43 hold the VBQ loop with its shunt on. C9 now lifts VBN from VDD instead of vbn_lift, so it can no longer kick VBN past its off level. The quad is still cut by vbn_lift about 1 us later, once the loads are off. These attempts came first, each run with the ngspice decks of the new bench on the schematic netlists, outside CI.
+bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into the diode M33, and its mirror M34 holds bias_ok high against M35, a pull-down of about 1 uA. When bias_ok falls, M38 pulls ptat_gate to VDD, M39 pulls VBL to VDD, M40 and M41 pull sink_gate and VBCM to VSS, and M42 and M43 hold the VBQ loop with its shunt on. C9 now lifts VBN from VDD instead of vbn_lift, so it can no longer kick VBN past its off level. The quad is still cut by vbn_lift about 1 us later, once the loads are off. These attempts came first, each run with the ngspice decks of the new bench on the schematic netlists, outside CI, unless a figure says otherwise.
 
-- **Pull-ups without the VBQ loop held.** The restart after a 2 us dropout then read 1.53 V at fast_hot, and a restart from the settled state without IBIAS 1.50 V. While IBIAS was gone the VBQ loop had railed with its shunt off, so on the restart VBQ rose to between 0.96 and 1.25 V, the loop overshot, and VBQ fell to 0.62 to 0.66 V just as the loads came on. Holding stack_collector and shunt_gate low while IBIAS is lost makes the loop restart from its shunt on, and the two restarts then read 0.87 and 0.83 V.
+- **Pull-ups without the VBQ loop held.** The restart after a 2 us dropout then read 1.53 V at fast_hot, and a restart from the settled state without IBIAS 1.50 V. While IBIAS was gone the VBQ loop had railed with its shunt off, so on the restart VBQ rose to 0.97 V after the dropout and to 1.25 V from the settled state, the loop overshot, and VBQ fell to 0.66 and 0.84 V just as the loads came on. Holding stack_collector and shunt_gate low while IBIAS is lost makes the loop restart from its shunt on, and the two restarts then read 0.87 and 0.83 V.
 - **A detector on the CTAT master.** The first detector was a copy of M1 against a fixed pull-up. M1 carries VBE/R1, which hardly moves with IBIAS, so it tripped only when the VBE loop gave out, near 2% of IBIAS. On the 30 us ramp the outputs had climbed by then, and the largest quad VCE was 1.41 V on the schematic and 1.51 V on the extracted macro at fast_hot. The IBIAS copy trips at a fixed share of IBIAS instead.
-- **A pull-up on ctat_gate.** It fought the VBE loop, which raised M1's gate to sink the extra current, and it changed no figure. It was left out.
+- **A pull-up on ctat_gate.** It sits on the node that the VBE loop drives, and it moved no figure of the bench by more than 0.02 V, so it was left out.
 
 In CI on ff6d42e every configuration signs off. Against the run before the change (ac82364), the power-up bench's largest quad VCE fell from 1.30, 1.24 and 1.16 V to 0.84, 0.91 and 0.89 V at tt, slow_cold and fast_hot (set now by its late-IBIAS start; that bench's waveforms were not examined), and the other rounded figures of signoff/viomix.toml moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3 (the supply current from 3.62 to 3.63 mA at tt). The new devices changed every seed's mismatch draws, so the model's worst IIP2 seed now reads +41.66 dBm instead of +42.59 dBm (seed 13 both times), and the seed records, made on the earlier draws, were not rerun. Two planted faults guard the change: ptat_pullup_missing (no M38) fails the sg13_lv row at every corner, at 1.31 to 1.54 V, and loads_left_on (no M39 and M40) fails the quad VCE row at three of the five corners, at up to 1.56 V (`signoff run signoff/ibias_stop.toml --only faults`, and caught again in CI on ff6d42e).
