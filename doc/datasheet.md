@@ -12,7 +12,7 @@ bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over 
 
 Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI). VBN sits one VGS below VDD, so the gm pair holds its drains low, and VBQ is held at VSS.
 
-The state may be entered and left with VDD up. bias_gen compares IBIAS/8, from a copy of its reference transistor, with a pull-down of about 1 uA. When IBIAS/8 falls below it, bias_gen pulls the PTAT mirrors' gates to VDD, turns the fixed loads, the boost sources and the CMFB tail off and holds the VBQ loop at its shunt, and the quad is cut about 1 us later. signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and then restored, and over a 30 us ramp, at tt, slow_cold, fast_hot and at ss and ff at 1.57 V and -20 C (CI on ff6d42e). On the ramp bias_gen turns off at 13 to 27% of the 50 uA. The largest quad VCE is 1.23 V (the 2 us dropout, ss at 1.57 V and -20 C) against the 1.5 V of the quad_vce row, and the largest voltage across two terminals of an sg13_lv device is 0.97 V (fast_hot) against its 1.2 V rating.
+The state may be entered and left with VDD up. bias_gen compares IBIAS/8, from a copy of its reference transistor, with a pull-down of 0.85 to 1.7 uA (one device at half VDD on its drain, over the five corners of signoff/ibias_stop.toml, outside CI). When IBIAS/8 falls below it, bias_gen pulls the PTAT mirrors' gates to VDD, turns the fixed loads, the boost sources and the CMFB tail off and holds the VBQ loop at its shunt, and the quad is cut about 1 us later. signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and then restored, and over a 30 us ramp, at tt, slow_cold, fast_hot and at ss and ff at 1.57 V and -20 C (CI on ff6d42e). On the ramp bias_gen turns off at 13 to 27% of the 50 uA. The largest quad VCE is 1.23 V (the 2 us dropout, ss at 1.57 V and -20 C) against the 1.5 V of the quad_vce row, and the largest voltage across two terminals of an sg13_lv device is 0.97 V (fast_hot) against its 1.2 V rating.
 
 ## Attenuation codes
 

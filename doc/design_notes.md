@@ -339,7 +339,7 @@ The datasheet gives the state without IBIAS as safe, so a user may stop IBIAS wi
 
 There were three causes. The VBN replica's sink stopped within 0.3 us, but the source mirror M6P kept conducting, because ptat_gate could rise only as fast as its own diode let it, over tens of microseconds. When bias_on fell about 1 us later, vbn_lift rose and kicked VBN up through C9, then held it there through M32. vbn_lift also turned M26 on, which cut the quad off while VBL still held the fixed loads on, so the loads pulled the outputs to the rail over emitters that the gm pair held at 0 V.
 
-bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into the diode M33, and its mirror M34 holds bias_ok high against M35, a pull-down of about 1 uA. When bias_ok falls, M38 pulls ptat_gate to VDD, M39 pulls VBL to VDD, M40 and M41 pull sink_gate and VBCM to VSS, and M42 and M43 hold the VBQ loop with its shunt on. C9 now lifts VBN from VDD instead of vbn_lift, so it can no longer kick VBN past its off level. The quad is still cut by vbn_lift about 1 us later, once the loads are off. These attempts came first, each run with the ngspice decks of the new bench on the schematic netlists, outside CI, unless a figure says otherwise.
+bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into the diode M33, and its mirror M34 holds bias_ok high against M35, a pull-down of 0.85 to 1.7 uA over the five corners. When bias_ok falls, M38 pulls ptat_gate to VDD, M39 pulls VBL to VDD, M40 and M41 pull sink_gate and VBCM to VSS, and M42 and M43 hold the VBQ loop with its shunt on. C9 now lifts VBN from VDD instead of vbn_lift, so it can no longer kick VBN past its off level. The quad is still cut by vbn_lift about 1 us later, once the loads are off. These attempts came first, each run with the ngspice decks of the new bench on the schematic netlists, outside CI, unless a figure says otherwise.
 
 - **Pull-ups without the VBQ loop held.** The restart after a 2 us dropout then read 1.53 V at fast_hot, and a restart from the settled state without IBIAS 1.50 V. While IBIAS was gone the VBQ loop had railed with its shunt off, so on the restart VBQ rose to 0.97 V after the dropout and to 1.25 V from the settled state, the loop overshot, and VBQ fell to 0.66 and 0.84 V just as the loads came on. Holding stack_collector and shunt_gate low while IBIAS is lost makes the loop restart from its shunt on, and the two restarts then read 0.87 and 0.83 V.
 - **A detector on the CTAT master.** The first detector was a copy of M1 against a fixed pull-up. M1 carries VBE/R1, which hardly moves with IBIAS, so it tripped only when the VBE loop gave out, near 2% of IBIAS. On the 30 us ramp the outputs had climbed by then, and the largest quad VCE was 1.41 V on the schematic and 1.51 V on the extracted macro at fast_hot. The IBIAS copy trips at a fixed share of IBIAS instead.
