@@ -18,7 +18,7 @@ mixer_core holds gm_pair, boost_sources, switch_quad, active_load, gain_network 
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of ff6d42e, 3,396 s on 8 cores, with SIGNOFF PASS for all nine configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every transistor figure comes from the extracted layout: each of the five leaves (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen) simulates from our merged extraction of its drawing, without the wiring between the leaves, which only signoff/viomix_top.toml adds (below). The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of ff6d42e, 3,396 s on 8 cores, with SIGNOFF PASS for all nine configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Each output is loaded by a filter input of 1 pF to VSS and 40 kOhm across the outputs. Every transistor figure comes from the extracted layout: each of the five leaves (mixer_core, rf_input, lo_input, cmfb_amp and bias_gen) simulates from our merged extraction of its drawing, without the wiring between the leaves, which only signoff/viomix_top.toml adds (below). The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Viomix has no logic: its gain pins are static and drive the switches directly. I
 | VDD, VSS | supply | 1.43 to 1.57 V |
 | RFP, RFN | input | RF from the AC-coupled LNA, coupled on chip by cap_cmim |
 | LOP, LON | input | LO, 0.3 V peak differential with 40 ps edges, coupled on chip by cap_cmim |
-| IFP, IFN | output | Unbuffered baseband outputs, DC-coupled to the filter input |
+| IFP, IFN | output | Unbuffered baseband outputs, DC-coupled to the filter input (1 pF to VSS on each side and 40 kOhm across, as in every figure) |
 | IBIAS | input | Reference current sunk into the IP, 50 uA |
 | ATT1_N, ATT2_N, ATT3_N | input | Static attenuation pins, active low, in the legal codes below |
 

@@ -20,7 +20,7 @@ The fixed pair (rppd w=2u, l=5.2u per half) sets the maximum gain, and the three
 
 ## Results
 
-Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of ff6d42e, 3,396 s on 8 cores, with SIGNOFF PASS for all nine configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Every transistor figure comes from the extracted layout of each of the five leaves (our merged extraction of the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which signoff/viomix_top.toml adds. The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
+Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on a clean clone of ff6d42e, 3,396 s on 8 cores, with SIGNOFF PASS for all nine configurations in signoff/; viomix: 15 of 15 spec items, both planted faults caught), corners tt (1.5 V, 27 C), slow_cold (ss, 1.43 V, -20 C) and fast_hot (ff, 1.57 V, 85 C). Each output is loaded by a filter input of 1 pF to VSS and 40 kOhm across the outputs. Every transistor figure comes from the extracted layout of each of the five leaves (our merged extraction of the mirrored core, rf_input, lo_input, cmfb_amp and bias_gen), without the wiring between the leaves, which signoff/viomix_top.toml adds. The model rows come from the baseband model, fitted at the same corner from block runs of the same extracted leaves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Each model run fits every parameter at the corner and seed of the run from DC an
 
 ## Noise figure estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. The quad is frozen in each LO state by DC at its bases. The RF-side sources (rf_input, gm pair, boost sources) are read at 2.141 GHz and referred to the source EMF, and counted as fully folded by the switching quad. The baseband sources (quad, loads, gain network, output capacitors, CMFB, bias) are read at the outputs at 1 MHz and referred to the source through the conversion gain (2/pi per sideband). The source noise is taken at 290 K in both sidebands at every corner, and the filter input resistor is noiseless. The two states are averaged. Transconductor flicker noise is excluded, since the running quad moves it to the LO.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. The quad is frozen in each LO state by DC at its bases. The RF-side sources (rf_input, gm pair, boost sources) are read at 2.141 GHz and referred to the source EMF, and counted as fully folded by the switching quad. The baseband sources (quad, loads, gain network, output capacitors, CMFB, bias) are read at the outputs at 1 MHz and referred to the source through the conversion gain (2/pi per sideband). The source noise is taken at 290 K in both sidebands at every corner, and the filter input resistor (40 kOhm across the outputs) is noiseless. The two states are averaged. Transconductor flicker noise is excluded, since the running quad moves it to the LO.
 
 ![Noise figure contributions at tt](noise_contributions.png)
 
