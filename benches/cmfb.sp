@@ -19,6 +19,14 @@ rlop lop 0 50
 rlon lon 0 50
 xlo lop lon lobp lobn vbq vss lo_input
 
+* FROZEN QUAD
+* DC through the base feeds sets the bases about 0.1 V either side of VBQ, so one transistor of
+* each pair is on, as the running LO holds it for most of each cycle. side is 1 for state a, -1
+* for state b and 0 for the LO at rest.
+.param side=0 ifreeze=24u
+ifreezep 0 lobp dc {side*ifreeze}
+ifreezen lobn 0 dc {side*ifreeze}
+
 * CORE AND CMFB
 xcore vdd vss gp gn lobp lobn outp outn vbp vbl vcmfb_core att1_n att2_n att3_n vwell mixer_core
 xcmfb vdd vss outp outn vcmref vbcm vcmfb_amp cmfb_amp
@@ -52,27 +60,44 @@ istepn vss outn dc 0 pulse(0 20u 50n 1n 1n 1 2)
 set wr_singlescale
 set wr_vecnames
 
-* LOOP GAIN PER CODE
+* LOOP GAIN PER QUAD STATE AND CODE
 * wrdata writes into the folder that ngspice runs in, which is the run folder that the post
-* script reads as $SIGNOFF_DIR. ngspice itself does not see that variable.
-foreach code 111 011 001 000
-  alterparam code=$code
-  reset
-  alter @vinject[acmag]=1
-  alter @iinject[acmag]=0
-  ac dec 20 1k 10g
-  set voltage_plot = $curplot
-  alter @vinject[acmag]=0
-  alter @iinject[acmag]=1
-  ac dec 20 1k 10g
-  let drive_voltage = {$voltage_plot}.v(vcmfb_amp)
-  let load_voltage = {$voltage_plot}.v(vcmfb_core)
-  let drive_current = i(vdrive)
-  let load_current = i(vinject)
-  wrdata cmfb_loop_{$code}.txt drive_voltage load_voltage drive_current load_current
+* script reads as $SIGNOFF_DIR. ngspice itself does not see that variable. The file name ends in
+* the code and the state's letter, none for the LO at rest (cmfb_loop_011b.txt).
+foreach state rest a b
+  alterparam side=0
+  set suffix = ""
+  strcmp other $state a
+  if $other = 0
+    alterparam side=1
+    set suffix = a
+  end
+  strcmp other $state b
+  if $other = 0
+    alterparam side=-1
+    set suffix = b
+  end
+
+  foreach code 111 011 001 000
+    alterparam code=$code
+    reset
+    alter @vinject[acmag]=1
+    alter @iinject[acmag]=0
+    ac dec 20 1k 10g
+    set voltage_plot = $curplot
+    alter @vinject[acmag]=0
+    alter @iinject[acmag]=1
+    ac dec 20 1k 10g
+    let drive_voltage = {$voltage_plot}.v(vcmfb_amp)
+    let load_voltage = {$voltage_plot}.v(vcmfb_core)
+    let drive_current = i(vdrive)
+    let load_current = i(vinject)
+    wrdata cmfb_loop_{$code}{$suffix}.txt drive_voltage load_voltage drive_current load_current
+  end
 end
 
 * COMMON-MODE STEP AT MAXIMUM GAIN
+alterparam side=0
 alterparam code=111
 reset
 tran 0.1n 300n

@@ -1,7 +1,7 @@
-# Run by Magic from the build folder. The sense resistor and capacitor of OUTP are drawn as the
-# left half, a cell placed once as drawn and once flipped about the axis x = 0 for OUTN. The
-# transistors sit between the halves in three rows centred on the axis: the diode loads under
-# VDD at the top, the input pair, the tail at the bottom.
+# Run by Magic from the build folder. The sense resistor, the sense capacitor and C3 of OUTP are
+# drawn as the left half, a cell placed once as drawn and once flipped about the axis x = 0 for
+# OUTN. The transistors sit between the halves in three rows centred on the axis: the diode
+# loads under VDD at the top, the input pair, the tail at the bottom.
 
 drc off
 units microns
@@ -15,6 +15,7 @@ set tail_units {{M3A 5} {M13 1} {M3B 5}}                       ;# M3 to M12 eith
 set sense_segments 4              ;# R1 in series pieces no taller than the transistor rows
 set sense_length 19
 set sense_cap 15                  ;# C1 and C2, um a side
+set miller_cap 13                 ;# C3 and C4, um a side
 array set row_y {load 10.6 pair 0 tail -5.6}
 array set track {VCMFB 3.6 BALANCE 4.6 VCMREF -3.4 SENSE -4.4 OUT -6.1}
 array set riser {VCMREF -25.3 VBCM -26.9 VSS 25.3}
@@ -189,13 +190,28 @@ set tab_x [expr {$cap_x - 4.0}]
 rect metal6 [expr {$tab_x - 1.5}] [expr {$track(OUT) - 1.45}] [expr {$tab_x + 1.5}] $cap_y
 via via5 $tab_x $track(OUT) 2.0 2.0
 via via4 $tab_x $track(OUT) 1.0 1.0
-set cap_left [expr {$cap_x - $cap_half}]
-hline metal4 $track(OUT) $cap_left [expr {$outer + 0.2}] 0.3
 
 set corner [expr {$cap_x + $cap_half}]
 rect metal5 [expr {$corner - 1.2}] [expr {$track(SENSE) - 0.5}] $corner [expr {$cap_y - $cap_half + 0.1}]
 via via4 [expr {$corner - 0.6}] $track(SENSE) 0.6 0.6
 hline metal4 $track(SENSE) [expr {$corner - 1.0}] $inner 0.25
+
+# C3 outside C1 on the same baseline. Its bottom plate drops to the OUTP line at its inner
+# corner, and its top plate rises to a TopMetal1 line above C1 and across the cell, which meets
+# its mirror image on the axis.
+set miller_line [expr {$cap_y + $cap_half + 2.1}]
+set miller_half [expr {$miller_cap / 2.0 + 0.6}]
+set miller_x [expr {$cap_x - $cap_half - 1.0 - $miller_half}]
+set miller_y [expr {$cap_y - $cap_half + $miller_half}]
+device C3 cap_cmim $miller_x $miller_y w $miller_cap l $miller_cap wmax $miller_cap lmax $miller_cap
+set miller_corner [expr {$miller_x + $miller_half}]
+rect metal5 [expr {$miller_corner - 1.2}] [expr {$track(OUT) - 0.5}] $miller_corner [expr {$miller_y - $miller_half + 0.1}]
+via via4 [expr {$miller_corner - 0.6}] $track(OUT) 0.6 0.6
+rect metal6 [expr {$miller_x - 1.0}] $miller_y [expr {$miller_x + 1.0}] [expr {$miller_line + 0.9}]
+hline metal6 $miller_line [expr {$miller_x - 1.0}] 0.5 0.9
+
+set cap_left [expr {$miller_x - $miller_half}]
+hline metal4 $track(OUT) $cap_left [expr {$outer + 0.2}] 0.3
 save cmfb_sense_half
 
 # TOP CELL
@@ -325,14 +341,21 @@ via via2 0 $load_source
 vline metal3 0 $bottom [expr {$track(VCMFB) + 0.2}]
 via via3 0 $track(VCMFB)
 
+# The top plates of C3 and C4 drop to the VCMFB track on the axis. Magic's via5 leaves less
+# TopMetal1 round its cuts than TV1.d asks, so the pad is wider.
+via metal6 0 $miller_line 2.6 2.6
+via via5 0 $miller_line 1.8 1.8
+vline metal5 0 [expr {$track(VCMFB) - 0.5}] [expr {$miller_line + 1.0}] 0.5
+via via4 0 $track(VCMFB) 0.6 0.6
+rect metal4 -0.5 [expr {$track(VCMFB) - 0.5}] 0.5 [expr {$track(VCMFB) + 0.5}]
+
 foreach {name x} [list vcmref $riser(VCMREF) vbcm $riser(VBCM) vss $riser(VSS) vdd 0] {
     via via3 $x [expr {$top - 0.5}]
     pin $name metal4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top
 }
 pin vcmfb metal3 -0.5 $bottom 0.5 [expr {$bottom + 1.0}]
-set edge [expr {$cap_x - $cap_half}]
-pin outp metal4 $edge [expr {$track(OUT) - 0.5}] [expr {$edge + 1.0}] [expr {$track(OUT) + 0.5}]
-pin outn metal4 [expr {-$edge - 1.0}] [expr {$track(OUT) - 0.5}] [expr {-$edge}] [expr {$track(OUT) + 0.5}]
+pin outp metal4 $cap_left [expr {$track(OUT) - 0.5}] [expr {$cap_left + 1.0}] [expr {$track(OUT) + 0.5}]
+pin outn metal4 [expr {-$cap_left - 1.0}] [expr {$track(OUT) - 0.5}] [expr {-$cap_left}] [expr {$track(OUT) + 0.5}]
 save cmfb_amp
 gds write cmfb_amp.gds
 

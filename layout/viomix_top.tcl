@@ -236,7 +236,7 @@ vline metal5 0 [core 127.3] [expr {$vcmfb_pad + 0.3}] 0.3
 set sense_y [expr {$cmfb_y - 6.0}]
 both_vline metal5 $track(OUT) 0 [expr {$sense_y + 0.3}]
 both_cut via4 $track(OUT) $sense_y 0.6 0.6
-both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -51.2
+both_hline metal4 $sense_y [expr {$track(OUT) - 0.3}] -66.4
 
 # BIAS CHANNEL
 # bias_gen's bottom pads drop on Metal3 to one Metal4 line each. Lines to the corridor are

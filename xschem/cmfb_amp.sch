@@ -27,12 +27,21 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -450 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6
 C {lab_pin.sym} 1200 -480 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 1200 -420 0 0 {name=l8 lab=sense}
 T {matches C1} 1140 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -450 0 0 {name=C3 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -480 0 0 {name=l73 lab=VCMFB}
+C {lab_pin.sym} 1600 -420 0 0 {name=l74 lab=OUTP}
+T {0.25 pF from the load gates to OUTP splits the VCMFB pole from the output pole;
+the loop margin at ff, 1.57 V, -20 C needs it} 1540 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -450 0 0 {name=C4 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -480 0 0 {name=l75 lab=VCMFB}
+C {lab_pin.sym} 2000 -420 0 0 {name=l76 lab=OUTN}
+T {matches C3} 1940 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=M14 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 0 {name=l9 lab=VCMFB}
 C {lab_pin.sym} -20 -150 0 0 {name=l10 lab=VCMFB}
 C {lab_pin.sym} 20 -180 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -150 0 0 {name=l12 lab=VDD}
-T {1:2.5 to each load in equal 10 um fingers, balanced near slow_cold} -60 -100 0 0 0.2 0.2 {}
+T {1:3.75 to each controlled load in equal 10 um fingers} -60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M15 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 0 {name=l13 lab=balance}
 C {lab_pin.sym} 380 -150 0 0 {name=l14 lab=balance}
