@@ -56,6 +56,10 @@ vinject_vbq probe_vbq vbq_sense dc 0 ac 0
 iinject_vbq 0 probe_vbq dc 0 ac 0
 
 .option method=gear reltol=1e-4
+* A 1 TOhm shunt from every node to ground lets the operating point converge at fast_hot, where
+* gmin and source stepping stopped on a NaN in the npn13G2 self-heating once cmfb_amp had C3 and
+* C4. At tt it moves no printed margin, unity-gain frequency or loop gain.
+.option rshunt=1e12
 
 .control
 set wr_singlescale

@@ -407,9 +407,15 @@ extracted core unless it names the model.
      - bias_gen turns its mirrors, loads and VBQ loop off once IBIAS/8 falls
        below about 1 uA.
      - signoff/ibias_stop.toml, two rows and two planted faults
+   * - F2
+     - CMFB margin 54.4 deg at ff, 1.57 V, -20 C, quad frozen.
+     - low
+     - 0.25 pF from VCMFB to each output splits the VCMFB pole from the
+       output pole.
+     - crossing_cmfb at fast_cold_high, quad frozen in the cmfb bench
 
 The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
-um2 did not hold once it was drawn: the leaves alone take 56,647 um2
+um2 did not hold once it was drawn: the leaves alone take 57,394 um2
 (bias_gen 29,229 um2, most of it its nine capacitors), and the macro with
 its corridors 84,765 um2 (lvs figures of the configurations in signoff/),
 inside the 0.1 mm2 budget and over the 0.07 mm2 goal.

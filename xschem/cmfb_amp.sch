@@ -30,8 +30,8 @@ T {matches C1} 1140 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -450 0 0 {name=C3 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -480 0 0 {name=l73 lab=VCMFB}
 C {lab_pin.sym} 1600 -420 0 0 {name=l74 lab=OUTP}
-T {0.25 pF from the load gates to OUTP splits the VCMFB pole from the output pole;
-the loop margin at ff, 1.57 V, -20 C needs it} 1540 -400 0 0 0.2 0.2 {}
+T {0.25 pF from the load gates to OUTP moves the VCMFB pole out,
+for margin with fast devices at 1.57 V and -20 C} 1540 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -450 0 0 {name=C4 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -480 0 0 {name=l75 lab=VCMFB}
 C {lab_pin.sym} 2000 -420 0 0 {name=l76 lab=OUTN}

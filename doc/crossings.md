@@ -1,24 +1,25 @@
 # Crossing corners
 
-The locked corners pair slow MOS devices with the low supply and the cold end, and fast devices with the high supply and the hot end. The specification allows 1.43 to 1.57 V and -20 to 85 C at any process corner, so we also ran four corners that cross them:
+The locked corners pair slow MOS devices with the low supply and the cold end, and fast devices with the high supply and the hot end. The specification allows 1.43 to 1.57 V and -20 to 85 C at any process corner, so we also run five corners that cross them:
 
 | Corner | MOS | VDD | Temperature | res, cap, hbt |
 |---|---|---|---|---|
 | fast_hot_low | ff | 1.43 V | 85 C | bcs |
 | slow_cold_high | ss | 1.57 V | -20 C | wcs |
+| fast_cold_high | ff | 1.57 V | -20 C | bcs |
 | slow_cold_fast_passives | ss | 1.43 V | -20 C | bcs |
 | fast_hot_slow_passives | ff | 1.57 V | 85 C | wcs |
 
-These corners are rows of our own in signoff/crossings.toml, which CI runs with the locked configurations (`make crossings` runs it alone). Each row holds the locked limit of its figure at the four crossing corners. The first run, on the schematic before the core was drawn, found one failure, which is mended below.
+These corners are rows of our own in signoff/crossings.toml, which CI runs with the locked configurations (`make crossings` runs it alone). Each row holds the locked limit of its figure at the five crossing corners. The first run, on the schematic before the core was drawn, found one failure, which is mended below. fast_cold_high came later and found another, the CMFB margin with the quad frozen, which cmfb_amp's C3 and C4 mend ("CMFB margin at ff, 1.57 V, -20 C" in the design notes).
 
-| Figure | Limit | fast_hot_low | slow_cold_high | slow_cold_fast_passives | fast_hot_slow_passives |
-|---|---|---|---|---|---|
-| conversion.gain_db | at least 11 dB | 13.46 | 14.19 | 13.55 | 14.27 |
-| pole.pole_mhz | at least 30 MHz | 44.97 | 32.19 | 43.56 | 32.66 |
-| cmfb.phase_margin_deg | at least 55 deg | 88.17 | 59.03 | 62.23 | 67.65 |
-| bias.phase_margin_deg | at least 55 deg | 67.01 | 71.66 | 68.26 | 70.55 |
+| Figure | Limit | fast_hot_low | slow_cold_high | fast_cold_high | slow_cold_fast_passives | fast_hot_slow_passives |
+|---|---|---|---|---|---|---|
+| conversion.gain_db | at least 11 dB | 12.80 | 13.09 | 12.58 | 12.43 | 13.50 |
+| pole.pole_mhz | at least 30 MHz | 48.51 | 35.42 | 48.57 | 48.10 | 35.50 |
+| cmfb.phase_margin_deg | at least 55 deg | 71.17 | 65.10 | 60.13 | 68.67 | 66.43 |
+| bias.phase_margin_deg | at least 55 deg | 71.82 | 75.65 | 71.81 | 72.86 | 73.95 |
 
-These come from `signoff run signoff/crossings.toml --only spec` with the drawn core (our merged extraction) and the bias_gen fix, without mismatch. signoff's table labels them "met on the schematic", although its run netlists hold the extracted core. The lowest pole (32.19 MHz) and the least CMFB margin (59.03 deg) are both at slow_cold_high, where the extracted wiring takes 2.2 MHz and 1.8 deg off the schematic figures below.
+These come from signoff/crossings.toml in CI on a clean clone of 89c6e19, every leaf extracted, without mismatch. The CMFB margin is the least over the four gain codes with the LO at rest and with the quad frozen in either state.
 
 ## First run
 

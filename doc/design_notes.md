@@ -346,3 +346,25 @@ bias_gen now detects the loss itself. Q24, half a Q1 unit, copies IBIAS/8 into t
 - **A pull-up on ctat_gate.** It sits on the node that the VBE loop drives, and it moved no figure of the bench by more than 0.02 V, so it was left out.
 
 In CI on ff6d42e every configuration signs off. Against the run before the change (ac82364), the power-up bench's largest quad VCE fell from 1.30, 1.24 and 1.16 V to 0.84, 0.91 and 0.89 V at tt, slow_cold and fast_hot (set now by its late-IBIAS start; that bench's waveforms were not examined), and the other rounded figures of signoff/viomix.toml moved by at most 0.01 dB of gain, 0.1 deg of margin and 0.10 dB of model IIP3 (the supply current from 3.62 to 3.63 mA at tt). The new devices changed every seed's mismatch draws, so the model's worst IIP2 seed now reads +41.66 dBm instead of +42.59 dBm (seed 13 both times), and the seed records, made on the earlier draws, were not rerun. Two planted faults guard the change: ptat_pullup_missing (no M38) fails the sg13_lv row at every corner, at 1.31 to 1.54 V, and loads_left_on (no M39 and M40) fails the quad VCE row at three of the five corners, at up to 1.56 V (`signoff run signoff/ibias_stop.toml --only faults`, and caught again in CI on ff6d42e).
+
+## CMFB margin at ff, 1.57 V, -20 C
+
+Fast devices at 1.57 V and -20 C lie inside the specification's ranges, but no configuration ran them, and the cmfb bench ran with the LO at rest only. On the whole extracted macro, with the loop broken at VCMFB by double injection, the margin there was 54.44 deg with the quad frozen in one LO state and 55.69 deg with the LO at rest (scratch deck on the macro's merged netlist with the load gates split off VCMFB, code 111, outside CI). The cmfb bench now also freezes the quad in each state, with 24 uA through each base feed (about 0.09 V either side of VBQ at this corner), and signoff/crossings.toml runs the corner as fast_cold_high. Before the change that bench read 53.92 deg there (frozen, code 111) and 55.11 deg with the LO at rest (`signoff sim signoff/crossings.toml cmfb --corner fast_cold_high`).
+
+Cold fast devices at the high supply raise the loop gain at low frequency, 40.8 dB with the quad frozen against 34.6 dB at fast_hot (cmfb bench), while above 1 MHz the loop gain keeps its shape. The crossover therefore moves from 43.7 to 48.5 MHz, toward the pole at VCMFB, where M14's 0.44 mS drives about 1 pF of load gates (operating point at this corner), and the loop phase at crossover is -126 deg. With the quad frozen the controlled loads carry 266 uA each instead of 199 uA, and the loop gain is 2.2 dB higher than with the LO at rest.
+
+cmfb_amp now has C3 and C4, 0.25 pF of cap_cmim (13 um a side) from VCMFB to each output. Above the output pole the loads see their own drains through them, so the VCMFB pole moves out while the operating point and the loop gain up to 10 MHz stay as they were (within 0.1 dB at 5 and 10 MHz at this corner). The two currents cancel at VCMFB for a differential signal, so each output sees them as 0.25 pF to ground. They are drawn outside the sense capacitors in the mirrored half cell, and their top plates meet on a TopMetal1 line over the cell that drops to VCMFB on the axis.
+
+These came first, each a scratch edit of the extracted leaves' netlist run through the cmfb deck at code 111 at two to eight corners, outside CI:
+
+- **M13 twice as wide.** M13 then gave 40 uA of M14's current, and 56.6 deg at fast_cold_high, but M2's share fell by as much, and the output common mode rose by 20 to 40 mV at every corner.
+- **M14 and M15 at 60 um.** A 1:2.5 mirror to the controlled loads gave 66.4 deg, but the pair's balance moved, and with the quad frozen the output common mode fell by 45 to 111 mV, out of the window.
+- **Controlled loads, M14 and M15 at half width.** The controlled loads left saturation at the fast corners with the LO at rest, and the loop gain fell to 5 dB at fast_hot_low.
+- **A capacitor from VCMFB to the sense node.** The path from the sense node to VCMFB does not invert, so 100 fF lowered the margin to 50.0 deg.
+- **C3 and C4 from 30 to 500 fF.** 54.8, 55.7, 57.4, 59.5, 60.8 and 66.6 deg at fast_cold_high for 30, 60, 120, 200, 250 and 500 fF. 0.25 pF was taken.
+
+Drawn and extracted, the change gives 60.13 deg at fast_cold_high on the cmfb bench, and 60.60 deg frozen and 61.83 deg at rest on the macro deck above. Before the CI run we checked the listed misses that it could move (`signoff sim` before and after the change): the noise figure at fast_hot reads 8.08 dB both times, the transistor IIP3 at fast_hot_low -0.96 dBm before and -0.92 dBm after (twotone of benches/crossing_records.toml at the bench's RF polarity), and the conversion gain sigma over the 20 seeds at slow_cold 0.181 dB before and 0.272 dB after (`signoff sim signoff/viomix.toml conversion --corner slow_cold --samples 20`). The output pole at slow_cold falls from 37.2 to 35.5 MHz.
+
+The sigma moved with the draws, not with the capacitors. C3 and C4 take mismatch draws of their own, which shift the draws of every device after them, bias_gen's gm replica among them. The 20 seeds run once more with C3 and C4 in place but both plates on VCMFB (the same draws, no coupling) gave 0.272 dB as well, and each seed's gain 0.026 to 0.028 dB above the run with them connected. So the capacitors lower the gain at 10 MHz by about 0.03 dB at every seed and leave the spread as it was, and the present draws give 0.272 dB at slow_cold where the draws before gave 0.181 dB.
+
+In CI on 89c6e19 every configuration but signoff/viomix.toml signed off, and that one met 14 of its 15 rows: its bias bench found no operating point at fast_hot. Gmin and source stepping stopped on a NaN in the npn13G2 self-heating ("The temperature limiting function received NaN"), although C3 and C4 change nothing at DC, and the same bench passed in signoff/bias_gen.toml and at every crossing corner. benches/bias.sp now adds a 1 TOhm shunt from every node to ground, as model_window.sp does. With it the fast_hot run converges in 13 s and gives 71.76 deg, the figure of signoff/bias_gen.toml there, and at tt it gives the same margins, unity-gain frequencies and loop gains as the run without it, to the printed digits (the run decks of that CI, outside CI). The same CI gives a CMFB margin of 66.4, 69.4 and 65.7 deg at tt, slow_cold and fast_hot (59.9, 62.6 and 59.3 deg before) and 60.1 deg at fast_cold_high, and an output pole of 41.1, 35.5 and 48.1 MHz (43.1, 37.2 and 50.3 MHz before).
