@@ -413,6 +413,12 @@ extracted core unless it names the model.
      - 0.25 pF from VCMFB to each output splits the VCMFB pole from the
        output pole.
      - crossing_cmfb at fast_cold_high, quad frozen in the cmfb bench
+   * - F3
+     - Quad VCE figures named no IBIAS source; in the review's runs a
+       reference leaking while off peaked up to 0.33 V higher.
+     - low
+     - The documents name the ideal 50 uA source.
+     - powerup and ibias_stop benches
 
 The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
 um2 did not hold once it was drawn: the leaves alone take 57,394 um2

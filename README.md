@@ -31,7 +31,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | Output pole at maximum gain | at least 30 MHz | 41.1 MHz | 35.5 MHz | 48.1 MHz | pole |
 | CMFB phase margin, worst gain code and quad state | at least 55 deg | 66.4 deg | 69.4 deg | 65.7 deg | cmfb |
 | Least bias_gen loop phase margin | at least 55 deg | 73.8 deg | 75.7 deg | 71.8 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.85 V | 0.91 V | 0.87 V | powerup |
+| Largest quad VCE, power-up and late IBIAS from an ideal source | at most 1.5 V | 0.85 V | 0.91 V | 0.87 V | powerup |
 | Supply current, LO running | at most 4.0 mA at tt | 3.63 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | +2.25 dBm | +4.96 dBm | +2.72 dBm | model |
 | IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +41.93 dBm (seed 13), see below | | | model_mismatch |
@@ -39,7 +39,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 
 The CMFB margin is the least over the four gain codes, with the LO at rest and with the quad frozen in either LO state by DC at its bases. At the five crossing corners of signoff/crossings.toml it is 71.2, 65.1, 60.1, 68.7 and 66.4 deg (fast_hot_low, slow_cold_high, ff at 1.57 V and -20 C, slow_cold_fast_passives, fast_hot_slow_passives), the least 60.1 deg with fast devices at 1.57 V and -20 C (same CI run).
 
-signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.05, 13.03 and 12.84 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.11, 13.09 and 12.90 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 67.9 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.98 dB, all at fast_hot. signoff/crossings.toml holds our own rows at five crossing corners with every leaf extracted; its worst figures are 12.43 dB of gain (slow_cold_fast_passives), a 35.4 MHz pole (slow_cold_high), and 60.1 deg of CMFB margin and 71.8 deg of bias margin (ff at 1.57 V and -20 C). signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and over a 30 us ramp, at those three corners and at ss and ff at 1.57 V and -20 C: the largest quad VCE is 1.20 V (limit 1.5 V) and the largest voltage across an sg13_lv device 0.97 V (rating 1.2 V), and both its planted faults are caught. All of these come from the same CI run.
+signoff/viomix_top.toml (kind analog) judges the whole macro, extracted with the wiring between the leaves: 13.05, 13.03 and 12.84 dB of gain at maximum gain at tt, slow_cold and fast_hot, every pair within 0.34% (limit 1%), every mirrored coupling within 0.153 fF (limit 0.2 fF) and every input net's LO couplings within 0.222 fF (limit 0.25 fF), with zero DRC errors, an LVS match and a LEF abstract that passes signoff's lef check. signoff/mixer_core.toml judges the drawn core with the other blocks as schematics (13.11, 13.09 and 12.90 dB; 0.37%, 0.153 fF and 0.221 fF) and catches its planted crossed_quad fault by lvs and its unmirrored_wire fault by the coupling row. Each other leaf signs off alone on one row with the rest of the IP as schematics: bias_gen's loop margin 71.8 deg at worst (its planted ptat_unit_open fault caught by lvs), cmfb_amp's CMFB margin 67.9 deg, rf_input's noise figure 8.12 dB and lo_input's gain 12.98 dB, all at fast_hot. signoff/crossings.toml holds our own rows at five crossing corners with every leaf extracted; its worst figures are 12.43 dB of gain (slow_cold_fast_passives), a 35.4 MHz pole (slow_cold_high), and 60.1 deg of CMFB margin and 71.8 deg of bias margin (ff at 1.57 V and -20 C). signoff/ibias_stop.toml stops IBIAS, an ideal 50 uA source, with VDD held on the whole extracted macro, for good, for 2 us and over a 30 us ramp, at those three corners and at ss and ff at 1.57 V and -20 C: the largest quad VCE is 1.20 V (limit 1.5 V) and the largest voltage across an sg13_lv device 0.97 V (rating 1.2 V), and both its planted faults are caught. All of these come from the same CI run.
 
 The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). Every IIP2 figure is taken at the worse RF polarity. The iip2 row is met: the model's worst seed reads +41.93 dBm (seed 13). The records below ran before bias_gen gained its IBIAS loss devices (ff6d42e) and cmfb_amp gained C3 and C4 (89c6e19), both of which shifted every seed's mismatch draws, and they were not rerun. On the earlier draws the transistors' worst seed read +37.66 dBm (seed 11, `make twotone-seeds`, every leaf extracted), so +35 dBm held on transistors too, and at every gain code as well: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, seed 11 at each). On those draws the model's worst seed read +42.59 dBm, 4.93 dB above the transistors' worst, and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"). The +45 dBm goal on transistors is missed. signoff/pending lists these with the other misses.
 

@@ -12,7 +12,7 @@ bias_gen takes the 50 uA reference current into a VBE-referenced loop (VBE over 
 
 Without IBIAS, weak always-on pull-ups hold VBL, VBP and VCMFB at VDD, so the loads and boost sources are off, and a long sg13_hv NMOS with its gate at VDD pulls each output low with 0.36 to 0.50 uA (operating point of one device at 1 V on its drain and 27 C, ss to ff process, outside CI). VBN sits one VGS below VDD, so the gm pair holds its drains low, and VBQ is held at VSS.
 
-The state may be entered and left with VDD up. bias_gen compares IBIAS/8, from a copy of its reference transistor, with a pull-down of 0.85 to 1.7 uA (one device at half VDD on its drain, over the five corners of signoff/ibias_stop.toml, outside CI). When IBIAS/8 falls below it, bias_gen pulls the PTAT mirrors' gates to VDD, turns the fixed loads, the boost sources and the CMFB tail off and holds the VBQ loop at its shunt, and the quad is cut about 1 us later. signoff/ibias_stop.toml stops IBIAS with VDD held on the whole extracted macro, for good, for 2 us and then restored, and over a 30 us ramp, at tt, slow_cold, fast_hot and at ss and ff at 1.57 V and -20 C (CI on 89c6e19). On the ramp bias_gen turns off at 13 to 27% of the 50 uA. The largest quad VCE is 1.20 V (the 2 us dropout at slow_cold) against the 1.5 V of the quad_vce row, and the largest voltage across two terminals of an sg13_lv device is 0.97 V (fast_hot) against its 1.2 V rating.
+The state may be entered and left with VDD up. bias_gen compares IBIAS/8, from a copy of its reference transistor, with a pull-down of 0.85 to 1.7 uA (one device at half VDD on its drain, over the five corners of signoff/ibias_stop.toml, outside CI). When IBIAS/8 falls below it, bias_gen pulls the PTAT mirrors' gates to VDD, turns the fixed loads, the boost sources and the CMFB tail off and holds the VBQ loop at its shunt, and the quad is cut about 1 us later. signoff/ibias_stop.toml stops IBIAS, an ideal 50 uA source, with VDD held on the whole extracted macro, for good, for 2 us and then restored, and over a 30 us ramp, at tt, slow_cold, fast_hot and at ss and ff at 1.57 V and -20 C (CI on 89c6e19). On the ramp bias_gen turns off at 13 to 27% of the 50 uA. The largest quad VCE is 1.20 V (the 2 us dropout at slow_cold) against the 1.5 V of the quad_vce row, and the largest voltage across two terminals of an sg13_lv device is 0.97 V (fast_hot) against its 1.2 V rating. A reference that passes a small current while it is off gives a higher quad VCE when IBIAS returns.
 
 ## Attenuation codes
 
@@ -33,7 +33,7 @@ Figures from the `signoff run signoff/viomix.toml` of a clean `make test` (CI on
 | Output pole at maximum gain | at least 30 MHz | 41.1 MHz | 35.5 MHz | 48.1 MHz | pole |
 | CMFB phase margin, worst gain code and quad state | at least 55 deg | 66.4 deg | 69.4 deg | 65.7 deg | cmfb |
 | Least bias_gen loop phase margin | at least 55 deg | 73.8 deg | 75.7 deg | 71.8 deg | bias |
-| Largest quad VCE, power-up and late IBIAS | at most 1.5 V | 0.85 V | 0.91 V | 0.87 V | powerup |
+| Largest quad VCE, power-up and late IBIAS from an ideal source | at most 1.5 V | 0.85 V | 0.91 V | 0.87 V | powerup |
 | Supply current, LO running | at most 4.0 mA at tt | 3.63 mA | | | conversion |
 | IIP3 at maximum gain, model | at least -6 dBm | +2.25 dBm | +4.96 dBm | +2.72 dBm | model |
 | IIP2, worst of 20 seeds at tt, worse RF polarity, model | at least +35 dBm (stretch +50 dBm) | +41.93 dBm (seed 13), see below | | | model_mismatch |
@@ -47,7 +47,7 @@ The noise figure misses the 8 dB stretch row at fast_hot (8.08 dB). The planted 
 
 The model's IIP2 must be read with care. Every IIP2 figure is taken at the worse RF polarity. There the model's worst seed reads +41.93 dBm (seed 13). The seed records ran with every leaf extracted but before bias_gen gained its IBIAS loss devices (ff6d42e) and cmfb_amp gained C3 and C4 (89c6e19), both of which shifted every seed's mismatch draws, and they were not rerun. On those draws the transistors' worst seed read +37.66 dBm (seed 11), so both met +35 dBm, and the model's worst read +42.59 dBm, 4.93 dB above the transistors' worst, and within 1 dB of them at only 3 of the 10 check seeds (`make model-seeds`, recorded in "Baseband model"). The transistors met +35 dBm at every gain code: +38.24, +38.34 and +38.31 dBm at the 4, 8 and 12 dB codes (`make twotone-seeds-CODE-minus`, "Two-tone over the 20 seeds"). Without mismatch they give +50.75 dBm at tt at the worse polarity, with an even part of 3.4 uV and an odd part of 33.5 uV (`make twotone-extracted`, every leaf extracted). signoff/pending lists the misses.
 
-Without IBIAS until 5 us after VDD, the largest quad VCE is 0.85, 0.91 and 0.87 V at tt, slow_cold and fast_hot (powerup bench, the same CI run, every leaf extracted), within the 1.5 V row and the 1.3 V budget ("Output window" in the design notes).
+Without IBIAS until 5 us after VDD from an ideal 50 uA source, the largest quad VCE is 0.85, 0.91 and 0.87 V at tt, slow_cold and fast_hot (powerup bench, the same CI run, every leaf extracted), within the 1.5 V row and the 1.3 V budget ("Output window" in the design notes). A reference that passes a small current while it is off gives a higher peak when it comes on.
 
 ## Baseband model
 
