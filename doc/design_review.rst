@@ -418,7 +418,7 @@ extracted core unless it names the model.
        reference leaking while off peaked up to 0.33 V higher.
      - low
      - The documents name the ideal 50 uA source.
-     - powerup and ibias_stop benches
+     - none; powerup and ibias_stop run the ideal source only
 
 The reviewer's estimate that the whole IP closes at about 40,000 to 45,000
 um2 did not hold once it was drawn: the leaves alone take 57,394 um2
