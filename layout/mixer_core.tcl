@@ -492,7 +492,9 @@ mirrored caps_half
 save output_caps
 
 # BLEEDERS
-# drain on the output at the outer end, gate on VDD, source and body on VSS
+# drain on the output at the outer end, gate on VDD, source and body on VSS. A substrate tap at
+# each end of the 25 um channel keeps every part of it within 20 um of a tap (LU.b); both taps
+# reach the core's VSS line, which runs on M2 above the bleeder.
 load bleeder_half -silent
 set bleeder_x -54.0
 device MLP sg13_hv_nmos $bleeder_x 0 w 0.3 l 25 nf 1 guard 0 conn_gates 1 viagate 0
@@ -506,6 +508,8 @@ via via1 $bleeder_x 0.7
 substrate_tap [expr {$source - 1.5}] 1.3 [expr {$source + 0.15}] 1.6
 via via1 $source 1.45 0.3 0.3
 rect metal2 [expr {$source - 0.2}] -0.2 [expr {$source + 0.2}] 1.6
+substrate_tap [expr {$drain - 0.15}] 1.3 [expr {$drain + 1.5}] 1.6
+via via1 $drain 1.45 0.3 0.3
 save bleeder_half
 
 # CORE

@@ -141,6 +141,7 @@ These failures came up on the way.
 - **Well against the centre pair's ring.** The top gain step's well came within 0.24 um of R1 and R2's substrate ring (NW.f). The gain network now sits 0.8 um lower.
 - **Output line against the plate vias.** The capacitor output line on M4 lay 0.1 um from the top plates' via stacks (M4.b). It now sits 0.6 um higher.
 - **Bleeder source.** A via1 added on the bleeder's source, where the generator already has one, left a notch in M1 (M1.b). It was removed.
+- **Bleeder drain far from a tap.** Each bleeder's N+ active is 25.7 um long, and a tap at its source end alone left the drain end 24 um away, where LU.b asks every part of it within 20 um of a substrate tap. The kit's deck flags only an active region that no tap's 20 um reaches at all, so signoff's drc passed it. A second tap at the drain end, on the VSS line above the bleeder, now keeps every part within 20 um.
 - **The crossed quad fault.** The planted crossed_quad patch no longer applied to the new script. It now drops every quad base to the LOBP track in the quad half, which lvs still refuses.
 
 ## VBE loop heating at slow MOS with fast passives
